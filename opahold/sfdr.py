@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# sfdr.py    spectral figures of coherently sampled held values
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+
+GUARD_S          = 1e-9
+SAMPLES          = 64
+CYCLES           = 31
+WRDATA_COLUMNS   = 4
+
+# A clock swing under 1 uV is taken as flat, since numerical noise on a
+# constant node would otherwise yield edges.
+FLAT_SWING_V     = 1e-6
+
+
+class SfdrError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class SfdrResult:
+    sfdr_db:   float
+    spur_bin:  int
+    spur_dbc:  float
+    carrier_v: float
+
+    def lines(self):
+        return "\n".join([f"sfdr_db = {self.sfdr_db:.4f}",
+                          f"spur_bin = {self.spur_bin}",
+                          f"spur_dbc = {self.spur_dbc:.4f}",
+                          f"carrier_v = {self.carrier_v:.4f}"])
+
+
+# ----------------------------------------------------------------------------
+# Spectrum
+# ----------------------------------------------------------------------------
+
+def sfdr(values, cycles=CYCLES):
+    values = np.asarray(values, dtype=float)
+    count = values.size
+    if values.ndim != 1:
+        raise SfdrError(f"the held values must be one row, not an array of shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise SfdrError("the held values hold a NaN or an infinity")
+    if count < 4 or count % 2:
+        raise SfdrError(f"the record length {count} is not an even number of at least 4")
+    if not 0 < cycles < count // 2:
+        raise SfdrError(f"the carrier bin {cycles} lies outside 1 to {count // 2 - 1}")
+    if math.gcd(cycles, count) != 1:
+        raise SfdrError(f"the carrier bin {cycles} and the record length {count} are not coprime")
+
+    # Bin power as the power of the tone it holds. The Nyquist bin is not
+    # doubled, because its tone has no image.
+    spectrum = np.fft.rfft(values)
+    power = 2 * np.abs(spectrum) ** 2 / count ** 2
+    power[count // 2] /= 2
+
+    bins = np.arange(1, count // 2 + 1)
+    largest = bins[np.argmax(power[bins])]
+    if largest != cycles:
+        raise SfdrError(f"the largest bin is {largest}, not the carrier bin {cycles}: "
+                        "the record is not coherent, or the cycle count is wrong")
+
+    spurs = bins[bins != cycles]
+    spur_bin = int(spurs[np.argmax(power[spurs])])
+    carrier = power[cycles]
+    spur = power[spur_bin]
+    spur_dbc = 10 * math.log10(spur / carrier) if spur > 0 else -math.inf
+    return SfdrResult(sfdr_db=-spur_dbc, spur_bin=spur_bin, spur_dbc=spur_dbc,
+                      carrier_v=math.sqrt(2 * carrier))
+
+
+# ----------------------------------------------------------------------------
+# ngspice wrdata table
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SfdrError(f"{path} does not exist") from None
+    except OSError as error:
+        raise SfdrError(f"{path} cannot be read: {error.strerror}") from None
+    if not text.strip():
+        raise SfdrError(f"{path} is empty")
+
+    rows = []
+    for number, line in enumerate(text.rstrip().split("\n"), start=1):
+        fields = line.split()
+        if len(fields) != WRDATA_COLUMNS:
+            raise SfdrError(f"{path}:{number} has {len(fields)} columns, not the {WRDATA_COLUMNS} "
+                            "of time, v(vout), time, v(clk)")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SfdrError(f"{path}:{number} is not numeric: {line.strip()[:80]}") from None
+
+    table = np.array(rows)
+    bad = np.flatnonzero(~np.all(np.isfinite(table), axis=1))
+    if bad.size:
+        raise SfdrError(f"{path}:{bad[0] + 1} holds a NaN or an infinity")
+    time, vout, clock_time, clock = table.T
+    if not np.array_equal(time, clock_time):
+        row = np.flatnonzero(time != clock_time)[0] + 1
+        raise SfdrError(f"{path}:{row} has two different times, so the vectors are not of one analysis")
+
+    # Equal neighbours are allowed, as eight digits can round two close time
+    # points to one value.
+    backwards = np.flatnonzero(np.diff(time) < 0)
+    if backwards.size:
+        raise SfdrError(f"{path}:{backwards[0] + 2} steps back in time, so it holds more than one analysis")
+    return time, vout, clock
+
+
+# ----------------------------------------------------------------------------
+# Held values
+# ----------------------------------------------------------------------------
+
+def rising_edges(time, clock):
+    low, high = float(np.min(clock)), float(np.max(clock))
+    if high - low < FLAT_SWING_V:
+        raise SfdrError(f"the clock is flat, with a swing of {high - low:.3g} V")
+    middle = (low + high) / 2
+    above = clock >= middle
+    starts = np.flatnonzero(~above[:-1] & above[1:])
+    before, after = clock[starts], clock[starts + 1]
+    share = (middle - before) / (after - before)
+    return time[starts] + share * (time[starts + 1] - time[starts])
+
+
+def held_values(time, vout, clock, guard=GUARD_S):
+    edges = rising_edges(time, clock)
+    moments = edges - guard
+    moments = moments[moments >= time[0]]
+    return np.interp(moments, time, vout)
+
+
+def sfdr_of_file(path, samples=SAMPLES, cycles=CYCLES, guard=GUARD_S):
+    time, vout, clock = read_wrdata(path)
+    values = held_values(time, vout, clock, guard)
+    if values.size < samples:
+        raise SfdrError(f"{path} has {values.size} held values, fewer than the {samples} asked for")
+    return sfdr(values[-samples:], cycles)

@@ -1,0 +1,43 @@
+# Opahold
+
+## 1 Overview
+
+Opahold sizes the gate-bootstrapped sampling switch of an ADC front end on the IHP SG13G2 3.3 V devices, and lays out and signs off that switch. The engine is a Python 3.11 package, `opahold`, with a command of the same name.
+
+## 2 Set-up
+
+The project needs the tools in the table below on PATH.
+
+| Tool | Use |
+| --- | --- |
+| ngspice 45 | simulation of the benches |
+| xschem | schematic and netlist |
+| KLayout | layout and DRC |
+| Magic and netgen | extraction and LVS |
+| IHP SG13G2 kit under `$PDK_ROOT` | devices, models and rule decks |
+| `signoff` | sign-off of the block |
+
+Two commands cover normal work. `make` runs the main job, a simulation of the SFDR bench at the typical corner on the embedded default. `make test` runs the tests. Both create the Python environment in `.venv` on first use.
+
+## 3 Blocks
+
+The bootstrapped switch is described in blocks/bootstrap_switch/README.md.
+
+## 4 SFDR analysis
+
+`opahold sfdr FILE` reads a table written by ngspice `wrdata` with the vectors `v(vout)` and `v(clk)`. The held value of each period is VOUT 1 ns before the rising edge of CLK, where the edge is the crossing of the midpoint of the clock swing. The last 64 held values must hold exactly 31 carrier cycles, and `--samples` and `--cycles` change these two numbers. The spectrum uses a rectangular window, so a record that is not coherent fails.
+
+The command prints the figures in the table below. The bench's post script prints the same lines for each run.
+
+| Figure | Meaning |
+| --- | --- |
+| `sfdr_db` | carrier power over the largest spur, in dB |
+| `spur_bin` | FFT bin of the largest spur |
+| `spur_dbc` | level of the largest spur, in dBc |
+| `carrier_v` | carrier amplitude, in V |
+
+A missing or unreadable table, a NaN, a flat clock or too few held values stops the command with the reason and a non-zero exit, and no figure is printed.
+
+## 5 Sign-off
+
+`make signoff` runs `signoff run signoff/bootstrap_switch.toml`. Only a last line of SIGNOFF PASS from that command is signed off.
