@@ -36,7 +36,7 @@ def attributes(device):
                 f"l={device['l']:g}e-6 m=1 spiceprefix=X")
     if model == "isolbox":
         return (f"name={name} model=isolbox l={device['l']:g}u "
-                f"w={device['w']:g}u spiceprefix=X")
+                f"w={device['w']:g}u spiceprefix=X lvs_ignore=open")
     raise SystemExit(f"make_schematic: no symbol for model {model} of {name}")
 
 

@@ -15,7 +15,7 @@ mkdir -p "$out" "$HOME/.xschem"
 cd "$out"
 PDK=ihp-sg13g2 xschem -n -s -q -x \
     --rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc" \
-    --tcl 'set undo_type memory; set top_is_subckt 1' \
+    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
     -o "$out" -N bootstrap_switch.spice \
     "$here/bootstrap_switch.sch"
 
