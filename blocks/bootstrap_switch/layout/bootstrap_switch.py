@@ -400,38 +400,53 @@ x = nwell_group(x + GROUP_GAP, ["MCH", "MWA", "MWB"], "NW")
 # Bootstrap capacitor
 # ============================================================================
 
-cboot = devices["CBOOT"]
-if cboot["pins"] != ["CT", "CB"]:
-    raise LayoutError("CBOOT is not CT over CB")
-cap_x = snap(x + 5.0)
-cap_y = bus_y["VSS"]
-pcell("cmim", {"w": size(cboot["w"]), "l": size(cboot["l"])}, cap_x, cap_y)
+plate_tabs = []
 
-# bottom plate tab on Metal5 down to the CB bus
-plate_x = cap_x - 1.6
-rect("Metal5", plate_x - 0.35, bus_y["CB"] - 0.4, cap_x, bus_y["CB"] + 0.4)
-# The via_stack PCell takes its via counts as integers and fails on strings.
-pcell("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
-      plate_x, bus_y["CB"])
 
-# top plate tab on TopMetal1 down to the CT bus
-top_x = cap_x - 3.8
-rect("TopMetal1", top_x - 0.82, bus_y["CT"] - 0.9, cap_x + 2.0, bus_y["CT"] + 0.9)
-pcell("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
-      top_x, bus_y["CT"])
-grow(cap_x + cboot["l"] + 0.6, cap_y + cboot["w"] + 0.6)
+def mim(name, top_net, bottom_net, cap_x):
+    device = devices[name]
+    if device["pins"] != [top_net, bottom_net]:
+        raise LayoutError(f"{name} is not {top_net} over {bottom_net}")
+    cap_y = bus_y["VSS"]
+    pcell("cmim", {"w": size(device["w"]), "l": size(device["l"])}, cap_x, cap_y)
+
+    # bottom plate tab on Metal5 down to its bus
+    plate_x = cap_x - 1.6
+    rect("Metal5", plate_x - 0.35, bus_y[bottom_net] - 0.4, cap_x, bus_y[bottom_net] + 0.4)
+    # The via_stack PCell takes its via counts as integers and fails on strings.
+    pcell("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
+          plate_x, bus_y[bottom_net])
+
+    # top plate tab on TopMetal1 down to its bus
+    # A bus level with the plate's lower edge would join the tab to the plate
+    # over a sliver narrower than TM1.a, so the tab reaches 3 um up the plate.
+    top_x = cap_x - 3.8
+    tab_top = max(bus_y[top_net] + 0.9, cap_y + 3.0)
+    rect("TopMetal1", top_x - 0.82, bus_y[top_net] - 0.9, cap_x + 2.0, tab_top)
+    pcell("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
+          top_x, bus_y[top_net])
+
+    plate_tabs.extend([(bottom_net, plate_x), (top_net, top_x)])
+    grow(cap_x + device["l"] + 0.6, cap_y + device["w"] + 0.6)
+    return cap_x + device["l"]
+
+
+# The next MIM's TopMetal1 tab starts 4.62 um left of its plate, and must
+# keep the TopMetal1 spacing of 1.64 um from the plate before it.
+MIM_GAP = 8.0
+
+right = mim("CBOOT", "CT", "CB", snap(x + 5.0))
+right = mim("CBL", "VSS", "CB", snap(right + MIM_GAP))
 
 # ============================================================================
 # Buses, VOUT and the guard ring
 # ============================================================================
 
-plate_tabs = {"CB": plate_x, "CT": top_x}
 for net in BUS_ORDER:
     xs = [x for x, _, owner, _ in stubs if owner == net]
     if not xs:
         raise LayoutError(f"bus {net} has no stub")
-    if net in plate_tabs:
-        xs.append(plate_tabs[net])
+    xs += [x for owner, x in plate_tabs if owner == net]
     y = bus_y[net]
     rect("Metal3", min(xs) - 0.5, y - BUS_WIDTH / 2, max(xs) + 0.5, y + BUS_WIDTH / 2)
     label("Metal3.text", net, min(xs) - 0.3, y)

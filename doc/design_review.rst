@@ -1,0 +1,90 @@
+..  --------------------------------------------------------------------------
+..  design_review.rst    review findings of the plan and their status
+..  --------------------------------------------------------------------------
+
+Design review of the bootstrapped switch
+========================================
+
+1 Scope
+-------
+
+This table carries each finding of the review of the plan into the project. A finding names the failing case, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row of ``signoff/pending`` that holds it is named instead.
+
+2 Findings of the plan review
+-----------------------------
+
+The ten findings of the Design review of the architecture, section 1, stand as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the project
+     - Covered by
+   * - R1
+     - A switch well tied to VIN forward-biases against the held node when the input rises during hold, and the held sample follows the input.
+     - high
+     - The bulk BW of MS is switched, to VIN in track by MBT and to VSS in hold by MBH. MB has its own isolated p-well on CB.
+     - ``bootstrap_switch:spec:droop`` and ``bootstrap_switch:spec:settling`` in pending, since neither bench exists yet.
+   * - R2
+     - At the track edge G jumps ahead of VOUT and the gate-drain voltage of MS reaches 4 V to 5 V, which a 1 ns filter hid.
+     - high
+     - MP is 2 um wide so that G rises slowly. The sfdr bench prints the unfiltered largest gate-drain voltage of MS for the record.
+     - ``bootstrap_switch:spec:stress`` in pending. The figure ``sfdr.ms_vgd_max_v`` is printed on every sign-off run and gates nothing.
+   * - R3
+     - No budget tied Ron to the SFDR row, so a switch sized for settling alone reads about 50 dB.
+     - high
+     - The first sizing splits the SFDR row into a tracking share and a hold-edge share and sizes the width against both.
+     - The sfdr row at all three corners on the extracted cell. The engine's prediction is held by ``opahold:engine:validation`` in pending.
+   * - R4
+     - The charge-sharing equation left out the gate charge of MS and MB, so Ron spread was predicted far too small.
+     - high
+     - The first sizing counts 3 fF per um of the width of MS and MB in the gate node.
+     - ``bootstrap_switch:spec:ron_spread`` and ``opahold:engine:equations`` in pending.
+   * - R5
+     - Shorting the relief device merges two probed nets, so the fault voids the run instead of failing the stress row.
+     - high
+     - G, CT, CB, BW, X, N1, NW and the inner clocks are labelled on metal in the top cell. MR, the stress-limiting device, is its own instance.
+     - ``opahold:switch:fault_stress_short`` and ``bootstrap_switch:spec:stress`` in pending.
+   * - R6
+     - The ripple bench put VDD at 3.35 V, above the rating, and no row measured the stress there.
+     - medium
+     - The ripple is to ride on 3.25 V at the 3.3 V corners, and the stress margin is to be taken on the ripple waveforms.
+     - ``bootstrap_switch:spec:ripple`` and ``bootstrap_switch:spec:stress_ripple`` in pending.
+   * - R7
+     - The gate-oxide rating written with a decimal comma reads as 3 V or 33 V without an error.
+     - medium
+     - Not built yet. The kit reader parses the comma explicitly and cross-checks the library header.
+     - ``opahold:engine:kit`` in pending.
+   * - R8
+     - VDD ripple reaches VGS through Cboot and lands in the held value, so a design above about 75 dB fails the async ripple row.
+     - medium
+     - Not built yet. Supply ripple has a share of the SFDR row of its own.
+     - ``bootstrap_switch:spec:ripple_async`` in pending.
+   * - R9
+     - The corner of highest Ron times Cs was not among the locked corners.
+     - medium
+     - The locked corners include ss_hot at 3.0 V, 125 C and wcs.
+     - Every sign-off run. The sfdr row is measured at ss_hot on the extracted cell.
+   * - R10
+     - A PMOS charger with its n-well on CT forward-biases at the hold edge and at power-up.
+     - medium
+     - The charger MCH has its n-well on NW, which MWA and MWB hold at the higher of VDD and CT.
+     - ``bootstrap_switch:spec:power_up`` and ``bootstrap_switch:spec:stress`` in pending.
+
+3 Cases of the second review
+----------------------------
+
+Three further cases were raised by reading the plan and the specification. Each held for the plan, and each is entered below with what was run.
+
+3.1 Forward bias of well junctions
+   No row limits the forward bias of a well junction, and the junction from an isolated p-well to its isolation ring is not a MOS terminal pair, so the stress bench would not read it. A cell whose charger n-well sits on CT could pass every row while it injects into the substrate at each hold edge. The charger of this cell has its n-well on the selected well NW, so that exact case does not arise. The junctions bench, run on the extracted cell in every sign-off run, still finds NW up to 0.33 V below VDD while both selector devices are off, the isolation rings 0.2 V forward when VIN is 3.2 V at 3.0 V supply, and the n+ of N1 and G inside the CB well up to 1.27 V and 0.63 V forward at the hold edge, where MN pulls them below CB before CB has fallen. The case is still open. The rule, a limit on the largest forward bias of any well junction in the stress bench and after the first clock period in the power-up bench, is written into the stress row of ``signoff/pending``.
+
+3.2 Input isolation for the droop row
+   The droop row allows 0.19 mV on the held node while VIN moves by 3.1 V, a coupling of 6.1e-5, which is 84 dB and stricter than the 78 dB feedthrough goal. On 2 pF it leaves 0.12 fF in all between VIN and VOUT, which the schematic does not show. The layout keeps VIN and VOUT wiring on opposite sides of MS and runs a VSS shield over each gate finger of MS between its source and drain strips. The netlist that Magic extracts holds 0.008 fF from VIN to VOUT, so the case is fixed in the layout. The droop bench is not built yet, and the budget of 0.12 fF is written into the droop row of ``signoff/pending``.
+
+3.3 Power-up with a bootstrap that has not started
+   With VIN at zero or at 0.1 V, a bootstrap that charged Cboot to only half of VDD still passes the power-up row, because MS conducts well at the bottom of the range. The bench must apply VIN = 3.2 V before the first track edge, check that VOUT is still far from VIN at that edge, and judge the first tracked sample. The hold step of MS is an offset of about 16 mV by hand (a channel charge of 12 um × 0.6 um × 4.7 fF/um2 × 1.9 V, half of it on 2 pF), far above 0.19 mV. The first sample is therefore compared with a later sample at the same input, not with VIN itself. The power-up bench is not built yet, and the rule is written into the power_up row of ``signoff/pending``.
