@@ -18,7 +18,7 @@ SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 # ----------------------------------------------------------------------------
 
 all: venv netlist layout
-	$(SIGNOFF) sim $(CONFIG) sfdr --corner tt
+	$(SIGNOFF) sim $(CONFIG) sfdr --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Python environment

@@ -17,7 +17,7 @@ The project needs the tools in the table below on PATH.
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, models and rule decks |
 | `signoff` | sign-off of the block |
 
-Two commands cover normal work. `make` runs the main job, a simulation of the SFDR bench at the typical corner on the embedded default. `make test` runs the tests. Both create the Python environment in `.venv` on first use.
+Two commands cover normal work. `make` runs the main job on the embedded default. It builds the netlist and layout of the bootstrapped switch and prints the figures of the SFDR bench on the extracted cell at the typical corner. `make test` runs the tests. Both create the Python environment in `.venv` on first use.
 
 ## 3 Blocks
 
