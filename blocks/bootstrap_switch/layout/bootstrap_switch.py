@@ -345,8 +345,8 @@ def place_switch(left, right):
     switch["vout"] = (x + strips[1], finger_top - STRIP_VIA_DY)
 
     # VSS shield over each gate finger of MS
-    # Run a Metal1 line between the drain and source strips and join it to the
-    # guard ring, because those strips alone couple VIN to VOUT by about 0.45 fF.
+    # A Metal1 line runs between the drain and source strips and joins the
+    # guard ring, because those strips alone couple VIN to VOUT by about 0.5 fF.
     _, _, _, gates = mos_geometry("MS")
     for g1, g2 in gates:
         middle = x + (g1 + g2) / 2
@@ -397,7 +397,7 @@ x = nwell_group(x + GROUP_GAP, ["MP"], "CT")
 x = nwell_group(x + GROUP_GAP, ["MCH", "MWA", "MWB"], "NW")
 
 # ============================================================================
-# Bootstrap capacitor
+# Capacitors
 # ============================================================================
 
 plate_tabs = []
@@ -432,7 +432,7 @@ def mim(name, top_net, bottom_net, cap_x):
 
 
 # The next MIM's TopMetal1 tab starts 4.62 um left of its plate, and must
-# keep the TopMetal1 spacing of 1.64 um from the plate before it.
+# stay clear of the TopMetal1 of the plate before it.
 MIM_GAP = 8.0
 
 right = mim("CBOOT", "CT", "CB", snap(x + 5.0))

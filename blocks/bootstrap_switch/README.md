@@ -32,7 +32,7 @@ The bulk BW of MS is switched. In track MBT, gated by G, ties it to VIN, so the 
 
 ### 3.2 Voltage stress
 
-G and CT reach VIN plus VDD, about 6 V. Each device that touches them is placed so that no terminal pair spans more than the boost voltage. MB, MX, MK, MR and MC sit in an isolated p-well on CB. MS and MBT sit in an isolated p-well on BW. Both isolation rings are on VDD. MP has its n-well on CT. The charger MCH has its n-well on NW, which the pair MWA and MWB holds at the higher of VDD and CT.
+G and CT reach VIN plus VDD, about 6 V. Each device that touches them is placed so that, in steady track and in steady hold, no terminal pair spans more than the boost voltage. Section 7 gives the transient at the hold edge where this does not yet hold. MB, MX, MK, MR and MC sit in an isolated p-well on CB. MS and MBT sit in an isolated p-well on BW. Both isolation rings are on VDD. MP has its n-well on CT. The charger MCH has its n-well on NW, which the pair MWA and MWB holds at the higher of VDD and CT.
 
 MR is the stress-limiting device. Its gate is X, which equals the input in track, and its source N1 is held on CB in track by the weak keeper MC. MR therefore sees only the boost voltage between G and N1 in track, and MN sees no more than the input. A short across MR would put G on MN's drain.
 
@@ -78,7 +78,7 @@ The binding SFDR row is 72 dB, a spur of 2.5e-4 of the carrier. Two mechanisms s
 
 Tracking distortion is HD ≈ π fin Ron Cs δ. With fin = 4.84 MHz and Cs = 2.2 pF at the wcs corner, π fin Cs is 3.35e-5 per ohm, so the 78 dB share needs Ron δ ≤ 3.8 ohm. With the bulk switched to the source, δ comes only from the variation of the gate-source voltage over the input. Taking the gate charge of MS and MB at 3 fF per um of width, 96 fF for the 32 um of section 3.3, the track gate-source voltage falls by 96 fF × 3.1 V / 1.51 pF = 0.20 V over the input range, a deviation of ±0.1 V from its mean on an overdrive of about 1.9 V at ss_hot. That gives δ = 5% and asks for Ron ≤ 73 ohm. Ron times width at ss_hot is 3228 ohm um (Design review of the architecture, finding R9), so the tracking share alone would ask for 44 um.
 
-The hold-edge share bounds the width from above, and it binds first. It grows about in proportion to W, as the width sweep of section 5.1 shows. At 20 um the sfdr bench reads 68.6 dB at tt, and at 12 um all three corners clear 72 dB, so the width was cut to 12 um, drawn as two fingers of 6 um. At that width the third harmonic, the mark of tracking distortion, is the largest spur only at ss_hot, and it stays below the share that the 3 fF per um estimate predicts. The sizing engine takes the gate charge from the tables in release 1 and will tell how far that estimate is pessimistic.
+The hold-edge share bounds the width from above, and it binds first. It grows with W, as the width sweep of section 5.1 shows. At 16 um the extracted cell reads 71.3 dB at tt, and at 12 um all three corners clear 72 dB, so the width was cut to 12 um, drawn as two fingers of 6 um. At that width the third harmonic, the mark of tracking distortion, is the largest spur only at ss_hot, and it stays below the share that the 3 fF per um estimate predicts. The sizing engine takes the gate charge from the tables in release 1 and will tell how far that estimate is pessimistic.
 
 ### 4.4 Settling
 
@@ -86,7 +86,7 @@ Ron of the 12 um switch at ss_hot is 3228 / 12 = 269 ohm, so the time constant o
 
 ### 4.5 Bootstrap capacitor
 
-The gate node carries the gate charge of MS and MB at about 3 fF per um of width, 96 fF for 32 um, and the gates and junctions of MBT, MX, MC, MCH and MR, about 60 fF more. With Cp near 160 fF, a CBOOT of 1.35 pF (30 um by 30 um at 1.5 fF/um2) keeps the boost ratio CBOOT / (CBOOT + Cp) at 0.89, which puts the track gate-source voltage near 2.9 V at 3.3 V supply. A larger CBOOT would raise the channel charge of MS and with it the hold-edge share, so it was not enlarged.
+The gate node carries the gate charge of MS and MB at about 3 fF per um of width, 96 fF for 32 um, and the gates and junctions of MBT, MX, MC, MCH and MR, about 60 fF more. With Cp near 160 fF, a CBOOT of 1.35 pF (30 um by 30 um at 1.5 fF/um2) keeps the boost ratio CBOOT / (CBOOT + Cp) at 0.89, which puts the track gate-source voltage near 2.9 V at 3.3 V supply. CBOOT was not made larger, since a higher gate voltage raises the channel charge of MS and with it the hold-edge share.
 
 ### 4.6 Gate rise and drive
 
