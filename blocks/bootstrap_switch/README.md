@@ -136,7 +136,7 @@ VOUT leaves MS straight upwards on Metal2, away from every other net, and a Meta
 
 The stress check is not yet written. The sfdr bench prints two hazards it sees for the record. The gate-drain voltage of MS (`sfdr.ms_vgd_max_v`) stays under the rating, at 2.94 V to 3.09 V, once MP was cut to 2 um. The source-drain voltage of MP (`sfdr.mp_vsd_max_v`) rises to 3.89 V at tt for a fraction of a nanosecond at the hold edge, while G falls ahead of CT. The gate-drain voltage of MCH sees the same difference. That race has to be mended before the stress row can be met.
 
-The junctions bench of the sign-off run clocks the extracted cell with a full-scale sine and prints the largest forward bias of each well junction, read from node voltages after the first two periods. No row reads it yet. The table below gives the junctions that are forward-biased by more than 0.1 V at some corner.
+The junctions bench clocks the extracted cell with a full-scale sine and prints the largest forward bias of each well junction, read from node voltages after the first two periods. No row reads it yet, so `signoff run` does not run it. The table below gives the junctions that are forward-biased by more than 0.1 V at some corner, each figure from `signoff sim signoff/bootstrap_switch.toml junctions --corner CORNER --samples 0`.
 
 | Junction                                   | Figure                    | tt     | ss_hot | ff_hot |
 |--------------------------------------------|---------------------------|-------:|-------:|-------:|
