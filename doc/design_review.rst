@@ -81,7 +81,7 @@ The ten findings of the Design review of the architecture, section 1, stand as f
 Three further cases were raised by reading the plan and the specification. Each held for the plan, and each is entered below with what was run.
 
 3.1 Forward bias of well junctions
-   No row limits the forward bias of a well junction, and the junction from an isolated p-well to its isolation ring is not a MOS terminal pair, so the stress bench would not read it. A cell whose charger n-well sits on CT could pass every row while it injects into the substrate at each hold edge. The charger of this cell has its n-well on the selected well NW, so that exact case does not arise. The junctions bench, run on the extracted cell with ``signoff sim`` at the three corners, still finds NW up to 0.33 V below VDD while both selector devices are off, the isolation rings 0.2 V forward when VIN is 3.2 V at 3.0 V supply, and the n+ of N1 and G inside the CB well up to 1.27 V and 0.63 V forward at the hold edge, where MN pulls them below CB before CB has fallen. The case is still open. The rule, a limit on the largest forward bias of any well junction in the stress bench and after the first clock period in the power-up bench, is written into the stress row of ``signoff/pending``.
+   No row limits the forward bias of a well junction, and the junction from an isolated p-well to its isolation ring is not a MOS terminal pair, so the stress bench would not read it. A cell whose charger n-well sits on CT could pass every row while it injects into the substrate at each hold edge. The charger of this cell has its n-well on the selected well NW, so that exact case does not arise. The junctions bench, run on the extracted cell with ``signoff sim`` at the three corners, still finds NW up to 0.33 V below VDD while both selector devices are off, the isolation rings 0.2 V forward when VIN is 3.2 V at 3.0 V supply, the n+ of N1 inside the CB well up to 1.27 V forward at the hold edge, where MN pulls N1 down before CB has fallen, and the n+ of G up to 0.63 V forward at the track edge, where G undershoots VSS. The case is still open. The rule, a limit on the largest forward bias of any well junction in the stress bench and after the first clock period in the power-up bench, is written into the stress row of ``signoff/pending``.
 
 3.2 Input isolation for the droop row
    The droop row allows 0.19 mV on the held node while VIN moves by 3.1 V, a coupling of 6.1e-5, which is 84 dB and stricter than the 78 dB feedthrough goal. On 2 pF it leaves 0.12 fF in all between VIN and VOUT, which the schematic does not show. The layout keeps VIN and VOUT wiring on opposite sides of MS and runs a VSS shield over each gate finger of MS between its source and drain strips. The netlist that Magic extracts holds 0.008 fF from VIN to VOUT, so the case is fixed in the layout. The droop bench is not built yet, and the budget of 0.12 fF is written into the droop row of ``signoff/pending``.

@@ -134,7 +134,7 @@ VOUT leaves MS straight upwards on Metal2, away from every other net, and a Meta
 
 ## 7 Open items
 
-The stress check is not yet written. The sfdr bench prints two hazards it sees for the record. The gate-drain voltage of MS (`sfdr.ms_vgd_max_v`) stays under the rating, at 2.94 V to 3.09 V, once MP was cut to 2 um. The source-drain voltage of MP (`sfdr.mp_vsd_max_v`) rises to 3.89 V at tt for a fraction of a nanosecond at the hold edge, while G falls ahead of CT. The gate-drain voltage of MCH sees the same difference. That race has to be mended before the stress row can be met.
+The stress check is not yet written. The sfdr bench prints two hazards it sees for the record. The gate-drain voltage of MS (`sfdr.ms_vgd_max_v`) stays under the rating, at 2.94 V to 3.09 V, once MP was cut to 2 um. The voltage from CT to G (`sfdr.mp_vsd_max_v`), which MP sees from source to drain and MCH from drain to gate, reaches 3.89 V at tt. In the extracted tt run it peaks about 0.4 ns after a track edge, where G is pulled to about -0.53 V while CT still stands at VDD. At that edge MK pulls X down and CKB falls, and the charge that MR and MN release lands on G and N1. That undershoot has to be mended before the stress row can be met.
 
 The junctions bench clocks the extracted cell with a full-scale sine and prints the largest forward bias of each well junction, read from node voltages after the first two periods. No row reads it yet, so `signoff run` does not run it. The table below gives the junctions that are forward-biased by more than 0.1 V at some corner, each figure from `signoff sim signoff/bootstrap_switch.toml junctions --corner CORNER --samples 0`.
 
@@ -150,6 +150,6 @@ The junctions bench clocks the extracted cell with a full-scale sine and prints 
 | p-well CB over the n+ of N1                | `junctions.cb_over_n1_v`  | 1.27 V | 1.13 V | 1.15 V |
 | p-well CB over the n+ of G                 | `junctions.cb_over_g_v`   | 0.63 V | 0.56 V | 0.54 V |
 
-The selector leaves NW floating while CT and VDD are within a threshold of each other. The rings are forward-biased only when VIN at 3.2 V stands above a supply of 3.0 V. The worst case is the hold edge, where MN pulls N1 and, through MR, G below CB before MCB has brought CB down, so that the drain and source of MR in the CB well are forward-biased against it. A row on the largest forward bias of any well junction belongs with the stress bench and is listed with the stress row in `signoff/pending`.
+The selector leaves NW floating while CT and VDD are within a threshold of each other. The rings are forward-biased only when VIN at 3.2 V stands above a supply of 3.0 V. The n+ of N1 is worst at the hold edge, where MN pulls N1 down while MB still holds CB near the input. The n+ of G, the drain of MR, is worst at the track edge, where G undershoots VSS as described above. A row on the largest forward bias of any well junction belongs with the stress bench and is listed with the stress row in `signoff/pending`.
 
 The kit's isolbox has no place in the LVS netlist. Magic extracts each isolated p-well as its own net, which LVS compares through the bulk of every device in it, but it extracts no isolbox device. The isolbox instances carry `lvs_ignore` in the schematic, and the junction diodes of the isolbox are therefore missing from both the LVS netlist and the extracted netlist.
