@@ -134,7 +134,7 @@ VOUT leaves MS straight upwards on Metal2, away from every other net, and a Meta
 
 ## 7 Open items
 
-The stress check is not yet written. The sfdr bench prints two hazards it sees for the record. The gate-drain voltage of MS (`sfdr.ms_vgd_max_v`) stays under the rating, at 2.94 V to 3.09 V, once MP was cut to 2 um. The voltage from CT to G (`sfdr.mp_vsd_max_v`), which MP sees from source to drain and MCH from drain to gate, reaches 3.89 V at tt. In the extracted tt run it peaks about 0.4 ns after a track edge, where G is pulled to about -0.53 V while CT still stands at VDD. At that edge MK pulls X down and CKB falls, and the charge that MR and MN release lands on G and N1. That undershoot has to be mended before the stress row can be met.
+The stress check is not yet written. The sfdr bench prints two hazards it sees for the record. The gate-drain voltage of MS (`sfdr.ms_vgd_max_v`) stays under the rating, at 2.94 V to 3.09 V, once MP was cut to 2 um. The voltage from CT to G (`sfdr.mp_vsd_max_v`), which MP sees from source to drain and MCH from drain to gate, reaches 3.89 V at tt. In a rerun of the tt deck of the sign-off run with G and CT saved, it peaks 0.41 ns after a track edge, where G is pulled to -0.56 V while CT still stands at VDD. At that edge MK pulls X down and CKB falls, and the charge that MR and MN release lands on G and N1. That undershoot has to be mended before the stress row can be met.
 
 The junctions bench clocks the extracted cell with a full-scale sine and prints the largest forward bias of each well junction, read from node voltages after the first two periods. No row reads it yet, so `signoff run` does not run it. The table below gives the junctions that are forward-biased by more than 0.1 V at some corner, each figure from `signoff sim signoff/bootstrap_switch.toml junctions --corner CORNER --samples 0`.
 
