@@ -126,6 +126,8 @@ The table below gives the figures of the committed cell from `signoff run signof
 
 Over 20 fixed-seed mismatch samples at tt the sfdr bench read 74.78 dB to 75.08 dB, against the 72 dB of the sfdr_mc row. The cell measures 6483 um2 against 15000 um2. One run of the sfdr bench on the extracted cell at tt takes 47 s of wall time on one core, extraction included.
 
+The sfdr row catches a bootstrap capacitor that is too small. The planted fault `cboot_quarter_sfdr` cuts CBOOT to 15 um by 15 um in a copy of the project. In `signoff run signoff/bootstrap_switch.toml --only faults` the extracted copy read 63.0 dB at tt, 57.5 dB at ss_hot and 56.5 dB at ff_hot, and the row failed as it must. The same copy passed `signoff run signoff/bootstrap_switch.toml --only drc,lvs`, so the fault is seen by the bench alone.
+
 ## 6 Layout
 
 The layout is drawn by `layout/bootstrap_switch.py` from the kit's SG13_dev PCells and written to `build/gds/bootstrap_switch.gds`. It reads every width, length and finger count from `devices.toml`. The devices stand in one row above a channel of Metal3 buses, one for each net, and each terminal drops to its bus on a Metal2 stub. CBOOT and CBL sit at the right end over the channel. One guard ring of substrate ties encloses the whole cell, and every port and inner net is labelled on its bus.
