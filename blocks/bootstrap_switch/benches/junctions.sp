@@ -1,15 +1,15 @@
 * junctions.sp    forward bias of the well junctions in steady clocking
 
-* ---- Cell and load ----------------------------------------------------------
+* ---- Cell and load ---------------------------------------------------------
 XDUT  vdd 0 clk vin vout  bootstrap_switch
 XCS   vout 0  cap_cmim w=36.52u l=36.52u m=1
 
-* ---- Stimulus ---------------------------------------------------------------
+* ---- Stimulus --------------------------------------------------------------
 VDD   vdd 0   {vdd}
 VCLK  clk 0   pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 VIN   vin 0   sin(1.65 1.55 4.84375meg 0 0 90)
 
-* ---- Run ----------------------------------------------------------------------
+* ---- Run -------------------------------------------------------------------
 * Each figure is the largest forward bias of one junction after the first two
 * periods, read from node voltages. A negative figure is a junction that stays
 * reverse-biased throughout.

@@ -1,17 +1,17 @@
 * sfdr.sp    short-form SFDR bench of the bootstrapped switch
 
-* ---- Cell and load ----------------------------------------------------------
+* ---- Cell and load ---------------------------------------------------------
 XDUT  vdd 0 clk vin vout  bootstrap_switch
 XCS   vout 0  cap_cmim w=36.52u l=36.52u m=1
 
-* ---- Stimulus ---------------------------------------------------------------
+* ---- Stimulus --------------------------------------------------------------
 * fs 10 MS/s, fin = 31/64 fs. The clock starts in hold so that Cboot charges
 * before the first track phase.
 VDD   vdd 0   {vdd}
 VCLK  clk 0   pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 VIN   vin 0   sin(1.65 1.55 4.84375meg 0 0 90)
 
-* ---- Run ----------------------------------------------------------------------
+* ---- Run -------------------------------------------------------------------
 .control
 set num_threads=1
 tran 0.05n 6.6u 0 0.1n
