@@ -114,22 +114,10 @@ def boxes(cell, layer):
     return sorted(found, key=lambda box: (box.left, box.bottom))
 
 
-def via1(x, y):
-    square("Via1", x, y, VIA_SIZE)
-    square("Metal1", x, y, PAD_SIZE)
-    square("Metal2", x, y, PAD_SIZE)
-
-
-def via2(x, y):
-    square("Via2", x, y, VIA_SIZE)
-    square("Metal2", x, y, PAD_SIZE)
-    square("Metal3", x, y, PAD_SIZE)
-
-
-def via3(x, y):
-    square("Via3", x, y, VIA_SIZE)
-    square("Metal3", x, y, PAD_SIZE)
-    square("Metal4", x, y, PAD_SIZE)
+def via(level, x, y):
+    square(f"Via{level}", x, y, VIA_SIZE)
+    square(f"Metal{level}", x, y, PAD_SIZE)
+    square(f"Metal{level + 1}", x, y, PAD_SIZE)
 
 
 def contacts(x1, y1, x2, y2):
@@ -167,10 +155,10 @@ def stub(x, y, net, layer="Metal2"):
     if not clear(x, net, layer):
         raise LayoutError(f"stub of {net} at x={x:.2f} is too close to another on {layer}")
     stubs.append((x, y, net, layer))
-    via1(x, y)
+    via(1, x, y)
     if layer == "Metal4":
-        via2(x, y)
-        via3(x, y)
+        via(2, x, y)
+        via(3, x, y)
 
 
 # ============================================================================
@@ -272,16 +260,21 @@ def grow(x, y):
     extent["top"] = max(extent["top"], y)
 
 
-def nwell_group(x0, names, net):
-    """pmos devices and their ntap in one n-well with a thick-oxide cover."""
-    x = x0 + WELL_MARGIN + 0.8
+def place_row(x, names, well):
+    """Devices side by side on the row; returns the last right edge and the height."""
     height = 1.0
     for name in names:
         x = fit(name, x)
-        right, finger_top, _ = mos(name, x, ROW_Y, net)
+        right, finger_top, _ = mos(name, x, ROW_Y, well)
         height = max(height, finger_top - ROW_Y)
         x = right + DEVICE_GAP
-    x = x - DEVICE_GAP + 1.0
+    return x - DEVICE_GAP, height
+
+
+def nwell_group(x0, names, net):
+    """pmos devices and their ntap in one n-well with a thick-oxide cover."""
+    x, height = place_row(x0 + WELL_MARGIN + 0.8, names, net)
+    x = x + 1.0
     while not clear(x + 0.5, net):
         x = snap(x + 0.05)
     ntap(x, ROW_Y, net)
@@ -294,14 +287,8 @@ def nwell_group(x0, names, net):
 
 
 def substrate_group(x0, names):
-    x = x0 + OXIDE_MARGIN + 0.8
-    height = 1.0
-    for name in names:
-        x = fit(name, x)
-        right, finger_top, _ = mos(name, x, ROW_Y, "VSS")
-        height = max(height, finger_top - ROW_Y)
-        x = right + DEVICE_GAP
-    x1 = x - DEVICE_GAP + OXIDE_MARGIN
+    x, height = place_row(x0 + OXIDE_MARGIN + 0.8, names, "VSS")
+    x1 = x + OXIDE_MARGIN
     rect("ThickGateOx", x0, ROW_Y - 1.2, x1, ROW_Y + height + OXIDE_MARGIN)
     grow(x1, ROW_Y + height + OXIDE_MARGIN)
     return x1
@@ -454,9 +441,9 @@ for net in BUS_ORDER:
 for x, y, net, layer in stubs:
     rect(layer, x - STUB_WIDTH / 2, bus_y[net], x + STUB_WIDTH / 2, y)
     if layer == "Metal4":
-        via3(x, bus_y[net])
+        via(3, x, bus_y[net])
     else:
-        via2(x, bus_y[net])
+        via(2, x, bus_y[net])
 
 ring_x0 = -RING_GAP - RING_WIDTH
 ring_y0 = bus_y["VSS"] - 1.9 - RING_WIDTH
@@ -465,15 +452,15 @@ ring_y1 = extent["top"] + RING_GAP + RING_WIDTH
 
 # VOUT leaves MS straight up over the isolbox and the guard ring
 vout_x, vout_y = switch["vout"]
-via1(vout_x, vout_y)
+via(1, vout_x, vout_y)
 rect("Metal2", vout_x - STUB_WIDTH / 2, vout_y, vout_x + STUB_WIDTH / 2, ring_y1 + 0.5)
 square("Metal2", vout_x, ring_y1 + 0.5, PAD_SIZE)
 label("Metal2.text", "VOUT", vout_x, ring_y1 + 0.5)
 
 half = RING_WIDTH / 2
 shield_x, shield_y = switch["shield"]
-via1(shield_x, shield_y)
-via1(shield_x, ring_y1 - half)
+via(1, shield_x, shield_y)
+via(1, shield_x, ring_y1 - half)
 rect("Metal2", shield_x - STUB_WIDTH / 2, shield_y, shield_x + STUB_WIDTH / 2, ring_y1 - half)
 
 sides = [(ring_x0, ring_y0, ring_x1, ring_y0 + RING_WIDTH),
@@ -492,7 +479,7 @@ contacts(ring_x1 - half, ring_y0 + RING_WIDTH + 0.2, ring_x1 - half, ring_y1 - R
 # straps from the ring's lower side up to the VSS bus
 vss_xs = [x for x, _, owner, _ in stubs if owner == "VSS"]
 for x in (min(vss_xs), (min(vss_xs) + max(vss_xs)) / 2, max(vss_xs)):
-    via1(x, ring_y0 + half)
+    via(1, x, ring_y0 + half)
     rect("Metal2", x - STUB_WIDTH / 2, ring_y0 + half, x + STUB_WIDTH / 2, bus_y["VSS"])
 
 layout.write(OUTPUT)
