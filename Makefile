@@ -2,7 +2,7 @@
 # Makefile    build, test and sign-off of Opahold
 # ----------------------------------------------------------------------------
 
-PYTHON    := python3
+PYTHON    := python3.11
 VENV      := .venv
 CONFIG    := signoff/bootstrap_switch.toml
 PDK_ROOT  ?= $(error PDK_ROOT is not set)
@@ -27,7 +27,8 @@ all: venv netlist layout
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
+	@command -v $(PYTHON) >/dev/null || { echo "$(PYTHON) is not on PATH; the venv is built with Python 3.11" >&2; exit 1; }
+	$(PYTHON) -m venv --clear $(VENV)
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 
@@ -40,8 +41,8 @@ test: venv
 
 # The committed schematic is typed out of the device table. This copy in
 # build/ is what signoff holds it equal to.
-schematic:
-	python3 blocks/bootstrap_switch/xschem/make_schematic.py build/xschem/bootstrap_switch.sch
+schematic: venv
+	$(VENV)/bin/python blocks/bootstrap_switch/xschem/make_schematic.py build/xschem/bootstrap_switch.sch
 
 netlist: schematic
 	mkdir -p build/netlist
