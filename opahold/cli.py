@@ -5,12 +5,26 @@
 import argparse
 import sys
 
-from opahold import sfdr
+from opahold import bench, sfdr, wells
+
+ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError)
+WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
 
 
 def _sfdr(arguments):
     result = sfdr.sfdr_of_file(arguments.file, arguments.samples, arguments.cycles)
     print(result.lines())
+
+
+def _wells(arguments):
+    table = wells.write_wells(arguments.netlist, arguments.table, arguments.output)
+    print(f"wells: {len(table.isolboxes)} isolboxes added to {table.cell} in {arguments.output}")
+
+
+def _bench(arguments):
+    _, found = bench.run(arguments.deck, arguments.wells)
+    for name, value in found.items():
+        print(f"{name} = {value:.10g}")
 
 
 def parser():
@@ -22,6 +36,19 @@ def parser():
     spectrum.add_argument("--samples", type=int, default=sfdr.SAMPLES, help="held values taken from the end (default %(default)s)")
     spectrum.add_argument("--cycles",  type=int, default=sfdr.CYCLES,  help="carrier cycles in the record (default %(default)s)")
     spectrum.set_defaults(action=_sfdr)
+
+    table_help = "drawn isolboxes from make klayout-lvs (default %(default)s)"
+
+    well = commands.add_parser("wells", help="add the drawn isolboxes to the cell in a netlist")
+    well.add_argument("netlist", metavar="NETLIST", help="netlist that holds the cell's .subckt")
+    well.add_argument("output",  metavar="OUTPUT",  help="netlist written with the isolboxes")
+    well.add_argument("--table", default=WELLS_TABLE, help=table_help)
+    well.set_defaults(action=_wells)
+
+    run = commands.add_parser("bench", help="run a bench deck under signoff on the cell with its wells")
+    run.add_argument("deck", metavar="DECK", help="ngspice deck with a title line, instantiating the cell")
+    run.add_argument("--wells", default=WELLS_TABLE, help=table_help)
+    run.set_defaults(action=_bench)
     return top
 
 
@@ -29,7 +56,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.action(arguments)
-    except sfdr.SfdrError as error:
+    except ERRORS as error:
         print(f"opahold {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
