@@ -81,10 +81,56 @@ The ten findings of the Design review of the architecture, section 1, stand as f
 Three further cases were raised by reading the plan and the specification. Each held for the plan, and each is entered below with what was run.
 
 3.1 Forward bias of well junctions
-   No row limits the forward bias of a well junction, and the junction from an isolated p-well to its isolation ring is not a MOS terminal pair, so the stress bench would not read it. A cell whose charger n-well sits on CT could pass every row while it injects into the substrate at each hold edge. The charger of this cell has its n-well on the selected well NW, so that exact case does not arise. The junctions bench, run on the extracted cell with ``signoff sim`` at the three corners, still finds NW up to 0.33 V below VDD while both selector devices are off, the isolation rings 0.2 V forward when VIN is 3.2 V at 3.0 V supply, the n+ of N1 inside the CB well up to 1.27 V forward at the hold edge, where MN pulls N1 down before CB has fallen, and the n+ of G up to 0.63 V forward at the track edge, where G undershoots VSS. The case is still open. The rule, a limit on the largest forward bias of any well junction in the stress bench and after the first clock period in the power-up bench, is written into the stress row of ``signoff/pending``.
+   No row limits the forward bias of a well junction, and the junction from an isolated p-well to its isolation ring is not a MOS terminal pair, so the stress bench would not read it. A cell whose charger n-well sits on CT could pass every row while it injects into the substrate at each hold edge. The charger of this cell has its n-well on the selected well NW, so that exact case does not arise. The junctions bench, run on the extracted cell with its wells with ``signoff sim`` at the three corners, still finds NW up to 0.32 V below VDD while both selector devices are off, the isolation rings 0.2 V forward when VIN is 3.2 V at 3.0 V supply, the n+ of N1 inside the CB well up to 1.23 V forward at the hold edge, where MN pulls N1 down before CB has fallen, and the n+ of G up to 0.65 V forward at the track edge, where G undershoots VSS. The case is still open. The specification now holds it in the rows junction_bias and junction_bias_power_up, both listed in ``signoff/pending``.
 
 3.2 Input isolation for the droop row
    The droop row allows 0.19 mV on the held node while VIN moves by 3.1 V, a coupling of 6.1e-5, which is 84 dB and stricter than the 78 dB feedthrough goal. On 2 pF it leaves 0.12 fF in all between VIN and VOUT, which the schematic does not show. The layout keeps VIN and VOUT wiring on opposite sides of MS and runs a VSS shield over each gate finger of MS between its source and drain strips. The netlist that Magic extracts holds 0.008 fF from VIN to VOUT, so the case is fixed in the layout. The droop bench is not built yet, and the budget of 0.12 fF is written into the droop row of ``signoff/pending``.
 
 3.3 Power-up with a bootstrap that has not started
-   With VIN at zero or at 0.1 V, a bootstrap that charged Cboot to only half of VDD still passes the power-up row, because MS conducts well at the bottom of the range. The bench must apply VIN = 3.2 V before the first track edge, check that VOUT is still far from VIN at that edge, and judge the first tracked sample. The hold step of MS is an offset of about 16 mV by hand (a channel charge of 12 um × 0.6 um × 4.7 fF/um2 × 1.9 V, half of it on 2 pF), far above 0.19 mV. The first sample is therefore compared with a later sample at the same input, not with VIN itself. The power-up bench is not built yet, and the rule is written into the power_up row of ``signoff/pending``.
+   With VIN at zero or at 0.1 V, a bootstrap that charged Cboot to only half of VDD still passes the power-up row, because MS conducts well at the bottom of the range. The bench must apply VIN = 3.2 V before the first track edge, check that VOUT is still far from VIN at that edge, and judge the first tracked sample. The hold step of MS is an offset of about 16 mV by hand (a channel charge of 12 um × 0.6 um × 4.7 fF/um2 × 1.9 V, half of it on 2 pF), far above 0.19 mV. The first sample is therefore compared with a later sample at the same input, not with VIN itself. The power-up bench is not built yet, and the rule is written into the power_up row of ``signoff/pending``. The junctions are judged from t = 0 in the junction_bias_power_up row (finding R12).
+
+4 Review of the first cell's changes
+------------------------------------
+
+The second part of the Design review of the architecture, section 3, read the changes of the first cell and gave four findings. The table below gives their state, followed by the three repairs that the review of the first landing asked for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the project
+     - Covered by
+   * - R11
+     - The junction check finds junctions in the extracted netlist, which holds no isolbox, so no p-well to ring pair is judged.
+     - high
+     - The wells step adds the isolboxes as the kit's KLayout LVS deck extracts them to the netlist of every bench that gates a row. The junction figure and its check of an NMOS bulk that lies in no isolbox are not built.
+     - ``bootstrap_switch:spec:junction_bias`` in pending. The wells step is covered by its tests, one of which holds the pin order of the added isolbox against an ngspice run of the kit's model.
+   * - R12
+     - A power-up row that leaves out the first 100 ns misses the charging of Cboot, when a charger n-well on CT forward-biases.
+     - high
+     - Not built yet. The locked row judges the junctions from t = 0.
+     - ``bootstrap_switch:spec:junction_bias_power_up`` and ``opahold:switch:fault_junction`` in pending.
+   * - R13
+     - Only the sfdr row would have seen the wells, though the load on CB moves SFDR by several dB.
+     - medium
+     - The sfdr bench runs in command form on the netlist with the wells, and so will every bench that gates a row. With the wells the first cell read 71.92 dB at ss_hot, below the row. MXP was widened from 10 um to 20 um, which gives 76.05, 75.09 and 78.30 dB at tt, ss_hot and ff_hot.
+     - The sfdr and sfdr_mc rows in every sign-off run. The figures with and without the wells are in the block's datasheet note, section 5.2.
+   * - R14
+     - Cutting the metal that ties an isolation ring to VDD leaves Magic's LVS, the extracted netlist and every row unchanged.
+     - medium
+     - The kit's KLayout LVS deck runs in CI with the isolboxes in its schematic, and the planted fault ``ring_tie_cut`` cuts one ring's tie in the layout only. The wells step fails when a ring's or well's net is missing from the netlist.
+     - The fault run, ``signoff run signoff/bootstrap_switch.toml --only faults``.
+
+The three repairs stand as follows.
+
+4.1 Python 3.11
+   With a PATH of the system's own folders, ``python3`` is Python 3.13, and the venv of the first landing was built on it. The Makefile and the CI job now build the venv with ``python3.11``, stop with a message where it is missing, and the CI log prints the venv's Python version.
+
+4.2 The isolated wells in sign-off
+   signoff 1.6c refuses the kit's isolbox in the schematic netlist, so both isolboxes carry ``lvs_ignore``. The pending row ``opahold:switch:isolbox_lvs`` quotes the message. The kit's KLayout LVS deck stands in for the rings in CI (``make klayout-lvs``), and the wells step puts the drawn isolboxes into every simulated netlist. Both are covered by their tests and by the fault ``ring_tie_cut``.
+
+4.3 The junction rows
+   The locked specification gained the rows junction_bias and junction_bias_power_up. Neither bench exists yet, so both are listed in ``signoff/pending``, the first with the figure of the junctions bench on the cell with its wells, 1.23 V of forward bias on the n+ of N1 at tt, a margin of -930 mV.

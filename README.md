@@ -10,9 +10,10 @@ The project needs the tools in the table below on PATH.
 
 | Tool | Use |
 | --- | --- |
+| Python 3.11 (`python3.11`) | the `opahold` package and its tests |
 | ngspice 45 | simulation of the benches |
 | xschem | schematic and netlist |
-| KLayout | layout and DRC |
+| KLayout | layout, DRC and the kit's KLayout LVS deck |
 | Magic and netgen | extraction and LVS |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, models and rule decks |
 | `signoff` | sign-off of the block |
@@ -38,6 +39,12 @@ The command prints the figures in the table below. The bench's post script print
 
 A missing or unreadable table, a NaN, a flat clock or too few held values stops the command with the reason and a non-zero exit, and no figure is printed.
 
-## 5 Sign-off
+## 5 Benches on the cell with its wells
+
+Magic extracts no isolbox, so the netlist that signoff hands a bench lacks the junctions of the isolated p-wells. Each bench that gates a row therefore runs in signoff's command form through `opahold bench DECK`. The command reads the drawn isolboxes that `make klayout-lvs` writes to `build/klayout_lvs/isolboxes.toml`, adds them to the cell's subcircuit in `$SIGNOFF_NETLIST`, copies the kit's `.spiceinit` into the run folder and runs the deck after the corner's header in ngspice. It prints the figures that the deck echoes. `opahold wells NETLIST OUTPUT` writes the netlist with the wells alone.
+
+The step stops with a non-zero exit, and prints no figure, when the table is missing or garbled, when it was written for another layout than the one in `build/gds`, when a well, ring or substrate net is not in the cell's subcircuit, and when ngspice exits with an error or prints no figure.
+
+## 6 Sign-off
 
 `make signoff` runs `signoff run signoff/bootstrap_switch.toml`. Only a last line of SIGNOFF PASS from that command is signed off.

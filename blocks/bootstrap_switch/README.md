@@ -24,9 +24,9 @@ In hold, MCB pulls the bottom plate CB of the bootstrap capacitor CBOOT to VSS a
 
 At the track edge MK pulls node X down to CB. The PMOS MP then joins CT to G, MB joins CB to VIN, and G rises to VIN plus the stored voltage. MX keeps X on CB for the rest of the track phase, so X follows the input.
 
-At the hold edge MXP lifts X to VDD and MN pulls G down through MR. The switch opens on this edge. MCB then empties CB and the charger starts again.
+At the hold edge MXP lifts X to VDD and MN pulls G down through MR. The switch opens on this edge. MCB then empties CB and the charger starts again. MXP is wide, so that X rises fast whatever the input and the moment at which MS opens does not move with the input (section 5.2).
 
-CBL, a MIM capacitor from CB to VSS, holds the bottom plate steady through the hold edge. It was added once extraction showed the second harmonic to depend on the fixed capacitance on CB (section 5.1). The likely path is MP, which at the hold edge still joins CT to G for as long as CT stands more than a threshold above VDD, so that the fall of G depends on how far CT sags, and that depends on the input.
+CBL, a MIM capacitor from CB to VSS, holds the bottom plate steady through the hold edge. The likely path is MP, which at the hold edge still joins CT to G for as long as CT stands more than a threshold above VDD, so that the fall of G depends on how far CT sags, and that depends on the input.
 
 The bulk BW of MS is switched. In track MBT, gated by G, ties it to VIN, so the threshold of MS does not move with the input. In hold MBH ties it to VSS, so the junctions of MS stay reverse-biased however far VIN moves during the hold. MBH is driven through a delay of two long-channel inverters (CKE, CKD), so that the bulk is released only after MS has opened.
 
@@ -49,7 +49,7 @@ The device table `devices.toml` is the single source of sizes. The schematic is 
 | MCB    | hv n |     30 |    0.6 |       4 | VSS  | bottom plate to VSS in hold           |
 | MX     | hv n |      1 |    2.0 |       1 | CB   | keeps X on CB in track                |
 | MK     | hv n |      2 |    0.6 |       1 | CB   | pulls X down at the track edge        |
-| MXP    | hv p |     10 |    0.5 |       1 | VDD  | lifts X to VDD in hold                |
+| MXP    | hv p |     20 |    0.5 |       2 | VDD  | lifts X to VDD in hold                |
 | MR     | hv n |     30 |    0.6 |       4 | CB   | relief device of the gate pull-down   |
 | MN     | hv n |     30 |    0.6 |       4 | VSS  | foot of the gate pull-down            |
 | MC     | hv n |    0.5 |    5.0 |       1 | CB   | keeps N1 on CB in track               |
@@ -63,6 +63,8 @@ The device table `devices.toml` is the single source of sizes. The schematic is 
 | MD1N, MD2N | hv n | 1 |    4.0 |       1 | VSS  | bulk release delay                    |
 | CBOOT  | MIM  |     30 |     30 |         |      | bootstrap capacitor, 1.35 pF          |
 | CBL    | MIM  |     16 |     16 |         |      | fixed load on CB, 0.38 pF             |
+| DIS    | isolbox |   14 |     16 |         | VSS  | p-well BW of MS and MBT, ring on VDD  |
+| DIB    | isolbox |   16 |     20 |         | VSS  | p-well CB of MB, MX, MK, MR and MC, ring on VDD |
 
 ## 4 First sizing
 
@@ -98,7 +100,7 @@ The gate pull-down must be fast and equal for all inputs, since a hold edge whos
 
 ### 5.1 Width sweep
 
-The width of MS was chosen with the sfdr bench. The table below gives it for three widths of MS, each as two fingers, with every other size as committed. Each figure comes from `signoff sim signoff/bootstrap_switch.toml sfdr --corner CORNER --samples 0`, on the schematic netlist with `--schematic` and otherwise on the netlist that Magic extracts from the layout, after the width in `devices.toml` was changed and the schematic, netlist and layout were remade.
+The width of MS was chosen with the sfdr bench, before the benches simulated the well junctions and while MXP was 10 um wide. The table below gives it for three widths of MS, each as two fingers, with every other size as then committed. Each figure comes from `signoff sim signoff/bootstrap_switch.toml sfdr --corner CORNER --samples 0`, on the schematic netlist with `--schematic` and otherwise on the netlist that Magic extracts from the layout, after the width in `devices.toml` was changed and the schematic, netlist and layout were remade.
 
 | W of MS (um) | Netlist   | tt (dB) | ss_hot (dB) | ff_hot (dB) |
 |-------------:|-----------|--------:|------------:|------------:|
@@ -109,24 +111,55 @@ The width of MS was chosen with the sfdr bench. The table below gives it for thr
 |           16 | schematic |    70.8 |        73.9 |        72.4 |
 |           16 | extracted |    71.3 |        72.4 |        72.6 |
 
-A narrower switch loses the third harmonic of tracking at ss_hot, and a wider one loses the second harmonic of the hold edge at tt and ff_hot. At 12 um every corner clears the 72 dB row by at least 1.6 dB after extraction.
+A narrower switch loses the third harmonic of tracking at ss_hot, and a wider one loses the second harmonic of the hold edge at tt and ff_hot.
 
-The cell without CBL, as in commit 6b77b64, read 71.4 dB at tt, 66.7 dB at ss_hot and 68.4 dB at ff_hot in a run of `signoff run signoff/bootstrap_switch.toml`. With the kit's isolbox subcircuit of the CB well added to the extracted netlist of that run, the ss_hot deck read 71.9 dB. The junction capacitance of the CB well had been holding CB in the schematic, which still held the isolbox then, and Magic extracts no isolbox. CBL puts a drawn capacitance of the same order in its place.
+### 5.2 Isolated wells
 
-### 5.2 Sign-off figures
+Magic extracts no isolbox, so the netlist that signoff simulates holds neither well junction. Every bench that gates a row therefore runs in signoff's command form. `opahold bench` adds the two isolboxes that the kit's KLayout LVS deck finds in the layout (section 7) to the cell's subcircuit, and runs the bench deck on that netlist in ngspice. The table below gives the sfdr figure of the extracted cell with and without the wells. The two rows of the plain deck come from `signoff run signoff/bootstrap_switch.toml` at commits 6b77b64 and c44931b. The committed cell's row comes from the sign-off run of section 5.3. Every other row comes from `signoff sim signoff/bootstrap_switch.toml sfdr --samples 0` on a copy of the cell of commit 99ad19b with the sfdr bench of commit f73134c and the change named. For the command row without wells that copy had the wells step disabled. It equals the deck row above it to the last digit, so the command path itself changes nothing.
 
-The table below gives the figures of the committed cell from `signoff run signoff/bootstrap_switch.toml`, on the netlist extracted from the layout. The stress hazards are printed by the sfdr bench for the record and gate nothing.
+| MXP (um) | CBL | Bench   | Wells | tt (dB) | ss_hot (dB) | ff_hot (dB) |
+|---------:|-----|---------|-------|--------:|------------:|------------:|
+|       10 | no  | deck    | no    |    71.4 |        66.7 |        68.4 |
+|       10 | yes | deck    | no    |   74.92 |       73.58 |       75.03 |
+|       10 | yes | command | no    |   74.92 |       73.58 |       75.03 |
+|       10 | yes | command | yes   |   75.33 |       71.92 |       76.15 |
+|       10 | no  | command | yes   |   73.68 |       72.12 |       71.89 |
+|       20 | yes | command | yes   |   76.05 |       75.09 |       78.30 |
+|       20 | no  | command | yes   |   75.84 |       75.41 |       74.02 |
+|       30 | yes | command | yes   |   75.52 |       76.33 |       77.55 |
+
+With the wells, the cell as first drawn missed the row at ss_hot by 0.08 dB, with the third harmonic as the largest spur. The table below gives that corner after one change at a time, each from `signoff sim signoff/bootstrap_switch.toml sfdr --corner ss_hot --samples 0` on a copy as above.
+
+| Change                     | ss_hot (dB) |
+|----------------------------|------------:|
+| none                       |       71.92 |
+| MBT 1 um                   |       71.98 |
+| MBT 4 um                   |       71.85 |
+| MB 30 um, 3 fingers        |       71.62 |
+| MS 10 um                   |       72.51 |
+| MS 11 um                   |       72.22 |
+| MS 14 um                   |       71.41 |
+| CBOOT 33 um by 33 um       |       71.60 |
+| CBL 20 um by 20 um         |       71.04 |
+| MXP 20 um, 2 fingers       |       75.09 |
+| MXP 30 um, 3 fingers       |       76.33 |
+
+The spur grows with each change that adds charge at the hold edge, a wider MS or a larger CBOOT or CBL, and hardly moves with the bulk switch MBT or the input device MB. It falls by 3 dB to 4 dB once X rises faster. The likely mechanism is the gate pull-down: MR conducts fully only once X has risen from the input to VDD, so a slow rise of X makes the moment at which MS opens depend on the input. MXP was widened to 20 um, which leaves at least 3.1 dB of margin at every corner. With MS at 10 um the cell read 77.56 dB at tt and 76.89 dB at ff_hot, but only 72.51 dB at ss_hot, so the width of MS stays at 12 um.
+
+The wells raise the figure at tt and ff_hot, since the CB well's junction adds to the fixed capacitance on CB. CBL is no longer needed to meet the row. The committed cell without CBL reads 74.0 dB at ff_hot against 78.3 dB with it, so CBL stays for its margin at ff_hot. It no longer stands in for the well junction, which the benches now simulate.
+
+### 5.3 Sign-off figures
+
+The table below gives the figures of the committed cell from `signoff run signoff/bootstrap_switch.toml` at commit f73134c, on the netlist extracted from the layout with the wells added. The stress hazards are printed by the sfdr bench for the record and gate nothing.
 
 | Figure                        | tt      | ss_hot  | ff_hot  | Row             |
 |-------------------------------|--------:|--------:|--------:|-----------------|
-| `sfdr.sfdr_db`                | 74.92   | 73.58   | 75.03   | at least 72 dB  |
+| `sfdr.sfdr_db`                | 76.05   | 75.09   | 78.30   | at least 72 dB  |
 | largest spur                  | HD2     | HD3     | HD2     |                 |
-| `sfdr.ms_vgd_max_v`           | 3.06 V  | 2.94 V  | 3.09 V  |                 |
-| `sfdr.mp_vsd_max_v`           | 3.89 V  | 3.53 V  | 3.80 V  |                 |
+| `sfdr.ms_vgd_max_v`           | 3.10 V  | 2.95 V  | 3.12 V  |                 |
+| `sfdr.mp_vsd_max_v`           | 3.91 V  | 3.54 V  | 3.82 V  |                 |
 
-Over 20 fixed-seed mismatch samples at tt the sfdr bench read 74.78 dB to 75.08 dB, against the 72 dB of the sfdr_mc row. The cell measures 6483 um2 against 15000 um2. One run of the sfdr bench on the extracted cell at tt takes 47 s of wall time on one core, extraction included.
-
-The sfdr row catches a bootstrap capacitor that is too small. The planted fault `cboot_quarter_sfdr` cuts CBOOT to 15 um by 15 um in a copy of the project. In `signoff run signoff/bootstrap_switch.toml --only faults` the extracted copy read 63.0 dB at tt, 57.5 dB at ss_hot and 56.5 dB at ff_hot, and the row failed as it must. The same copy passed `signoff run signoff/bootstrap_switch.toml --only drc,lvs`, so the fault is seen by the bench alone.
+Over 20 fixed-seed mismatch samples at tt the sfdr bench read 75.97 dB to 76.09 dB, against the 72 dB of the sfdr_mc row. The cell measures 6514 um2 against 15000 um2. One run of the sfdr bench on the extracted cell at tt took 37 s of wall time on one core, extraction and wells included, in `taskset -c 7 signoff sim signoff/bootstrap_switch.toml sfdr --corner tt --samples 0`.
 
 ## 6 Layout
 
@@ -136,22 +169,23 @@ VOUT leaves MS straight upwards on Metal2, away from every other net, and a Meta
 
 ## 7 Open items
 
-The stress check is not yet written. The sfdr bench prints two hazards it sees for the record. The gate-drain voltage of MS (`sfdr.ms_vgd_max_v`) stays under the rating, at 2.94 V to 3.09 V, once MP was cut to 2 um. The voltage from CT to G (`sfdr.mp_vsd_max_v`), which MP sees from source to drain and MCH from drain to gate, reaches 3.89 V at tt. In a rerun of the tt deck of the sign-off run with G and CT saved, it peaks 0.41 ns after a track edge, where G is pulled to -0.56 V while CT still stands at VDD. At that edge MK pulls X down and CKB falls, and the charge that MR and MN release lands on G and N1. That undershoot has to be mended before the stress row can be met.
+The stress check is not yet written. The sfdr bench prints two hazards it sees for the record. The gate-drain voltage of MS (`sfdr.ms_vgd_max_v`) stays under the rating, at 2.95 V to 3.12 V, once MP was cut to 2 um. The voltage from CT to G (`sfdr.mp_vsd_max_v`), which MP sees from source to drain and MCH from drain to gate, reaches 3.91 V at tt. In a rerun of the tt deck of the sign-off run at commit c44931b with G and CT saved, it peaks 0.41 ns after a track edge, where G is pulled to -0.56 V while CT still stands at VDD. At that edge MK pulls X down and CKB falls, and the charge that MR and MN release lands on G and N1. That undershoot has to be mended before the stress row can be met.
 
-The junctions bench clocks the extracted cell with a full-scale sine and prints the largest forward bias of each well junction, read from node voltages after the first two periods. No row reads it yet, so `signoff run` does not run it. The table below gives the junctions that are forward-biased by more than 0.1 V at some corner, each figure from `signoff sim signoff/bootstrap_switch.toml junctions --corner CORNER --samples 0`.
+The junctions bench clocks the extracted cell, with its wells, with a full-scale sine and prints the largest forward bias of each well junction, read from node voltages after the first two periods. No row reads it yet, so `signoff run` does not run it. The table below gives the junctions that are forward-biased by more than 0.1 V at some corner, each figure from `signoff sim signoff/bootstrap_switch.toml junctions --samples 0` at commit f73134c.
 
 | Junction                                   | Figure                    | tt     | ss_hot | ff_hot |
 |--------------------------------------------|---------------------------|-------:|-------:|-------:|
-| p+ at VDD over the n-well NW               | `junctions.vdd_over_nw_v` | 0.31 V | 0.26 V | 0.33 V |
-| p+ at CT over the n-well NW                | `junctions.ct_over_nw_v`  | 0.30 V | 0.24 V | 0.25 V |
-| p+ of MP at G over its n-well CT           | `junctions.g_over_ct_v`   | 0.12 V | 0.11 V | 0.12 V |
-| p-well BW over its ring on VDD             | `junctions.bw_over_ring_v`| -0.10 V| 0.20 V | -0.10 V|
+| p+ at VDD over the n-well NW               | `junctions.vdd_over_nw_v` | 0.31 V | 0.25 V | 0.32 V |
+| p+ at CT over the n-well NW                | `junctions.ct_over_nw_v`  | 0.28 V | 0.23 V | 0.24 V |
+| p+ of MP at G over its n-well CT           | `junctions.g_over_ct_v`   | 0.15 V | 0.14 V | 0.15 V |
+| p-well BW over its ring on VDD             | `junctions.bw_over_ring_v`| -0.10 V| 0.19 V | -0.10 V|
 | p-well CB over its ring on VDD             | `junctions.cb_over_ring_v`| -0.10 V| 0.20 V | -0.10 V|
-| p-well BW over the n+ of VOUT              | `junctions.bw_over_vout_v`| 0.22 V | 0.29 V | 0.22 V |
-| p-well CB over the n+ of X                 | `junctions.cb_over_x_v`   | 0.19 V | 0.30 V | 0.18 V |
-| p-well CB over the n+ of N1                | `junctions.cb_over_n1_v`  | 1.27 V | 1.13 V | 1.15 V |
-| p-well CB over the n+ of G                 | `junctions.cb_over_g_v`   | 0.63 V | 0.56 V | 0.54 V |
+| p-well CB over the n+ of X                 | `junctions.cb_over_x_v`   | 0.18 V | 0.31 V | 0.17 V |
+| p-well CB over the n+ of N1                | `junctions.cb_over_n1_v`  | 1.23 V | 1.13 V | 1.13 V |
+| p-well CB over the n+ of G                 | `junctions.cb_over_g_v`   | 0.65 V | 0.57 V | 0.56 V |
 
-The selector leaves NW floating while CT and VDD are within a threshold of each other. The rings are forward-biased only when VIN at 3.2 V stands above a supply of 3.0 V. The n+ of N1 is worst at the hold edge, where MN pulls N1 down while MB still holds CB near the input. The n+ of G, the drain of MR, is worst at the track edge, where G undershoots VSS as described above. A row on the largest forward bias of any well junction belongs with the stress bench and is listed with the stress row in `signoff/pending`.
+The p-well BW stood up to 0.29 V above VOUT at ss_hot before the wells were simulated, and stays within 0.05 V of it with them.
+
+The selector leaves NW floating while CT and VDD are within a threshold of each other. The rings are forward-biased only when VIN at 3.2 V stands above a supply of 3.0 V. The n+ of N1 is worst at the hold edge, where MN pulls N1 down while MB still holds CB near the input. The n+ of G, the drain of MR, is worst at the track edge, where G undershoots VSS as described above. The junction_bias row, which judges these junctions in the stress bench, is listed in `signoff/pending` with the figure of N1.
 
 The kit's isolbox has no place in the LVS netlist. Magic extracts each isolated p-well as its own net, which LVS compares through the bulk of every device in it, but it extracts no isolbox device. The isolbox instances carry `lvs_ignore` in the schematic, and the junction diodes of the isolbox are therefore missing from both the LVS netlist and the extracted netlist.
