@@ -11,7 +11,7 @@ KLAYOUT    = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 # The post scripts of the benches run as python3, so the venv comes first.
 SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all venv test schematic netlist layout signoff clean
+.PHONY: all venv test schematic netlist layout klayout-lvs signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -51,6 +51,29 @@ netlist: schematic
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -r blocks/bootstrap_switch/layout/bootstrap_switch.py
+
+# ----------------------------------------------------------------------------
+# KLayout LVS of the isolboxes
+# ----------------------------------------------------------------------------
+
+LVS_DIR     := build/klayout_lvs
+LVS_LAYOUT  := build/gds/bootstrap_switch.gds
+LVS_NETLIST := build/netlist/bootstrap_switch_isolbox.spice
+KLAYOUT_LVS := $(VENV)/bin/python -m opahold.klayout_lvs
+
+klayout-lvs: venv
+	@for file in $(LVS_LAYOUT) $(LVS_NETLIST); do \
+	    [ -f $$file ] || { echo "klayout-lvs: no $$file; make netlist layout first" >&2; exit 1; }; \
+	done
+	rm -rf $(LVS_DIR)
+	mkdir -p $(LVS_DIR)
+	$(KLAYOUT_LVS) schematic $(LVS_NETLIST) $(LVS_DIR)/compare.spice
+	$(KLAYOUT_LVS) deck --layout $(LVS_LAYOUT) --schematic $(LVS_DIR)/compare.spice --folder $(LVS_DIR)
+	timeout 300 klayout -zz -r rules/lvs_isolbox.py -rd lvsdb=$(LVS_DIR)/bootstrap_switch.lvsdb \
+	    -rd output=$(LVS_DIR)/lvs_isolbox.txt >$(LVS_DIR)/reader.out 2>&1 \
+	    || { echo "klayout-lvs: rules/lvs_isolbox.py stopped with exit $$?; see $(LVS_DIR)/reader.out" >&2; exit 1; }
+	$(KLAYOUT_LVS) judge --netlist $(LVS_NETLIST) --log $(LVS_DIR)/bootstrap_switch.log \
+	    --reader $(LVS_DIR)/lvs_isolbox.txt --layout $(LVS_LAYOUT) --output $(LVS_DIR)/isolboxes.toml
 
 # ----------------------------------------------------------------------------
 # Sign-off
