@@ -17,7 +17,7 @@ SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 # Main job
 # ----------------------------------------------------------------------------
 
-all: venv netlist layout
+all: venv netlist layout klayout-lvs
 	$(SIGNOFF) sim $(CONFIG) sfdr --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
