@@ -130,7 +130,7 @@ The three repairs stand as follows.
    With a PATH of the system's own folders, ``python3`` is Python 3.13, and the venv of the first landing was built on it. The Makefile and the CI job now build the venv with ``python3.11``, stop with a message where it is missing, and the CI log prints the venv's Python version.
 
 4.2 The isolated wells in sign-off
-   signoff 1.6c refuses the kit's isolbox in the schematic netlist, so both isolboxes carry ``lvs_ignore``. The pending row ``opahold:switch:isolbox_lvs`` quotes the message. The kit's KLayout LVS deck stands in for the rings in CI (``make klayout-lvs``), and the wells step puts the drawn isolboxes into every simulated netlist. Both are covered by their tests and by the fault ``ring_tie_cut``.
+   signoff 1.6c refuses the kit's isolbox in the schematic netlist, so both isolboxes carry ``lvs_ignore``. The pending row ``opahold:switch:isolbox_lvs`` quotes the message. The kit's KLayout LVS deck stands in for the rings in CI (``make klayout-lvs``), and the wells step puts the drawn isolboxes into every simulated netlist. Both steps have their tests. The KLayout step also caught the planted fault ``ring_tie_cut`` in ``signoff run signoff/bootstrap_switch.toml --only faults`` at commit 540fc32.
 
 4.3 The junction rows
    The locked specification gained the rows junction_bias and junction_bias_power_up. Neither bench exists yet, so both are listed in ``signoff/pending``, the first with the figure of the junctions bench on the cell with its wells, 1.23 V of forward bias on the n+ of N1 at tt, a margin of -930 mV.

@@ -18,7 +18,7 @@ The project needs the tools in the table below on PATH.
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, models and rule decks |
 | `signoff` | sign-off of the block |
 
-Two commands cover normal work. `make` runs the main job on the embedded default. It builds the netlist and layout of the bootstrapped switch and prints the figures of the SFDR bench on the extracted cell at the typical corner. `make test` runs the tests. Both create the Python environment in `.venv` on first use.
+Two commands cover normal work. `make` runs the main job on the embedded default. It builds the netlist and layout of the bootstrapped switch, checks its isolated wells with the kit's KLayout LVS deck (`make klayout-lvs`) and prints the figures of the SFDR bench on the extracted cell at the typical corner. `make test` runs the tests. Both create the Python environment in `.venv` on first use.
 
 ## 3 Blocks
 
@@ -41,7 +41,7 @@ A missing or unreadable table, a NaN, a flat clock or too few held values stops 
 
 ## 5 Benches on the cell with its wells
 
-Magic extracts no isolbox, so the netlist that signoff hands a bench lacks the junctions of the isolated p-wells. Each bench that gates a row therefore runs in signoff's command form through `opahold bench DECK`. The command reads the drawn isolboxes that `make klayout-lvs` writes to `build/klayout_lvs/isolboxes.toml`, adds them to the cell's subcircuit in `$SIGNOFF_NETLIST`, copies the kit's `.spiceinit` into the run folder and runs the deck after the corner's header in ngspice. It prints the figures that the deck echoes. `opahold wells NETLIST OUTPUT` writes the netlist with the wells alone.
+Magic extracts no isolbox, so the netlist that signoff hands a bench lacks the junctions of the isolated p-wells. Each bench that gates a row therefore runs in signoff's command form through `opahold bench DECK`. The command reads the drawn isolboxes that `make klayout-lvs` writes to `build/klayout_lvs/isolboxes.toml` once the deck has matched the layout and found each ring on its net, adds them to the cell's subcircuit in `$SIGNOFF_NETLIST`, copies the kit's `.spiceinit` into the run folder and runs the deck after the corner's header in ngspice. It prints the figures that the deck echoes. `opahold wells NETLIST OUTPUT` writes the netlist with the wells alone.
 
 The step stops with a non-zero exit, and prints no figure, when the table is missing or garbled, when it was written for another layout than the one in `build/gds`, when a well, ring or substrate net is not in the cell's subcircuit, and when ngspice exits with an error or prints no figure.
 

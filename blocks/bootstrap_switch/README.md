@@ -115,7 +115,7 @@ A narrower switch loses the third harmonic of tracking at ss_hot, and a wider on
 
 ### 5.2 Isolated wells
 
-Magic extracts no isolbox, so the netlist that signoff simulates holds neither well junction. Every bench that gates a row therefore runs in signoff's command form. `opahold bench` adds the two isolboxes that the kit's KLayout LVS deck finds in the layout (section 7) to the cell's subcircuit, and runs the bench deck on that netlist in ngspice. The table below gives the sfdr figure of the extracted cell with and without the wells. The two rows of the plain deck come from `signoff run signoff/bootstrap_switch.toml` at commits 6b77b64 and c44931b. The committed cell's row comes from the sign-off run of section 5.3. Every other row comes from `signoff sim signoff/bootstrap_switch.toml sfdr --samples 0` on a copy of the cell of commit 99ad19b with the sfdr bench of commit f73134c and the change named. For the command row without wells that copy had the wells step disabled. It equals the deck row above it to the last digit, so the command path itself changes nothing.
+Magic extracts no isolbox, so the netlist that signoff simulates holds neither well junction. Every bench that gates a row therefore runs in signoff's command form. `opahold bench` adds the two isolboxes that the kit's KLayout LVS deck finds in the layout (section 6) to the cell's subcircuit, and runs the bench deck on that netlist in ngspice. The table below gives the sfdr figure of the extracted cell with and without the wells. The two rows of the plain deck come from `signoff run signoff/bootstrap_switch.toml` at commits 6b77b64 and c44931b. The committed cell's row comes from the sign-off run of section 5.3. Every other row comes from `signoff sim signoff/bootstrap_switch.toml sfdr --samples 0` on a copy of the cell of commit 99ad19b with the sfdr bench of commit f73134c and the change named. For the command row without wells that copy had the wells step disabled. It equals the deck row above it to the last digit, so the command path itself changes nothing.
 
 | MXP (um) | CBL | Bench   | Wells | tt (dB) | ss_hot (dB) | ff_hot (dB) |
 |---------:|-----|---------|-------|--------:|------------:|------------:|
@@ -161,11 +161,24 @@ The table below gives the figures of the committed cell from `signoff run signof
 
 Over 20 fixed-seed mismatch samples at tt the sfdr bench read 75.97 dB to 76.09 dB, against the 72 dB of the sfdr_mc row. The cell measures 6514 um2 against 15000 um2. One run of the sfdr bench on the extracted cell at tt took 37 s of wall time on one core, extraction and wells included, in `taskset -c 7 signoff sim signoff/bootstrap_switch.toml sfdr --corner tt --samples 0`.
 
+The sfdr row catches a bootstrap capacitor that is too small. The planted fault `cboot_quarter_sfdr` cuts CBOOT to 15 um by 15 um in a copy of the project. In `signoff run signoff/bootstrap_switch.toml --only faults` at commit 540fc32 the extracted copy with its wells read 65.9 dB at tt, 59.8 dB at ss_hot and 58.4 dB at ff_hot, and the row failed as it must.
+
 ## 6 Layout
 
 The layout is drawn by `layout/bootstrap_switch.py` from the kit's SG13_dev PCells and written to `build/gds/bootstrap_switch.gds`. It reads every width, length and finger count from `devices.toml`. The devices stand in one row above a channel of Metal3 buses, one for each net, and each terminal drops to its bus on a Metal2 stub. CBOOT and CBL sit at the right end over the channel. One guard ring of substrate ties encloses the whole cell, and every port and inner net is labelled on its bus.
 
 VOUT leaves MS straight upwards on Metal2, away from every other net, and a Metal1 shield on VSS runs over each gate finger of MS between its source and drain strips. The extracted coupling from VIN to VOUT is 0.008 fF, against the 0.12 fF that the droop row allows on 2 pF. In an extraction of the layout before the shield was drawn, the strips of MS alone coupled 0.51 fF.
+
+Magic extracts each isolated p-well as a net of its own, which its LVS compares through the bulk of every device in the well, but it extracts no isolbox. The isolbox instances therefore carry `lvs_ignore` in the netlist that Magic's LVS and the benches read, and `make klayout-lvs` checks them with the kit's KLayout LVS deck instead. The step writes a second netlist in which each isolbox is a diode line. The installed deck does not join the buried layer to its n-well ring, so the step moves the ring terminal of each isolbox onto a net of its own before the deck compares. `rules/lvs_isolbox.py` then reads the deck's database and takes as the ring's net the one net whose shapes reach the ring's region only from inside it, which is the tie of the ring. The step fails unless the deck matches, each isolbox of the schematic is drawn once, and its p-well, ring and substrate lie on the nets that the schematic gives. It writes the drawn area and perimeter of each isolbox to `build/klayout_lvs/isolboxes.toml` for the wells step.
+
+The table below gives the isolboxes that `make klayout-lvs` found in the layout at commit 21c49b1.
+
+| Isolbox | p-well | Ring | Substrate | Area (um2) | Perimeter (um) |
+|---------|--------|------|-----------|-----------:|---------------:|
+| DIS     | BW     | VDD  | VSS       |        224 |             60 |
+| DIB     | CB     | VDD  | VSS       |        320 |             72 |
+
+The planted fault `ring_tie_cut` removes the Metal2 stub that ties the ring of DIS to the VDD bus, in the layout only. In the fault run of section 5.3 the deck still matched, since each ring terminal stands on a net of its own, and `make klayout-lvs` stopped with "ring of DIS is tied to no net, the design gives VDD".
 
 ## 7 Open items
 
@@ -188,4 +201,4 @@ The p-well BW stood up to 0.29 V above VOUT at ss_hot before the wells were simu
 
 The selector leaves NW floating while CT and VDD are within a threshold of each other. The rings are forward-biased only when VIN at 3.2 V stands above a supply of 3.0 V. The n+ of N1 is worst at the hold edge, where MN pulls N1 down while MB still holds CB near the input. The n+ of G, the drain of MR, is worst at the track edge, where G undershoots VSS as described above. The junction_bias row, which judges these junctions in the stress bench, is listed in `signoff/pending` with the figure of N1.
 
-The kit's isolbox has no place in the LVS netlist. Magic extracts each isolated p-well as its own net, which LVS compares through the bulk of every device in it, but it extracts no isolbox device. The isolbox instances carry `lvs_ignore` in the schematic, and the junction diodes of the isolbox are therefore missing from both the LVS netlist and the extracted netlist.
+signoff 1.6c refuses the kit's isolbox in the schematic netlist, so signoff's own LVS does not judge the isolboxes. Until it can, `make klayout-lvs` stands in for it, and the pending row `opahold:switch:isolbox_lvs` keeps the item open.
