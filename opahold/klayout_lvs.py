@@ -9,8 +9,9 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from opahold import wells
 
 CELL         = "bootstrap_switch"
 RING_SUFFIX  = "_RING"
@@ -35,10 +36,7 @@ DECK_SWITCHES = {
     "implicit_nets":             "",
 }
 
-ISOLBOX_KEYS = {"name": str, "well": str, "ring": str, "substrate": str,
-                "area_um2": float, "perimeter_um": float}
 READER_KEYS  = ["device", "partner", "S", "I", "Bn", "a", "p", "ring"]
-SHA256       = re.compile(r"^[0-9a-f]{64}$")
 VERDICT      = re.compile(r"((?:INFO|ERROR) : (?:Congratulations! Netlists match\.|Netlists don't match))")
 MATCH        = "INFO : Congratulations! Netlists match."
 
@@ -406,38 +404,6 @@ def isolbox_table(cell, layout, digest, pairs):
     return "\n".join(lines) + "\n"
 
 
-def read_isolboxes(path, nets=None):
-    """The isolboxes of isolboxes.toml; with nets given, each net must be one of them."""
-    text = read_text(path, "drawn isolboxes")
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise KlayoutLvsError(f"{path}: {error}") from None
-    for key in ("cell", "layout", "sha256"):
-        if not isinstance(table.get(key), str):
-            raise KlayoutLvsError(f"{path}: no {key}")
-    if not SHA256.match(table["sha256"]):
-        raise KlayoutLvsError(f"{path}: sha256 is not 64 hex digits")
-    boxes = table.get("isolbox")
-    if not isinstance(boxes, list) or not boxes:
-        raise KlayoutLvsError(f"{path}: no [[isolbox]] table")
-
-    known = None if nets is None else {net.upper() for net in nets}
-    for index, box in enumerate(boxes, 1):
-        label = box.get("name", f"number {index}") if isinstance(box, dict) else f"number {index}"
-        for key, kind in ISOLBOX_KEYS.items():
-            if not isinstance(box.get(key), kind):
-                raise KlayoutLvsError(f"{path}: isolbox {label} has no {key}")
-        extra = sorted(set(box) - set(ISOLBOX_KEYS))
-        if extra:
-            raise KlayoutLvsError(f"{path}: isolbox {label} has the unknown key {extra[0]}")
-        if known is not None:
-            for key in ("well", "ring", "substrate"):
-                if box[key].upper() not in known:
-                    raise KlayoutLvsError(f"{path}: {key} net {box[key]} of isolbox {label} is not a known net")
-    return table
-
-
 # ============================================================================
 # Command line
 # ============================================================================
@@ -465,7 +431,10 @@ def write_judgement(arguments):
 
     table = isolbox_table(arguments.cell, arguments.layout, sha256_of(arguments.layout), pairs)
     Path(arguments.output).write_text(table)
-    read_isolboxes(arguments.output)
+    try:
+        wells.read_table(arguments.output)
+    except wells.WellsError as error:
+        raise KlayoutLvsError(str(error)) from None
     for box, item in pairs:
         print(f"{PREFIX}: {box.name} p-well {item.well}, ring {item.rings[0]}, "
               f"substrate {item.substrate}, {item.area:g} um2, {item.perimeter:g} um")

@@ -11,6 +11,8 @@ import pytest
 from opahold import bench
 from opahold.bench import BenchError
 
+CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
+
 # ----------------------------------------------------------------------------
 # Stand-in for what signoff hands a command
 # ----------------------------------------------------------------------------
@@ -19,26 +21,6 @@ HEADER = """* tt
 .lib cornerDIO.lib dio_tt
 .temp 27
 .param vdd=3.3
-"""
-
-CELL = """* a cell whose well, ring and substrate are its ports
-.subckt wells_cell W R S
-C1 W R 1f
-C2 R S 1f
-.ends wells_cell
-"""
-
-TABLE = """cell   = "wells_cell"
-layout = "layout.gds"
-sha256 = "{digest}"
-
-[[isolbox]]
-name         = "D1"
-well         = "W"
-ring         = "R"
-substrate    = "S"
-area_um2     = 224.0
-perimeter_um = 60.0
 """
 
 # The well at 1 V under a ring at VDD: the ring source delivers only the
@@ -61,10 +43,10 @@ def setting(tmp_path):
     run = tmp_path / "run"
     run.mkdir()
     (tmp_path / "header.spice").write_text(HEADER)
-    (tmp_path / "cells.spice").write_text(CELL)
+    (tmp_path / "cells.spice").write_text((CASES / "wells_cell.spice").read_text())
     (tmp_path / "layout.gds").write_bytes(b"drawn cell")
     digest = hashlib.sha256(b"drawn cell").hexdigest()
-    (tmp_path / "isolboxes.toml").write_text(TABLE.format(digest=digest))
+    (tmp_path / "isolboxes.toml").write_text((CASES / "wells_cell.toml").read_text().replace("SHA256", digest))
     variables = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                      SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
     assert variables.get("PDK_ROOT"), "PDK_ROOT is not set"

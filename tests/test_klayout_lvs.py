@@ -4,14 +4,15 @@
 
 import hashlib
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from opahold import klayout_lvs
+from opahold import klayout_lvs, wells
 from opahold.klayout_lvs import (MATCH, Isolbox, KlayoutLvsError, compare_schematic, deck_verdict,
-                                 design_isolboxes, judge, parse_reader, read_isolboxes, run_deck)
+                                 design_isolboxes, judge, parse_reader, run_deck)
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "klayout_lvs"
@@ -181,7 +182,7 @@ substrate    = "VSS"
 area_um2     = 224.0
 perimeter_um = 60.0
 """
-    assert len(read_isolboxes(output, nets=["VDD", "VSS", "BW", "CB"])["isolbox"]) == 2
+    assert [box.name for box in wells.read_table(output).isolboxes] == ["DIB", "DIS"]
 
 
 def test_judge_step_writes_no_table_on_a_failure(tmp_path):
@@ -196,25 +197,26 @@ def test_judge_step_writes_no_table_on_a_failure(tmp_path):
 
 def test_isolbox_table_with_an_unknown_net_fails(tmp_path):
     _, _, output = judge_step(tmp_path, CASES / "reader_match.txt")
-    with pytest.raises(KlayoutLvsError, match=r"isolboxes\.toml: well net CB of isolbox DIB is not a known net"):
-        read_isolboxes(output, nets=["VDD", "VSS", "BW"])
+    text = re.sub(r"\bCB\b", "CBX", case("isolbox_netlist.spice"))
+    with pytest.raises(wells.WellsError, match="the well net CB of isolbox DIB is not in .subckt bootstrap_switch"):
+        wells.add_wells(text, wells.read_table(output))
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace('ring         = "VDD"\n', "", 1), "isolbox DIB has no ring"),
-    (lambda text: text.replace("area_um2     = 320.0", "area_um2     = 320,0"), "isolboxes.toml: "),
-    (lambda text: text.split("\n[[isolbox]]")[0], "no \\[\\[isolbox\\]\\] table"),
+    (lambda text: text.replace('ring         = "VDD"\n', "", 1), "isolbox 1 lacks or garbles 'ring'"),
+    (lambda text: text.replace("area_um2     = 320.0", "area_um2     = 320,0"), "isolboxes.toml cannot be read"),
+    (lambda text: text.split("\n[[isolbox]]")[0], "lists no isolbox"),
 ])
 def test_isolbox_table_that_is_garbled_fails(tmp_path, edit, message):
     _, _, output = judge_step(tmp_path, CASES / "reader_match.txt")
     output.write_text(edit(output.read_text()))
-    with pytest.raises(KlayoutLvsError, match=message):
-        read_isolboxes(output)
+    with pytest.raises(wells.WellsError, match=message):
+        wells.read_table(output)
 
 
 def test_isolbox_table_that_is_missing_fails(tmp_path):
-    with pytest.raises(KlayoutLvsError, match=r"isolboxes\.toml: no such file"):
-        read_isolboxes(tmp_path / "isolboxes.toml")
+    with pytest.raises(wells.WellsError, match=r"isolboxes\.toml does not exist"):
+        wells.read_table(tmp_path / "isolboxes.toml")
 
 
 # ----------------------------------------------------------------------------

@@ -158,26 +158,6 @@ def test_command_writes_netlist_and_fails_cleanly(tmp_path, capsys, monkeypatch)
 # The p-well is the anode of the kit's well diode and the ring its cathode.
 # With the well 0.7 V above the ring, microamperes flow; with the ring 0.7 V
 # above the well, only leakage. Swapped pins give the reverse.
-PIN_CELL = """* a cell whose well, ring and substrate are its ports
-.subckt wells_cell W R S
-C1 W R 1f
-C2 R S 1f
-.ends wells_cell
-"""
-
-PIN_TABLE = """cell   = "wells_cell"
-layout = "layout.gds"
-sha256 = "SHA256"
-
-[[isolbox]]
-name         = "D1"
-well         = "W"
-ring         = "R"
-substrate    = "S"
-area_um2     = 224.0
-perimeter_um = 60.0
-"""
-
 PIN_DECK = """* isolbox pins
 .lib cornerDIO.lib dio_tt
 .include cell.spice
@@ -203,8 +183,8 @@ def test_well_pins_in_kit_order(tmp_path):
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
     shutil.copy(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
-    (tmp_path / "plain.spice").write_text(PIN_CELL)
-    write_wells(tmp_path / "plain.spice", table_in(tmp_path, PIN_TABLE), tmp_path / "cell.spice", tmp_path)
+    (tmp_path / "plain.spice").write_text((CASES / "wells_cell.spice").read_text())
+    write_wells(tmp_path / "plain.spice", table_in(tmp_path, (CASES / "wells_cell.toml").read_text()), tmp_path / "cell.spice", tmp_path)
     (tmp_path / "pins.sp").write_text(PIN_DECK)
 
     run = subprocess.run(["ngspice", "-b", "pins.sp"], cwd=tmp_path, capture_output=True, text=True,
