@@ -2,24 +2,12 @@
 # bench.py    runs a bench deck on the netlist with wells
 # ----------------------------------------------------------------------------
 
-import math
 import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
-from opahold import wells
+from opahold import spice, wells
 
-KIT             = "ihp-sg13g2"
-SPICEINIT       = Path("libs.tech") / "ngspice" / ".spiceinit"
-RUN_DECK        = "run.sp"
-RUN_LOG         = "run.log"
-CELL_NETLIST    = "cell_wells.spice"
-LOG_TAIL        = 20
-
-FIGURE  = re.compile(r"^\s*([A-Za-z_]\w*) = (\S+)\s*$")
-FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*simulation\(s\) aborted|.*timestep too small)", re.IGNORECASE)
+CELL_NETLIST = "cell_wells.spice"
 
 
 class BenchError(Exception):
@@ -27,7 +15,7 @@ class BenchError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Deck and figures
+# Deck
 # ----------------------------------------------------------------------------
 
 def compose(deck_text, header, netlist):
@@ -36,31 +24,6 @@ def compose(deck_text, header, netlist):
     if not title.strip():
         raise BenchError("the deck has no title line")
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
-
-
-def figures(log):
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"the figure {name} reads '{text}', which is no number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"the figure {name} is {text}")
-        found[name] = value
-    return found
-
-
-def failures(log):
-    return [line.strip() for line in log.splitlines() if FAILURE.match(line)]
-
-
-def tail(log):
-    return "\n".join(log.splitlines()[-LOG_TAIL:])
 
 
 # ----------------------------------------------------------------------------
@@ -78,8 +41,6 @@ def environment(variables):
 def run(deck, table_path, variables=None, root="."):
     variables = dict(os.environ if variables is None else variables)
     folder, header, netlist = environment(variables)
-    if shutil.which("ngspice", path=variables.get("PATH")) is None:
-        raise BenchError("ngspice is not on PATH")
     try:
         deck_text = Path(deck).read_text()
     except FileNotFoundError:
@@ -87,24 +48,8 @@ def run(deck, table_path, variables=None, root="."):
 
     table = wells.write_wells(netlist, table_path, folder / CELL_NETLIST, root)
 
-    spiceinit = Path(variables["PDK_ROOT"]) / KIT / SPICEINIT
-    if not spiceinit.is_file():
-        raise BenchError(f"the kit has no {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / RUN_DECK).write_text(compose(deck_text, header, CELL_NETLIST))
-
-    variables.update(PDK=KIT, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", RUN_DECK], cwd=folder, env=variables,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / RUN_LOG).write_text(log)
-
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck}:\n{tail(log)}")
-    errors = failures(log)
-    if errors:
-        raise BenchError(f"ngspice reported '{errors[0]}' on {deck}:\n{tail(log)}")
-    found = figures(result.stdout)
-    if not found:
-        raise BenchError(f"ngspice printed no figure on {deck}:\n{tail(log)}")
-    return table, found
+    try:
+        done = spice.run(compose(deck_text, header, CELL_NETLIST), folder, variables, seed=None)
+    except spice.SpiceError as error:
+        raise BenchError(f"{deck}: {error}") from None
+    return table, done.figures

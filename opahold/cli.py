@@ -5,9 +5,9 @@
 import argparse
 import sys
 
-from opahold import bench, sfdr, wells
+from opahold import bench, sfdr, spice, wells
 
-ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError)
+ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, spice.SpiceError)
 WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
 
 

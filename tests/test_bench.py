@@ -68,17 +68,6 @@ def test_compose_puts_includes_under_the_title():
     assert text.split("\n")[:4] == ["* title", ".include /run/header.spice", ".include cell.spice", "X1 a b cell"]
 
 
-def test_figures_read_from_echo_lines():
-    log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nsfdr_db = 75.33\nspur_bin = 2\n"
-    assert bench.figures(log) == {"sfdr_db": 75.33, "spur_bin": 2.0}
-
-
-@pytest.mark.parametrize("line, message", [("sfdr_db = nan", "is nan"), ("sfdr_db = high", "no number")])
-def test_unreadable_figure_fails(line, message):
-    with pytest.raises(BenchError, match=message):
-        bench.figures(line)
-
-
 # ----------------------------------------------------------------------------
 # Runs in ngspice
 # ----------------------------------------------------------------------------
