@@ -5,9 +5,9 @@
 import argparse
 import sys
 
-from opahold import bench, sfdr, wells
+from opahold import bench, kit, sfdr, wells
 
-ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError)
+ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, kit.KitError)
 WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
 
 
@@ -25,6 +25,10 @@ def _bench(arguments):
     _, found = bench.run(arguments.deck, arguments.wells)
     for name, value in found.items():
         print(f"{name} = {value:.10g}")
+
+
+def _kit(arguments):
+    print(kit.report(arguments.kit))
 
 
 def parser():
@@ -49,6 +53,10 @@ def parser():
     run.add_argument("deck", metavar="DECK", help="ngspice deck with a title line, instantiating the cell")
     run.add_argument("--wells", default=WELLS_TABLE, help=table_help)
     run.set_defaults(action=_bench)
+
+    facts = commands.add_parser("kit", help="print the ratings, geometry, MIM density and corners read from the kit")
+    facts.add_argument("--kit", default=kit.KIT, help="kit folder under $PDK_ROOT (default %(default)s)")
+    facts.set_defaults(action=_kit)
     return top
 
 
