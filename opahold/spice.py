@@ -11,8 +11,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-KIT        = "ihp-sg13g2"
-SPICEINIT  = Path("libs.tech") / "ngspice" / ".spiceinit"
+from opahold import kit
+
 RUN_DECK   = "run.sp"
 RUN_LOG    = "run.log"
 LOG_TAIL   = 20
@@ -74,16 +74,17 @@ def prepare(folder, variables=None):
         raise SpiceError("PDK_ROOT is not set")
     if shutil.which("ngspice", path=variables.get("PATH")) is None:
         raise SpiceError("ngspice is not on PATH")
-    spiceinit = Path(variables["PDK_ROOT"]) / KIT / SPICEINIT
-    if not spiceinit.is_file():
-        raise SpiceError(f"the kit has no {spiceinit}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        variables.update(kit.prepare_run(folder, root=variables["PDK_ROOT"]))
+    except kit.KitError as error:
+        raise SpiceError(str(error)) from None
 
     # A deck may leave out num_threads, and ngspice would then take every
     # core, so the copy of the kit's init sets one thread for the run.
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-    variables.update(PDK=KIT, SPICE_USERINIT_DIR=str(folder))
+    with open(folder / ".spiceinit", "a") as stream:
+        stream.write("\nset num_threads=1\n")
     return variables
 
 
