@@ -1,0 +1,576 @@
+# ----------------------------------------------------------------------------
+# stress.py    terminal stress of MOS devices and wells over a transient
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+FILTER_S            = 50e-12
+LENGTH_TOLERANCE_UM = 1e-3
+BLOCK               = 32768
+
+NMOS                = "sg13_hv_nmos"
+PMOS                = "sg13_hv_pmos"
+ISOLBOX             = "isolbox"
+POLARITY            = {NMOS: "n", PMOS: "p", "sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+NODE_COUNT          = {"c": 2, "r": 2, "d": 2, "l": 2, "q": 3}
+CARD_KEYS           = ("VGS_MAX", "VGD_MAX", "VGB_MAX", "VDS_MAX", "VDB_MAX", "VSB_MAX")
+
+SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", re.IGNORECASE)
+
+
+class StressError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name:      str
+    model:     str
+    drain:     str
+    gate:      str
+    source:    str
+    bulk:      str
+    width_um:  float
+    length_um: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Isolbox:
+    name:      str
+    well:      str
+    ring:      str
+    substrate: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Pair:
+    device:   str
+    name:     str
+    first:    str
+    second:   str
+    absolute: bool
+    limit_v:  float
+
+
+@dataclasses.dataclass(frozen=True)
+class Worst:
+    device:  str
+    pair:    str
+    nets:    tuple
+    level_v: float
+    limit_v: float
+    time_s:  float
+
+    @property
+    def margin_mv(self):
+        return (self.limit_v - self.level_v) * 1e3
+
+    def note(self, reading, against="against"):
+        first, second = self.nets
+        return (f"stress: worst {self.pair} of {self.device} ({first} to {second}) {self.level_v:.3f} V "
+                f"at {self.time_s * 1e6:.4f} us, {reading}, {against} {self.limit_v:.3f} V")
+
+
+@dataclasses.dataclass(frozen=True)
+class StressResult:
+    margin_mv:          float
+    peak_margin_mv:     float
+    soa_card_margin_mv: float
+    worst:              Worst
+    peak_worst:         Worst
+    soa_card_worst:     Worst
+
+    def lines(self):
+        return "\n".join([f"margin_mv = {self.margin_mv:.3f}",
+                          f"peak_margin_mv = {self.peak_margin_mv:.3f}",
+                          f"soa_card_margin_mv = {self.soa_card_margin_mv:.3f}"])
+
+    def notes(self):
+        return "\n".join([self.worst.note("filtered"),
+                          self.peak_worst.note("unfiltered"),
+                          self.soa_card_worst.note("filtered", "against the model card's")])
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def spice_number(text):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"{text} is not a number")
+    value, suffix = match.groups()
+    return float(value) * (SCALE[suffix.lower()] if suffix else 1.0)
+
+
+def logical_lines(text):
+    """Element lines with continuations joined, each with its first line number."""
+    lines = []
+    for number, line in enumerate(text.split("\n"), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1][1] += " " + stripped[1:]
+        else:
+            lines.append([number, stripped])
+    return lines
+
+
+def cell_span(lines, cell, source):
+    start = None
+    for index, (number, line) in enumerate(lines):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if start is None:
+            if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
+                start = index
+        elif keyword == ".ends":
+            return start, index
+        elif keyword == ".subckt":
+            break
+    if start is None:
+        raise StressError(f"{source} holds no .subckt {cell}")
+    raise StressError(f"the .subckt {cell} of {source} has no .ends")
+
+
+def mos_device(name, nodes, model, parameters, where):
+    if len(nodes) != 4:
+        raise StressError(f"{where}: the MOS {name} has {len(nodes)} nodes, not drain, gate, source and bulk")
+    sizes = {}
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise StressError(f"{where}: the MOS {name} has no {key}=")
+        try:
+            sizes[key] = spice_number(parameters[key]) * 1e6
+        except ValueError:
+            raise StressError(f"{where}: {key}={parameters[key]} of {name} is not a number") from None
+    drain, gate, source, bulk = nodes
+    return Device(name, model, drain, gate, source, bulk, width_um=sizes["w"], length_um=sizes["l"])
+
+
+def cell_elements(text, cell, source="netlist"):
+    """MOS devices and isolboxes of the flat .subckt cell."""
+    lines = logical_lines(text)
+    start, end = cell_span(lines, cell, source)
+
+    transistors, wells, names = [], [], set()
+    for number, line in lines[start + 1:end]:
+        if line.startswith("."):
+            continue
+        where = f"{source} line {number}"
+        tokens = re.sub(r"\s*=\s*", "=", line).split()
+        name = tokens[0]
+        if name.lower() in names:
+            raise StressError(f"{where}: a second element named {name}")
+        names.add(name.lower())
+        letter = name[0].lower()
+
+        if letter in "xm":
+            plain = [token for token in tokens[1:] if "=" not in token]
+            if len(plain) < 2:
+                raise StressError(f"{where}: an instance without nodes: {line[:80]}")
+            nodes, model = plain[:-1], plain[-1].lower()
+            parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+            parameters = {key.lower(): value for key, value in parameters.items()}
+            if letter == "m" or model in POLARITY:
+                transistors.append(mos_device(name, nodes, model, parameters, where))
+            elif model == ISOLBOX:
+                if len(nodes) != 3:
+                    raise StressError(f"{where}: the isolbox {name} has {len(nodes)} nodes, "
+                                      "not p-well, n-ring and substrate")
+                wells.append(Isolbox(name, *nodes))
+            continue
+
+        count = NODE_COUNT.get(letter)
+        if count is None:
+            raise StressError(f"{where}: not an element the stress check reads: {line[:80]}")
+        if len(tokens) < count + 2:
+            raise StressError(f"{where}: too few nodes for a {letter.upper()} element: {line[:80]}")
+    return transistors, wells
+
+
+def devices(text, cell, source="netlist"):
+    return cell_elements(text, cell, source)[0]
+
+
+def isolboxes(text, cell, source="netlist"):
+    return cell_elements(text, cell, source)[1]
+
+
+# ----------------------------------------------------------------------------
+# Waveform table
+# ----------------------------------------------------------------------------
+
+def read_waveform(path):
+    """Time and node voltages of an ngspice wrdata table with one time column."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise StressError(f"{path} does not exist") from None
+    except OSError as error:
+        raise StressError(f"{path} cannot be read: {error.strerror}") from None
+    if not text.strip():
+        raise StressError(f"{path} is empty")
+
+    lines = text.rstrip().split("\n")
+    names = lines[0].split()
+    if not names or names[0].lower() != "time":
+        raise StressError(f"{path}:1 is no header starting with time; write it with wr_vecnames and wr_singlescale")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise StressError(f"{path}:1 names {', '.join(repeated)} more than once")
+    if len(lines) < 3:
+        raise StressError(f"{path} holds {len(lines) - 1} rows, fewer than 2")
+
+    rows = [line.split() for line in lines[1:]]
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != len(names):
+            raise StressError(f"{path}:{number} has {len(fields)} columns, not the {len(names)} of the header")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        for number, fields in enumerate(rows, start=2):
+            try:
+                [float(field) for field in fields]
+            except ValueError:
+                raise StressError(f"{path}:{number} is not numeric: {lines[number - 1].strip()[:80]}") from None
+        raise
+    bad = np.flatnonzero(~np.all(np.isfinite(table), axis=1))
+    if bad.size:
+        raise StressError(f"{path}:{bad[0] + 2} holds a NaN or an infinity")
+
+    # An exactly repeated time is kept with both of its rows, as a step at
+    # that instant. ngspice prints nine digits, so two points closer than that
+    # at a breakpoint can share a time and still differ, and both values must
+    # stay in the peak.
+    backwards = np.flatnonzero(np.diff(table[:, 0]) < 0)
+    if backwards.size:
+        raise StressError(f"{path}:{backwards[0] + 3} steps back in time, so it holds more than one analysis")
+
+    columns = np.ascontiguousarray(table.T)
+    return columns[0], {name: columns[index] for index, name in enumerate(names[1:], start=1)}
+
+
+# ----------------------------------------------------------------------------
+# Filter window
+# ----------------------------------------------------------------------------
+
+class Window:
+    """Highest level that a piecewise linear value holds for a whole window.
+
+    The window starts are split at every time point and every time point less
+    the window length. Between two neighbouring splits each end of the window
+    stays on one segment and the time points inside stay the same, so the
+    lower end is the smaller of two lines, capped by a fixed minimum, and its
+    highest value lies at a split or where the two lines cross.
+    """
+
+    def __init__(self, time, length):
+        count = time.size
+        last = time[-1] - length
+        starts = np.unique(np.clip(np.concatenate([time, time - length]), time[0], last))
+        left, right = starts[:-1], starts[1:]
+        middle = (left + right) / 2
+
+        # Segments of zero length come from a repeated time and hold no line.
+        rising = np.flatnonzero(np.diff(time) > 0)
+        head = np.clip(np.searchsorted(time, middle, "right") - 1, rising[0], rising[-1])
+        tail = np.clip(np.searchsorted(time, middle + length, "right") - 1, rising[0], rising[-1])
+        head_span = time[head + 1] - time[head]
+        tail_span = time[tail + 1] - time[tail]
+
+        self.left, self.width = left, right - left
+        self.head, self.tail = head, tail
+        self.head_left = (left - time[head]) / head_span
+        self.head_right = (right - time[head]) / head_span
+        self.tail_left = (left + length - time[tail]) / tail_span
+        self.tail_right = (right + length - time[tail]) / tail_span
+
+        # Minimum over the time points inside, from a table of minima over
+        # runs of 2**level points.
+        inside = tail - head
+        self.has_inside = inside > 0
+        low = head[self.has_inside] + 1
+        runs = inside[self.has_inside]
+        level = (np.frexp(runs)[1] - 1).astype(np.int64)
+        self.levels = int(level.max()) + 1 if runs.size else 1
+        self.count = count
+        self.first_run = level * count + low
+        self.second_run = level * count + low + runs - (1 << level)
+
+    def minima(self, values):
+        table = np.full((self.levels, self.count), np.inf)
+        table[0] = values
+        for level in range(1, self.levels):
+            half = 1 << (level - 1)
+            size = self.count - (1 << level) + 1
+            table[level, :size] = np.minimum(table[level - 1, :size], table[level - 1, half:half + size])
+        flat = table.ravel()
+        inside = np.full(self.left.size, np.inf)
+        inside[self.has_inside] = np.minimum(flat[self.first_run], flat[self.second_run])
+        return inside
+
+    def lines(self, values, change, part):
+        """Window start and end values at both splits of each stretch."""
+        head, tail = self.head[part], self.tail[part]
+        head_value, head_change = values[head], change[head]
+        tail_value, tail_change = values[tail], change[tail]
+        return (head_value + head_change * self.head_left[part], head_value + head_change * self.head_right[part],
+                tail_value + tail_change * self.tail_left[part], tail_value + tail_change * self.tail_right[part])
+
+    @staticmethod
+    def ends(p0, p1, q0, q1):
+        """Highest lower end over each stretch of starts."""
+        # Where the ends cross, both lie at (p1 d0 - p0 d1) / (d0 - d1).
+        d0, d1 = p0 - q0, p1 - q1
+        with np.errstate(divide="ignore", invalid="ignore"):
+            return np.where(d0 * d1 < 0, (p1 * d0 - p0 * d1) / (d0 - d1),
+                            np.maximum(np.minimum(p0, q0), np.minimum(p1, q1)))
+
+    def level(self, values):
+        """Filtered level and the start of the first window that holds it."""
+        change = np.diff(values)
+        inside = self.minima(values)
+
+        # Take the starts in blocks, which keeps the temporaries in cache and
+        # runs about four times faster than whole arrays of 150000 points.
+        level, best = -math.inf, 0
+        for first in range(0, self.left.size, BLOCK):
+            part = slice(first, first + BLOCK)
+            lowest = np.minimum(self.ends(*self.lines(values, change, part)), inside[part])
+            index = int(np.argmax(lowest))
+            if lowest[index] > level:
+                level, best = float(lowest[index]), first + index
+        return level, self.start(values, change, best, level)
+
+    def start(self, values, change, best, level):
+        p0, p1, q0, q1 = (float(line[0]) for line in self.lines(values, change, slice(best, best + 1)))
+        d0, d1 = p0 - q0, p1 - q1
+        if d0 * d1 < 0:
+            share = d0 / (d0 - d1)
+        else:
+            share = 1.0 if min(p1, q1) > min(p0, q0) else 0.0
+
+        # Where the points inside cap the level, the stretch starts once both
+        # ends have risen to that cap.
+        if level < min(p0 + (p1 - p0) * share, q0 + (q1 - q0) * share):
+            earliest = 0.0
+            for low, high in ((p0, p1), (q0, q1)):
+                if low < level:
+                    earliest = max(earliest, (level - low) / (high - low))
+            share = min(earliest, share)
+        return float(self.left[best] + self.width[best] * share)
+
+
+# ----------------------------------------------------------------------------
+# Pairs of nets
+# ----------------------------------------------------------------------------
+
+def check_devices(devices, isolboxes, ratings):
+    if not devices:
+        raise StressError("the cell holds no MOS device, so there is no stress to check")
+    problems = []
+    for device in devices:
+        rating = ratings.get(device.model)
+        if rating is None:
+            problems.append(f"{device.name} is a {device.model}, which has no rating")
+            continue
+        if device.model not in POLARITY:
+            problems.append(f"{device.name} is a {device.model}, which is neither an nmos nor a pmos of the kit")
+        if device.length_um < rating.min_length_um - LENGTH_TOLERANCE_UM:
+            problems.append(f"{device.name} has L = {device.length_um:g} um, shorter than the "
+                            f"{rating.min_length_um:g} um at which {device.model} is rated")
+    for model in sorted({device.model for device in devices if device.model in ratings}):
+        missing = [key for key in CARD_KEYS if key not in ratings[model].soa]
+        if missing:
+            problems.append(f"the rating of {model} lacks the model card's {', '.join(missing)}")
+    if isolboxes:
+        problems += [f"the isolbox junctions need the {model} rating, which is missing"
+                     for model in (NMOS, PMOS) if model not in ratings]
+    if problems:
+        raise StressError("; ".join(problems))
+
+
+def device_pairs(device, rating, substrate):
+    drain, gate, source, bulk = device.drain, device.gate, device.source, device.bulk
+    oxide, junction = rating.gate_oxide_v, rating.junction_v
+
+    def pair(name, first, second, absolute, limit):
+        return Pair(device.name, name, first, second, absolute, limit)
+
+    rated = [pair("VGS", gate, source, True, oxide),
+             pair("VGD", gate, drain,  True, oxide),
+             pair("VGB", gate, bulk,   True, oxide),
+             pair("VDS", drain, source, True, rating.drain_source_v)]
+    if POLARITY[device.model] == "n":
+        rated += [pair("VDB", drain, bulk,  False, junction),
+                  pair("VSB", source, bulk, False, junction)]
+    else:
+        rated += [pair("VBD", bulk, drain,  False, junction),
+                  pair("VBS", bulk, source, False, junction),
+                  pair("well-substrate", bulk, substrate, False, junction)]
+
+    soa = rating.soa
+    card = [pair("VGS", gate, source,  True, soa["VGS_MAX"]),
+            pair("VGD", gate, drain,   True, soa["VGD_MAX"]),
+            pair("VGB", gate, bulk,    True, soa["VGB_MAX"]),
+            pair("VDS", drain, source, True, soa["VDS_MAX"]),
+            pair("VDB", drain, bulk,   True, soa["VDB_MAX"]),
+            pair("VSB", source, bulk,  True, soa["VSB_MAX"])]
+    return rated, card
+
+
+def well_pairs(isolbox, ratings):
+    # Both ring junctions are held to the smaller of the nmos and pmos
+    # junction ratings, which is the safe side for either of them.
+    junction = min(ratings[NMOS].junction_v, ratings[PMOS].junction_v)
+    return [Pair(isolbox.name, "ring-well", isolbox.ring, isolbox.well, False, junction),
+            Pair(isolbox.name, "ring-substrate", isolbox.ring, isolbox.substrate, False, junction)]
+
+
+def node_voltages(pairs, voltage_of, time):
+    voltages = {}
+    for pair in pairs:
+        for net in (pair.first, pair.second):
+            key = net.lower()
+            if key in voltages:
+                continue
+            try:
+                values = voltage_of(net)
+            except (LookupError, ValueError) as error:
+                raise StressError(f"the net {net} of {pair.device} has no voltage: {error}") from None
+            values = np.asarray(values, dtype=float)
+            if values.shape != time.shape:
+                raise StressError(f"the net {net} of {pair.device} has {values.size} values "
+                                  f"on a grid of {time.size} time points")
+            if not np.all(np.isfinite(values)):
+                raise StressError(f"the net {net} of {pair.device} holds a NaN or an infinity")
+            voltages[key] = values
+    return voltages
+
+
+def time_grid(time, filter_s):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise StressError(f"the time grid must be one row of at least 2 points, not of shape {time.shape}")
+    if not np.all(np.isfinite(time)):
+        raise StressError("the time grid holds a NaN or an infinity")
+    if np.any(np.diff(time) < 0):
+        raise StressError("the time grid steps back in time")
+    if not filter_s > 0:
+        raise StressError(f"the filter length {filter_s} s is not positive")
+    if time[-1] - time[0] <= filter_s:
+        raise StressError(f"the waveform spans {(time[-1] - time[0]) * 1e12:g} ps, "
+                          f"no more than the {filter_s * 1e12:g} ps filter")
+    return time
+
+
+# ----------------------------------------------------------------------------
+# Levels and margins
+# ----------------------------------------------------------------------------
+
+class Levels:
+    """Raw and filtered levels of net differences, each taken once."""
+
+    def __init__(self, time, voltages, filter_s):
+        self.time = time
+        self.voltages = voltages
+        self.window = Window(time, filter_s)
+        self.raw_levels = {}
+        self.filtered_levels = {}
+
+    def difference(self, sense):
+        first, second = sense
+        return self.voltages[first] - self.voltages[second]
+
+    def sensed(self, sense, cache, measure):
+        if sense not in cache:
+            if sense[0] == sense[1]:
+                cache[sense] = (0.0, float(self.time[0]))
+            else:
+                cache[sense] = measure(self.difference(sense))
+        return cache[sense]
+
+    def raw_sense(self, sense):
+        def measure(values):
+            index = int(np.argmax(values))
+            return float(values[index]), float(self.time[index])
+        return self.sensed(sense, self.raw_levels, measure)
+
+    def filtered_sense(self, sense):
+        return self.sensed(sense, self.filtered_levels, self.window.level)
+
+    @staticmethod
+    def senses(pair):
+        forward = (pair.first.lower(), pair.second.lower())
+        return [forward, forward[::-1]] if pair.absolute else [forward]
+
+    def raw(self, pair):
+        return max((self.raw_sense(sense) for sense in self.senses(pair)), key=lambda found: found[0])
+
+    def filtered(self, pair, floor):
+        """Filtered level of pair, exact wherever it lies above floor."""
+        senses = sorted(self.senses(pair), key=lambda sense: -self.raw_sense(sense)[0])
+        found = (0.0, float(self.time[0])) if pair.absolute else None
+        for sense in senses:
+            if found is not None and self.raw_sense(sense)[0] <= max(found[0], floor):
+                continue
+            level = self.filtered_sense(sense)
+            if found is None or level[0] > found[0]:
+                found = level
+        return found
+
+
+def worst_item(pair, level, moment):
+    return Worst(pair.device, pair.name, (pair.first, pair.second), level, pair.limit_v, moment)
+
+
+def peak_worst(pairs, levels):
+    index = min(range(len(pairs)), key=lambda index: (pairs[index].limit_v - levels.raw(pairs[index])[0], index))
+    return worst_item(pairs[index], *levels.raw(pairs[index]))
+
+
+def filtered_worst(pairs, levels):
+    # The filtered level never exceeds the raw peak, so pairs are taken in
+    # order of raw margin and the search stops at the first one whose raw
+    # margin cannot beat the worst filtered margin found.
+    order = sorted(range(len(pairs)), key=lambda index: (pairs[index].limit_v - levels.raw(pairs[index])[0], index))
+    worst, worst_margin = None, math.inf
+    for index in order:
+        pair = pairs[index]
+        if pair.limit_v - levels.raw(pair)[0] >= worst_margin:
+            break
+        level, moment = levels.filtered(pair, pair.limit_v - worst_margin)
+        if pair.limit_v - level < worst_margin:
+            worst, worst_margin = worst_item(pair, level, moment), pair.limit_v - level
+    return worst
+
+
+def margins(devices, isolboxes, time, voltage_of, ratings, substrate, filter_s=FILTER_S):
+    check_devices(devices, isolboxes, ratings)
+    time = time_grid(time, filter_s)
+
+    rated, card = [], []
+    for device in devices:
+        device_rated, device_card = device_pairs(device, ratings[device.model], substrate)
+        rated += device_rated
+        card += device_card
+    for isolbox in isolboxes:
+        rated += well_pairs(isolbox, ratings)
+
+    levels = Levels(time, node_voltages(rated + card, voltage_of, time), filter_s)
+    worst = filtered_worst(rated, levels)
+    peak = peak_worst(rated, levels)
+    soa_card = filtered_worst(card, levels)
+    return StressResult(margin_mv=worst.margin_mv, peak_margin_mv=peak.margin_mv,
+                        soa_card_margin_mv=soa_card.margin_mv, worst=worst,
+                        peak_worst=peak, soa_card_worst=soa_card)

@@ -1,0 +1,375 @@
+# ----------------------------------------------------------------------------
+# test_stress.py    terminal stress of MOS devices and wells
+# ----------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import time as clock
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from opahold import bench
+from opahold.kit import DeviceRating
+from opahold.stress import (Device, Isolbox, StressError, devices, isolboxes, margins, read_waveform,
+                            spice_number)
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases" / "stress"
+CELL    = "bootstrap_switch"
+KIT     = "ihp-sg13g2"
+END_S   = 10e-9
+EDGE_S  = 1e-15
+
+SOA = {"VGS_MAX": 3.0, "VGD_MAX": 3.0, "VGB_MAX": 3.0, "VDS_MAX": 3.0, "VDB_MAX": 1.6, "VSB_MAX": 1.6}
+
+
+def rating(model, length_um, junction_v=12.0, limit_v=3.3):
+    return DeviceRating(model=model, gate_oxide_v=limit_v, rated_temp_c=27.0, min_length_um=length_um,
+                        drain_source_v=limit_v, junction_v=junction_v, soa=SOA)
+
+
+RATINGS  = {"sg13_hv_nmos": rating("sg13_hv_nmos", 0.6), "sg13_hv_pmos": rating("sg13_hv_pmos", 0.5)}
+
+# Gate and drain-source limits far above the junction's, so a junction pair
+# is the worst one.
+JUNCTION = {"sg13_hv_nmos": rating("sg13_hv_nmos", 0.6, limit_v=20.0),
+            "sg13_hv_pmos": rating("sg13_hv_pmos", 0.5, limit_v=20.0)}
+
+
+def nmos(name, drain, gate, source, bulk, length_um=0.6):
+    return Device(name, "sg13_hv_nmos", drain, gate, source, bulk, 1.0, length_um)
+
+
+def pmos(name, drain, gate, source, bulk, length_um=0.5):
+    return Device(name, "sg13_hv_pmos", drain, gate, source, bulk, 1.0, length_um)
+
+
+def pulse(base, top, start_s, width_s):
+    """Breakpoints of a flat top of width_s at top, with 1 fs edges."""
+    return [(0.0, base), (start_s, base), (start_s + EDGE_S, top),
+            (start_s + EDGE_S + width_s, top), (start_s + 2 * EDGE_S + width_s, base), (END_S, base)]
+
+
+def grid(nets):
+    """Common time grid and voltages of nets given as constants or breakpoints."""
+    points = {0.0, END_S}
+    for wave in nets.values():
+        if isinstance(wave, list):
+            points |= {moment for moment, _ in wave}
+    time = np.array(sorted(points))
+    voltages = {}
+    for net, wave in nets.items():
+        if isinstance(wave, list):
+            moments, values = zip(*wave)
+            voltages[net] = np.interp(time, moments, values)
+        else:
+            voltages[net] = np.full(time.size, float(wave))
+    return time, voltages
+
+
+def check(cell_devices, nets, wells=(), ratings=RATINGS):
+    time, voltages = grid({"VSS": 0.0} | nets)
+    return margins(cell_devices, list(wells), time, voltages.__getitem__, ratings, "VSS")
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def test_cell_devices_in_pin_order():
+    found = devices((CASES / "cell.spice").read_text(), CELL)
+    assert [device.name for device in found] == ["X0", "X1", "X2"]
+    assert found[1] == Device("X1", "sg13_hv_pmos", "g", "x", "ct", "ct", pytest.approx(2.0), pytest.approx(0.5))
+    assert (found[0].drain, found[0].gate, found[0].source, found[0].bulk) == ("VSS", "ckb", "n1", "VSS")
+
+
+def test_length_on_a_continuation_line():
+    switch = devices((CASES / "cell.spice").read_text(), CELL)[2]
+    assert switch.width_um == pytest.approx(12.0)
+    assert switch.length_um == pytest.approx(0.6)
+
+
+def test_isolbox_pins():
+    assert isolboxes((CASES / "cell.spice").read_text(), CELL) == [Isolbox("Xwell_DIB", "cb", "VDD", "VSS")]
+
+
+def test_m_line_is_a_device():
+    text = ".SUBCKT cell A B\nM5 A B A B sg13_hv_nmos W=2u L=0.6u\n.ENDS\n"
+    assert devices(text, "cell") == [Device("M5", "sg13_hv_nmos", "A", "B", "A", "B",
+                                            pytest.approx(2.0), pytest.approx(0.6))]
+
+
+@pytest.mark.parametrize("text, value", [
+    ("0.6u",   0.6e-6),
+    ("2.55p",  2.55e-12),
+    ("15f",    15e-15),
+    ("2n",     2e-9),
+    ("3M",     3e-3),
+    ("1meg",   1e6),
+    ("1.5k",   1.5e3),
+    ("7.5e-6", 7.5e-6),
+])
+def test_spice_numbers(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("w=7.5u", "w=7.5x"),                       "line 7: w=7.5x of X0 is not a number"),
+    (("X0 VSS ckb n1 VSS", "X0 VSS ckb n1"),     "line 7: the MOS X0 has 3 nodes"),
+    (("w=2u l=0.5u", "w=2u"),                    "line 8: the MOS X1 has no l="),
+    (("C0 CLK VDD 3.78975e-15", "C0 CLK"),       "line 14: too few nodes"),
+    (("Xwell_DIB cb VDD", "Xwell_DIB cb"),       "line 13: the isolbox Xwell_DIB has 2 nodes"),
+    ((".subckt bootstrap_switch", ".subckt xx"), "holds no .subckt bootstrap_switch"),
+    ((".ends bootstrap_switch", ""),             "has no .ends"),
+])
+def test_garbled_netlist_fails(change, message):
+    text = (CASES / "cell.spice").read_text().replace(*change, 1)
+    with pytest.raises(StressError, match=message):
+        devices(text, CELL, source="cell.spice")
+
+
+# ----------------------------------------------------------------------------
+# Waveform table
+# ----------------------------------------------------------------------------
+
+def test_repeated_time_keeps_both_rows():
+    time, voltages = read_waveform(CASES / "wave.txt")
+    assert list(voltages) == ["v(g)", "v(vin)"]
+    assert time.tolist() == [0.0, 1e-10, 1e-10, 2e-10]
+    assert voltages["v(g)"].tolist() == [1.0, 3.0, 3.5, 3.5]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("none.txt",      "none.txt does not exist"),
+    ("empty.txt",     "empty.txt is empty"),
+    ("ragged.txt",    "ragged.txt:3 has 2 columns, not the 3"),
+    ("nan.txt",       "nan.txt:3 holds a NaN"),
+    ("word.txt",      "word.txt:3 is not numeric"),
+    ("backwards.txt", "backwards.txt:4 steps back in time"),
+    ("no_time.txt",   "no_time.txt:1 is no header starting with time"),
+    ("one_row.txt",   "one_row.txt holds 1 rows, fewer than 2"),
+])
+def test_bad_waveform_fails(name, message):
+    with pytest.raises(StressError, match=message):
+        read_waveform(CASES / name)
+
+
+# ----------------------------------------------------------------------------
+# Limits and filter
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gate_v, margin_mv", [(3.301, -1.0), (3.299, 1.0)])
+def test_gate_pair_at_the_limit(gate_v, margin_mv):
+    result = check([nmos("X1", "VSS", "g", "VSS", "VSS")], {"g": gate_v})
+    assert result.margin_mv == pytest.approx(margin_mv, abs=1e-6)
+
+
+def test_long_gate_drain_excursion_fails():
+    # Finding R2 of the design review: 0.9 ns of 4 V from gate to drain at the track edge.
+    nets = {"g": pulse(2.0, 4.0, 3e-9, 0.9e-9), "s": 1.0}
+    result = check([nmos("X1", "VSS", "g", "s", "s")], nets)
+    assert result.margin_mv == pytest.approx(-700.0, abs=1e-6)
+    assert (result.worst.device, result.worst.pair, result.worst.nets) == ("X1", "VGD", ("g", "VSS"))
+    assert result.worst.time_s == pytest.approx(3e-9 + EDGE_S)
+
+
+def test_short_spike_is_filtered_but_peaks():
+    result = check([nmos("X1", "VSS", "g", "VSS", "VSS")], {"g": pulse(3.0, 5.0, 3e-9, 40e-12)})
+    assert result.margin_mv == pytest.approx(300.0, abs=1e-6)
+    assert result.peak_margin_mv == pytest.approx(-1700.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("width_s, margin_mv", [(49e-12, 300.0), (51e-12, -700.0)])
+def test_excursion_counts_from_50_ps(width_s, margin_mv):
+    result = check([nmos("X1", "VSS", "g", "VSS", "VSS")], {"g": pulse(3.0, 4.0, 3e-9, width_s)})
+    assert result.margin_mv == pytest.approx(margin_mv, abs=1e-6)
+
+
+def test_ramp_to_the_end_of_the_run():
+    # 3 V to 4 V over the last 100 ps, so the last window holds 3.5 V.
+    ramp = [(0.0, 3.0), (END_S - 100e-12, 3.0), (END_S, 4.0)]
+    result = check([nmos("X1", "VSS", "g", "VSS", "VSS")], {"g": ramp})
+    assert result.margin_mv == pytest.approx(-200.0, abs=1e-6)
+    assert result.worst.time_s == pytest.approx(END_S - 50e-12)
+
+
+def test_triangle_by_hand():
+    # 0 V to 4 V and back over 200 ps, so a window of 50 ps about the tip
+    # holds 4 V less 25 ps at 0.04 V/ps, which is 3 V.
+    triangle = [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 4.0), (1.2e-9, 0.0), (END_S, 0.0)]
+    result = check([nmos("X1", "VSS", "g", "VSS", "VSS")], {"g": triangle})
+    assert result.worst.level_v == pytest.approx(3.0, abs=1e-9)
+    assert result.worst.time_s == pytest.approx(1.075e-9)
+
+
+def test_same_net_on_both_sides_is_zero():
+    result = check([nmos("X1", "vss", "VSS", "Vss", "VSS")], {})
+    assert result.margin_mv == pytest.approx(3300.0)
+    assert result.worst.level_v == 0.0
+
+
+# ----------------------------------------------------------------------------
+# Worst item
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worse_of_two_devices(reverse):
+    cell_devices = [nmos("X1", "VSS", "g1", "VSS", "VSS"), nmos("X2", "VSS", "g2", "VSS", "VSS")]
+    result = check(cell_devices[::-1] if reverse else cell_devices, {"g1": 3.5, "g2": 3.8})
+    assert result.margin_mv == pytest.approx(-500.0)
+    assert result.worst.device == "X2"
+
+
+@pytest.mark.parametrize("source_v, drain_v, pair", [(-0.2, -0.5, "VGD"), (-0.5, -0.2, "VGS")])
+def test_worse_of_two_pairs(source_v, drain_v, pair):
+    result = check([nmos("X1", "d", "g", "s", "s")], {"g": 3.3, "s": source_v, "d": drain_v})
+    assert result.margin_mv == pytest.approx(-500.0)
+    assert result.worst.pair == pair
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_filtered_and_peak_worst_differ(reverse):
+    cell_devices = [nmos("X1", "VSS", "g1", "VSS", "VSS"), nmos("X2", "VSS", "g2", "VSS", "VSS")]
+    nets = {"g1": pulse(3.0, 5.0, 3e-9, 40e-12), "g2": 3.6}
+    result = check(cell_devices[::-1] if reverse else cell_devices, nets)
+    assert (result.worst.device, result.margin_mv) == ("X2", pytest.approx(-300.0))
+    assert (result.peak_worst.device, result.peak_margin_mv) == ("X1", pytest.approx(-1700.0))
+
+
+# ----------------------------------------------------------------------------
+# Junctions and model card
+# ----------------------------------------------------------------------------
+
+def test_nmos_drain_above_bulk_is_reverse():
+    result = check([nmos("X1", "d", "VSS", "VSS", "VSS")], {"d": 5.0}, ratings=JUNCTION)
+    assert (result.worst.pair, result.margin_mv) == ("VDB", pytest.approx(7000.0))
+
+
+def test_nmos_bulk_above_drain_is_forward():
+    result = check([nmos("X1", "VSS", "b", "VSS", "b")], {"b": 5.0}, ratings=JUNCTION)
+    assert (result.worst.pair, result.margin_mv) == ("VGS", pytest.approx(15000.0))
+
+
+def test_pmos_bulk_above_drain_is_reverse():
+    nets = {"n": 5.0, "sub": 2.0}
+    time, voltages = grid({"VSS": 0.0} | nets)
+    result = margins([pmos("X1", "VSS", "n", "n", "n")], [], time, voltages.__getitem__, JUNCTION, "sub")
+    assert (result.worst.pair, result.margin_mv) == ("VBD", pytest.approx(7000.0))
+
+
+def test_pmos_well_to_substrate():
+    result = check([pmos("X1", "n", "n", "n", "n")], {"n": 5.0}, ratings=JUNCTION)
+    assert (result.worst.pair, result.worst.nets, result.margin_mv) == \
+           ("well-substrate", ("n", "VSS"), pytest.approx(7000.0))
+
+
+def test_isolbox_ring_on_the_smaller_junction_rating():
+    ratings = JUNCTION | {"sg13_hv_pmos": rating("sg13_hv_pmos", 0.5, junction_v=10.0, limit_v=20.0)}
+    well = Isolbox("Xwell_DIB", "cb", "ring", "sub")
+    result = check([nmos("X1", "VSS", "VSS", "VSS", "VSS")], {"cb": 0.0, "ring": 5.0, "sub": 1.0}, [well], ratings)
+    assert (result.worst.device, result.worst.pair, result.margin_mv) == \
+           ("Xwell_DIB", "ring-well", pytest.approx(5000.0))
+
+
+@pytest.mark.parametrize("drain_v, bulk_v", [(2.0, 0.0), (0.0, 2.0)])
+def test_card_takes_drain_bulk_either_way(drain_v, bulk_v):
+    result = check([nmos("X1", "d", "VSS", "b", "b")], {"d": drain_v, "b": bulk_v})
+    assert (result.soa_card_worst.pair, result.soa_card_margin_mv) == ("VDB", pytest.approx(-400.0))
+
+
+# ----------------------------------------------------------------------------
+# Devices that cannot be checked
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("length_um, passes", [(0.5995, True), (0.598, False)])
+def test_length_against_the_rating(length_um, passes):
+    cell_devices = [nmos("X7", "VSS", "VSS", "VSS", "VSS", length_um)]
+    if passes:
+        check(cell_devices, {})
+    else:
+        with pytest.raises(StressError, match="X7 has L = 0.598 um, shorter than the 0.6 um"):
+            check(cell_devices, {})
+
+
+def test_lv_device_fails():
+    device = Device("X3", "sg13_lv_nmos", "VSS", "VSS", "VSS", "VSS", 1.0, 0.13)
+    with pytest.raises(StressError, match="X3 is a sg13_lv_nmos, which has no rating"):
+        check([nmos("X1", "VSS", "VSS", "VSS", "VSS"), device], {})
+
+
+def test_unmapped_net_fails():
+    time, voltages = grid({"VSS": 0.0})
+    with pytest.raises(StressError, match="the net g of X1 has no voltage"):
+        margins([nmos("X1", "VSS", "g", "VSS", "VSS")], [], time, voltages.__getitem__, RATINGS, "VSS")
+
+
+def test_cell_without_devices_fails():
+    with pytest.raises(StressError, match="no MOS device"):
+        check([], {})
+
+
+# ----------------------------------------------------------------------------
+# Output lines
+# ----------------------------------------------------------------------------
+
+def test_figures_and_notes_apart():
+    result = check([nmos("X14", "VIN", "g", "VIN", "VIN")], {"g": pulse(2.0, 4.0, 3e-9, 0.9e-9), "VIN": 0.1})
+    assert bench.figures(result.lines()) == {"margin_mv": pytest.approx(-600.0),
+                                             "peak_margin_mv": pytest.approx(-600.0),
+                                             "soa_card_margin_mv": pytest.approx(-900.0)}
+    assert bench.figures(result.notes()) == {}
+    assert result.notes().split("\n")[0] == \
+           "stress: worst VGS of X14 (g to VIN) 3.900 V at 0.0030 us, filtered, against 3.300 V"
+
+
+# ----------------------------------------------------------------------------
+# Run time
+# ----------------------------------------------------------------------------
+
+def test_forty_devices_on_150000_points_in_time():
+    rng = np.random.default_rng(5)
+    count = 150000
+    time = np.sort(rng.uniform(0.0, 7.5e-6, count))
+    time[0], time[-1] = 0.0, 7.5e-6
+    clock_wave = np.where((time % 100e-9) < 50e-9, 3.3, 0.0)
+    voltages = {"VSS": np.zeros(count), "VDD": np.full(count, 3.3), "CLK": clock_wave}
+    for index in range(20):
+        shift = rng.uniform(0.0, 1.0)
+        voltages[f"n{index}"] = (rng.uniform(0.5, 2.8) + 0.5 * np.sin(2 * np.pi * (time / 310e-9 + shift))
+                                 + rng.normal(scale=0.02, size=count))
+    names = list(voltages)
+    cell_devices = [(nmos if index % 2 else pmos)(f"X{index}", *rng.choice(names, 4)) for index in range(40)]
+    wells = [Isolbox("Xwell_DIS", "n1", "VDD", "VSS"), Isolbox("Xwell_DIB", "n2", "VDD", "VSS")]
+
+    start = clock.process_time()
+    margins(cell_devices, wells, time, voltages.__getitem__, RATINGS, "VSS")
+    assert clock.process_time() - start < 15.0
+
+
+# ----------------------------------------------------------------------------
+# Against ngspice
+# ----------------------------------------------------------------------------
+
+def test_divider_by_hand(tmp_path):
+    # The gate of XN sits on tap 7 of 8 from 4 V, so its gate pairs read
+    # 3.5 V against the 3.3 V rating, a margin of -200 mV.
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    shutil.copy(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+    deck = CASES / "divider.sp"
+    shutil.copy(deck, tmp_path)
+
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                         env=os.environ | {"PDK": KIT, "SPICE_USERINIT_DIR": str(tmp_path)}, timeout=120)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+
+    time, waves = read_waveform(tmp_path / "divider.txt")
+    voltages = {"vss": np.zeros(time.size)} | {net: waves[f"v({net})"] for net in ("n2", "n4", "n6", "n7")}
+    cell_devices = devices(deck.read_text(), "divider_cell", source=deck.name)
+    result = margins(cell_devices, [], time, voltages.__getitem__, RATINGS, "vss")
+    assert result.margin_mv == pytest.approx(3300 - 3500, abs=1.0)
+    assert result.worst.device == "XN"
