@@ -5,9 +5,10 @@
 import argparse
 import sys
 
-from opahold import bench, kit, sfdr, spice, wells
+from opahold import bench, kit, sfdr, spice, stress, wells
 
-ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, spice.SpiceError, kit.KitError)
+ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, spice.SpiceError, kit.KitError,
+               stress.StressError)
 WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
 
 
@@ -29,6 +30,12 @@ def _bench(arguments):
 
 def _kit(arguments):
     print(kit.report(arguments.kit))
+
+
+def _stress(arguments):
+    result = stress.run_bench(arguments.deck, arguments.wells)
+    print(result.lines())
+    print(result.notes())
 
 
 def parser():
@@ -53,6 +60,11 @@ def parser():
     run.add_argument("deck", metavar="DECK", help="ngspice deck with a title line, instantiating the cell")
     run.add_argument("--wells", default=WELLS_TABLE, help=table_help)
     run.set_defaults(action=_bench)
+
+    check = commands.add_parser("stress", help="stress margins of every device of the cell under signoff")
+    check.add_argument("deck", metavar="DECK", help="ngspice deck with a title line, instantiating the cell once")
+    check.add_argument("--wells", default=WELLS_TABLE, help=table_help)
+    check.set_defaults(action=_stress)
 
     facts = commands.add_parser("kit", help="print the ratings, geometry, MIM density and corners read from the kit")
     facts.add_argument("--kit", default=kit.KIT, help="kit folder under $PDK_ROOT (default %(default)s)")

@@ -4,10 +4,13 @@
 
 import dataclasses
 import math
+import os
 import re
 from pathlib import Path
 
 import numpy as np
+
+from opahold import bench, kit, spice, wells
 
 FILTER_S            = 50e-12
 LENGTH_TOLERANCE_UM = 1e-3
@@ -20,9 +23,6 @@ POLARITY            = {NMOS: "n", PMOS: "p", "sg13_lv_nmos": "n", "sg13_lv_pmos"
 NODE_COUNT          = {"c": 2, "r": 2, "d": 2, "l": 2, "q": 3}
 CARD_KEYS           = ("VGS_MAX", "VGD_MAX", "VGB_MAX", "VDS_MAX", "VDB_MAX", "VSB_MAX")
 
-SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", re.IGNORECASE)
 
 
 class StressError(Exception):
@@ -102,45 +102,6 @@ class StressResult:
 # Netlist
 # ----------------------------------------------------------------------------
 
-def spice_number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(f"{text} is not a number")
-    value, suffix = match.groups()
-    return float(value) * (SCALE[suffix.lower()] if suffix else 1.0)
-
-
-def logical_lines(text):
-    """Element lines with continuations joined, each with its first line number."""
-    lines = []
-    for number, line in enumerate(text.split("\n"), start=1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1][1] += " " + stripped[1:]
-        else:
-            lines.append([number, stripped])
-    return lines
-
-
-def cell_span(lines, cell, source):
-    start = None
-    for index, (number, line) in enumerate(lines):
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if start is None:
-            if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
-                start = index
-        elif keyword == ".ends":
-            return start, index
-        elif keyword == ".subckt":
-            break
-    if start is None:
-        raise StressError(f"{source} holds no .subckt {cell}")
-    raise StressError(f"the .subckt {cell} of {source} has no .ends")
-
-
 def mos_device(name, nodes, model, parameters, where):
     if len(nodes) != 4:
         raise StressError(f"{where}: the MOS {name} has {len(nodes)} nodes, not drain, gate, source and bulk")
@@ -149,7 +110,7 @@ def mos_device(name, nodes, model, parameters, where):
         if key not in parameters:
             raise StressError(f"{where}: the MOS {name} has no {key}=")
         try:
-            sizes[key] = spice_number(parameters[key]) * 1e6
+            sizes[key] = kit.spice_number(parameters[key]) * 1e6
         except ValueError:
             raise StressError(f"{where}: {key}={parameters[key]} of {name} is not a number") from None
     drain, gate, source, bulk = nodes
@@ -158,12 +119,16 @@ def mos_device(name, nodes, model, parameters, where):
 
 def cell_elements(text, cell, source="netlist"):
     """MOS devices and isolboxes of the flat .subckt cell."""
-    lines = logical_lines(text)
-    start, end = cell_span(lines, cell, source)
+    lines = wells.logical_lines(text)
+    try:
+        start, end = wells.cell_span(lines, cell, source)
+    except wells.WellsError as error:
+        raise StressError(str(error)) from None
 
-    transistors, wells, names = [], [], set()
+    transistors, boxes, names = [], [], set()
     for number, line in lines[start + 1:end]:
-        if line.startswith("."):
+        line = line.strip()
+        if not line or line.startswith(("*", ".")):
             continue
         where = f"{source} line {number}"
         tokens = re.sub(r"\s*=\s*", "=", line).split()
@@ -186,7 +151,7 @@ def cell_elements(text, cell, source="netlist"):
                 if len(nodes) != 3:
                     raise StressError(f"{where}: the isolbox {name} has {len(nodes)} nodes, "
                                       "not p-well, n-ring and substrate")
-                wells.append(Isolbox(name, *nodes))
+                boxes.append(Isolbox(name, *nodes))
             continue
 
         count = NODE_COUNT.get(letter)
@@ -194,7 +159,7 @@ def cell_elements(text, cell, source="netlist"):
             raise StressError(f"{where}: not an element the stress check reads: {line[:80]}")
         if len(tokens) < count + 2:
             raise StressError(f"{where}: too few nodes for a {letter.upper()} element: {line[:80]}")
-    return transistors, wells
+    return transistors, boxes
 
 
 def devices(text, cell, source="netlist"):
@@ -574,3 +539,119 @@ def margins(devices, isolboxes, time, voltage_of, ratings, substrate, filter_s=F
     return StressResult(margin_mv=worst.margin_mv, peak_margin_mv=peak.margin_mv,
                         soa_card_margin_mv=soa_card.margin_mv, worst=worst,
                         peak_worst=peak, soa_card_worst=soa_card)
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+WAVEFORM     = "stress_wave.txt"
+CELL_NETLIST = "cell_wells.spice"
+GROUND       = "0"
+
+
+def plain_nodes(tokens):
+    return [token for token in tokens if "=" not in token]
+
+
+def cell_ports(text, cell):
+    lines = wells.logical_lines(text)
+    start, _ = wells.cell_span(lines, cell)
+    return plain_nodes(lines[start][1].split()[2:])
+
+
+def cell_instance(deck_text, cell, deck):
+    """Name and nodes of the one instance of the cell in the deck."""
+    found = []
+    for number, line in wells.logical_lines(deck_text):
+        tokens = line.split()
+        if not tokens or tokens[0][0].lower() != "x":
+            continue
+        nodes = plain_nodes(tokens[1:])
+        if nodes and nodes[-1].lower() == cell.lower():
+            found.append((number, tokens[0], nodes[:-1]))
+    if len(found) != 1:
+        raise StressError(f"{deck} holds {len(found)} instances of {cell}, not one")
+    return found[0]
+
+
+def vector_names(nets, ports, instance, nodes, deck):
+    """The ngspice vector of each cell net, or None for a net on ground."""
+    if len(nodes) != len(ports):
+        raise StressError(f"{deck}: {instance} has {len(nodes)} nodes, the cell has {len(ports)} ports")
+    outside = {port.lower(): node for port, node in zip(ports, nodes)}
+
+    # ngspice folds every name to lower case, so two inner nets that differ
+    # only in case would read the same vector.
+    names, folded = {}, {}
+    for net in nets:
+        key = net.lower()
+        if key in folded and folded[key] != net:
+            raise StressError(f"the nets {folded[key]} and {net} differ only in case")
+        folded[key] = net
+        if key in outside:
+            node = outside[key]
+            names[net] = None if node == GROUND else f"v({node.lower()})"
+        else:
+            names[net] = f"v({instance.lower()}.{key})"
+    return names
+
+
+def with_control(text, vectors, deck):
+    if re.search(r"^\s*\.control\b", text, re.IGNORECASE | re.MULTILINE):
+        raise StressError(f"{deck} has a control block; the stress command writes its own")
+    lines = text.rstrip("\n").split("\n")
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise StressError(f"{deck} does not end with .end")
+    control = [".control", "run", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {WAVEFORM} " + " ".join(vectors), ".endc"]
+    return "\n".join(lines[:-1] + control + [".end"]) + "\n"
+
+
+def run_bench(deck, table_path, variables=None, root="."):
+    variables = dict(os.environ if variables is None else variables)
+    try:
+        folder, header, netlist = bench.environment(variables)
+    except bench.BenchError as error:
+        raise StressError(str(error)) from None
+    try:
+        deck_text = Path(deck).read_text()
+    except FileNotFoundError:
+        raise StressError(f"the deck {deck} does not exist") from None
+
+    table = wells.write_wells(netlist, table_path, folder / CELL_NETLIST, root)
+    cell_text = (folder / CELL_NETLIST).read_text()
+    mos, boxes = cell_elements(cell_text, table.cell, CELL_NETLIST)
+    ports = cell_ports(cell_text, table.cell)
+    _, instance, nodes = cell_instance(deck_text, table.cell, deck)
+
+    nets = sorted({net for item in mos for net in (item.drain, item.gate, item.source, item.bulk)}
+                  | {net for box in boxes for net in (box.well, box.ring, box.substrate)})
+    names = vector_names(nets, ports, instance, nodes, deck)
+    grounded = [port for port, node in zip(ports, nodes) if node == GROUND]
+    if len(grounded) != 1:
+        raise StressError(f"{deck}: {len(grounded)} ports of {table.cell} on ground; the substrate is the one port there")
+    vectors = sorted({name for name in names.values() if name})
+
+    text = with_control(bench.compose(deck_text, header, CELL_NETLIST), vectors, deck)
+    (folder / WAVEFORM).unlink(missing_ok=True)
+    try:
+        spice.run(text, folder, variables, seed=None, need_figures=False)
+    except spice.SpiceError as error:
+        raise StressError(f"{deck}: {error}") from None
+
+    time, columns = read_waveform(folder / WAVEFORM)
+
+    def voltage_of(net):
+        name = names.get(net)
+        if name is None and net in names:
+            return np.zeros_like(time)
+        if name not in columns:
+            raise StressError(f"{folder / WAVEFORM} has no {name} for net {net}")
+        return columns[name]
+
+    try:
+        ratings = kit.ratings(root=variables.get("PDK_ROOT"))
+    except kit.KitError as error:
+        raise StressError(str(error)) from None
+    return margins(mos, boxes, time, voltage_of, ratings, grounded[0])

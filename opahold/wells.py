@@ -121,7 +121,7 @@ def element_nodes(line, number):
     return tokens[1:count + 1]
 
 
-def cell_span(lines, cell):
+def cell_span(lines, cell, source="the netlist"):
     start = end = None
     for index, (number, line) in enumerate(lines):
         tokens = line.split()
@@ -130,13 +130,13 @@ def cell_span(lines, cell):
         keyword = tokens[0].lower()
         if start is None and keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
             start = index
-        elif start is not None and keyword == ".ends":
-            end = index
+        elif start is not None and keyword in (".ends", ".subckt"):
+            end = index if keyword == ".ends" else None
             break
     if start is None:
-        raise WellsError(f"the netlist holds no .subckt {cell}")
+        raise WellsError(f"{source} holds no .subckt {cell}")
     if end is None:
-        raise WellsError(f"the .subckt {cell} of the netlist has no .ends")
+        raise WellsError(f"the .subckt {cell} of {source} has no .ends")
     return start, end
 
 

@@ -2,6 +2,7 @@
 # test_stress.py    terminal stress of MOS devices and wells
 # ----------------------------------------------------------------------------
 
+import hashlib
 import os
 import shutil
 import subprocess
@@ -11,10 +12,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from opahold import bench
+from opahold import kit, spice, stress
 from opahold.kit import DeviceRating
-from opahold.stress import (Device, Isolbox, StressError, devices, isolboxes, margins, read_waveform,
-                            spice_number)
+from opahold.stress import Device, Isolbox, StressError, devices, isolboxes, margins, read_waveform
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "stress"
@@ -113,7 +113,7 @@ def test_m_line_is_a_device():
     ("7.5e-6", 7.5e-6),
 ])
 def test_spice_numbers(text, value):
-    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert kit.spice_number(text) == pytest.approx(value, rel=1e-12)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -317,10 +317,10 @@ def test_cell_without_devices_fails():
 
 def test_figures_and_notes_apart():
     result = check([nmos("X14", "VIN", "g", "VIN", "VIN")], {"g": pulse(2.0, 4.0, 3e-9, 0.9e-9), "VIN": 0.1})
-    assert bench.figures(result.lines()) == {"margin_mv": pytest.approx(-600.0),
+    assert spice.figures(result.lines()) == {"margin_mv": pytest.approx(-600.0),
                                              "peak_margin_mv": pytest.approx(-600.0),
                                              "soa_card_margin_mv": pytest.approx(-900.0)}
-    assert bench.figures(result.notes()) == {}
+    assert spice.figures(result.notes()) == {}
     assert result.notes().split("\n")[0] == \
            "stress: worst VGS of X14 (g to VIN) 3.900 V at 0.0030 us, filtered, against 3.300 V"
 
@@ -373,3 +373,86 @@ def test_divider_by_hand(tmp_path):
     result = margins(cell_devices, [], time, voltages.__getitem__, RATINGS, "vss")
     assert result.margin_mv == pytest.approx(3300 - 3500, abs=1.0)
     assert result.worst.device == "XN"
+
+
+# ----------------------------------------------------------------------------
+# Bench under signoff
+# ----------------------------------------------------------------------------
+
+HEADER = """* tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerDIO.lib dio_tt
+.option seed=1
+.temp 27
+"""
+
+
+@pytest.fixture
+def signoff_run(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text((CASES / "tiny_cell.spice").read_text())
+    (tmp_path / "layout.gds").write_bytes(b"drawn cell")
+    digest = hashlib.sha256(b"drawn cell").hexdigest()
+    (tmp_path / "isolboxes.toml").write_text((CASES / "tiny_cell.toml").read_text().replace("SHA256", digest))
+    (tmp_path / "bench.sp").write_text((CASES / "tiny_bench.sp").read_text())
+    variables = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                     SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    assert variables.get("PDK_ROOT"), "PDK_ROOT is not set"
+    return tmp_path, variables
+
+
+def bench_run(signoff_run):
+    folder, variables = signoff_run
+    return stress.run_bench(folder / "bench.sp", folder / "isolboxes.toml", variables, folder)
+
+
+def test_bench_gives_the_hand_margin(signoff_run):
+    result = bench_run(signoff_run)
+    assert result.margin_mv == pytest.approx(-200.0, abs=0.5)
+    assert result.peak_margin_mv == pytest.approx(-200.0, abs=0.5)
+    assert result.soa_card_margin_mv == pytest.approx(-500.0, abs=0.5)
+    assert (result.worst.device, result.worst.level_v) == ("X0", pytest.approx(3.5, abs=5e-4))
+    [wrdata] = [line for line in (signoff_run[0] / "run" / "run.sp").read_text().splitlines()
+                if line.startswith("wrdata")]
+    assert wrdata.split()[2:] == ["v(a)", "v(vdd)", "v(w)"]
+
+
+def test_bench_with_two_instances_fails(signoff_run):
+    folder, _ = signoff_run
+    text = (folder / "bench.sp").read_text()
+    (folder / "bench.sp").write_text(text.replace("VDD   vdd", "XTWO  vdd 0 a w  tiny_cell\nVDD   vdd"))
+    with pytest.raises(StressError, match="2 instances of tiny_cell, not one"):
+        bench_run(signoff_run)
+
+
+def test_bench_with_its_own_control_block_fails(signoff_run):
+    folder, _ = signoff_run
+    text = (folder / "bench.sp").read_text()
+    (folder / "bench.sp").write_text(text.replace(".end\n", ".control\nrun\n.endc\n.end\n"))
+    with pytest.raises(StressError, match="writes its own"):
+        bench_run(signoff_run)
+
+
+def test_bench_without_a_ground_port_fails(signoff_run):
+    folder, _ = signoff_run
+    text = (folder / "bench.sp").read_text()
+    (folder / "bench.sp").write_text(text.replace("XDUT  vdd 0 a w", "XDUT  vdd vss a w") + "VSS vss 0 0\n")
+    with pytest.raises(StressError, match="0 ports of tiny_cell on ground"):
+        bench_run(signoff_run)
+
+
+def test_vector_names_map_ports_inner_nets_and_ground():
+    names = stress.vector_names(["VDD", "VSS", "g", "A"], ["VDD", "VSS", "A"], "XDUT", ["vdd", "0", "in"], "deck")
+    assert names == {"VDD": "v(vdd)", "VSS": None, "g": "v(xdut.g)", "A": "v(in)"}
+
+
+def test_vector_names_fail_on_nets_alike_but_for_case():
+    with pytest.raises(StressError, match="differ only in case"):
+        stress.vector_names(["g", "G"], ["VDD"], "XDUT", ["vdd"], "deck")
+
+
+def test_vector_names_fail_on_a_short_instance():
+    with pytest.raises(StressError, match="has 1 nodes, the cell has 2 ports"):
+        stress.vector_names(["g"], ["VDD", "VSS"], "XDUT", ["vdd"], "deck")
