@@ -32,8 +32,8 @@ The ten findings of the Design review of the architecture, section 1, stand as f
    * - R2
      - At the track edge G jumps ahead of VOUT and the gate-drain voltage of MS reaches 4 V to 5 V, which a 1 ns filter hid.
      - high
-     - MP is 2 um wide so that G rises slowly. The sfdr bench prints the unfiltered largest gate-drain voltage of MS for the record.
-     - ``bootstrap_switch:spec:stress`` in pending. The figure ``sfdr.ms_vgd_max_v`` is printed on every sign-off run and gates nothing.
+     - MP is 2 um wide so that G rises slowly. The stress bench steps VIN between 0.1 V and 3.2 V in each hold, so that every track edge finds VOUT 3.1 V away from VIN. The stress check filters only excursions shorter than 50 ps and prints the unfiltered worst as ``peak_margin_mv``. On the extracted cell G stands 3.78 V above VIN at a track edge at tt, and the worst device is the charger MCH at 4.29 V from gate to n-well.
+     - The stress row at the three corners in every sign-off run, still listed in pending as ``bootstrap_switch:spec:stress``, and the test of the check in which a 0.9 ns excursion of 4 V fails.
    * - R3
      - No budget tied Ron to the SFDR row, so a switch sized for settling alone reads about 50 dB.
      - high
@@ -47,8 +47,8 @@ The ten findings of the Design review of the architecture, section 1, stand as f
    * - R5
      - Shorting the relief device merges two probed nets, so the fault voids the run instead of failing the stress row.
      - high
-     - G, CT, CB, BW, X, N1, NW and the inner clocks are labelled on metal in the top cell. MR, the stress-limiting device, is its own instance.
-     - ``opahold:switch:fault_stress_short`` and ``bootstrap_switch:spec:stress`` in pending.
+     - G, CT, CB, BW, X, N1, NW and the inner clocks are labelled on metal in the top cell. MR, the stress-limiting device, is its own instance. The stress check runs in signoff's command form and reads each device and its nets from the extracted netlist by pin position, so it assumes no net name.
+     - ``opahold:switch:fault_stress_short`` in pending, since the stress row is not met and a short cannot turn its pass into a fail.
    * - R6
      - The ripple bench put VDD at 3.35 V, above the rating, and no row measured the stress there.
      - medium
@@ -57,8 +57,8 @@ The ten findings of the Design review of the architecture, section 1, stand as f
    * - R7
      - The gate-oxide rating written with a decimal comma reads as 3 V or 33 V without an error.
      - medium
-     - Not built yet. The kit reader parses the comma explicitly and cross-checks the library header.
-     - ``opahold:engine:kit`` in pending.
+     - The kit reader parses value, temperature and gate length with a comma or a point as decimal mark, matched whole, and cross-checks the gate-oxide value against the drain-source maximum of the hv library header. ``opahold kit`` prints what it read.
+     - Tests of the reader on the verbatim line, and on copies that read 3 V or 33 V, which fail the cross-check.
    * - R8
      - VDD ripple reaches VGS through Cboot and lands in the held value, so a design above about 75 dB fails the async ripple row.
      - medium

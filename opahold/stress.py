@@ -72,9 +72,9 @@ class Worst:
     def margin_mv(self):
         return (self.limit_v - self.level_v) * 1e3
 
-    def note(self, reading, against="against"):
+    def note(self, reading, against="against", label="worst"):
         first, second = self.nets
-        return (f"stress: worst {self.pair} of {self.device} ({first} to {second}) {self.level_v:.3f} V "
+        return (f"stress: {label} {self.pair} of {self.device} ({first} to {second}) {self.level_v:.3f} V "
                 f"at {self.time_s * 1e6:.4f} us, {reading}, {against} {self.limit_v:.3f} V")
 
 
@@ -86,6 +86,7 @@ class StressResult:
     worst:              Worst
     peak_worst:         Worst
     soa_card_worst:     Worst
+    over:               tuple = ()
 
     def lines(self):
         return "\n".join([f"margin_mv = {self.margin_mv:.3f}",
@@ -95,7 +96,8 @@ class StressResult:
     def notes(self):
         return "\n".join([self.worst.note("filtered"),
                           self.peak_worst.note("unfiltered"),
-                          self.soa_card_worst.note("filtered", "against the model card's")])
+                          self.soa_card_worst.note("filtered", "against the model card's")]
+                         + [item.note("filtered", label="over, worst pair") for item in self.over])
 
 
 # ----------------------------------------------------------------------------
@@ -520,6 +522,19 @@ def filtered_worst(pairs, levels):
     return worst
 
 
+def over_rating(pairs, levels):
+    """The worst filtered pair of each device or isolbox over its rating, worst first."""
+    found = {}
+    for pair in pairs:
+        if pair.limit_v - levels.raw(pair)[0] >= 0:
+            continue
+        level, moment = levels.filtered(pair, pair.limit_v)
+        item = worst_item(pair, level, moment)
+        if item.margin_mv < 0 and (pair.device not in found or item.margin_mv < found[pair.device].margin_mv):
+            found[pair.device] = item
+    return tuple(sorted(found.values(), key=lambda item: (item.margin_mv, item.device)))
+
+
 def margins(devices, isolboxes, time, voltage_of, ratings, substrate, filter_s=FILTER_S):
     check_devices(devices, isolboxes, ratings)
     time = time_grid(time, filter_s)
@@ -538,7 +553,7 @@ def margins(devices, isolboxes, time, voltage_of, ratings, substrate, filter_s=F
     soa_card = filtered_worst(card, levels)
     return StressResult(margin_mv=worst.margin_mv, peak_margin_mv=peak.margin_mv,
                         soa_card_margin_mv=soa_card.margin_mv, worst=worst,
-                        peak_worst=peak, soa_card_worst=soa_card)
+                        peak_worst=peak, soa_card_worst=soa_card, over=over_rating(rated, levels))
 
 
 # ============================================================================

@@ -231,6 +231,16 @@ def test_worse_of_two_pairs(source_v, drain_v, pair):
 
 
 @pytest.mark.parametrize("reverse", [False, True])
+def test_devices_over_the_rating_listed_worst_first(reverse):
+    cell_devices = [nmos("X1", "VSS", "g1", "VSS", "VSS"), nmos("X2", "VSS", "g2", "VSS", "VSS"),
+                    nmos("X3", "VSS", "g3", "VSS", "VSS")]
+    nets = {"g1": 3.5, "g2": 3.8, "g3": pulse(3.0, 5.0, 3e-9, 40e-12)}
+    result = check(cell_devices[::-1] if reverse else cell_devices, nets)
+    assert [(item.device, round(item.margin_mv, 6)) for item in result.over] == [("X2", -500.0), ("X1", -200.0)]
+    assert "stress: over, worst pair VGS of X2" in result.notes()
+
+
+@pytest.mark.parametrize("reverse", [False, True])
 def test_filtered_and_peak_worst_differ(reverse):
     cell_devices = [nmos("X1", "VSS", "g1", "VSS", "VSS"), nmos("X2", "VSS", "g2", "VSS", "VSS")]
     nets = {"g1": pulse(3.0, 5.0, 3e-9, 40e-12), "g2": 3.6}
