@@ -16,6 +16,7 @@ The project needs the tools in the table below on PATH.
 | KLayout | layout, DRC and the kit's KLayout LVS deck |
 | Magic and netgen | extraction and LVS |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, models and rule decks |
+| `pdftotext` (Debian's poppler-utils) | the kit's process specification |
 | `signoff` | sign-off of the block |
 
 Two commands cover normal work. `make` runs the main job on the embedded default. It builds the netlist and layout of the bootstrapped switch, checks its isolated wells with the kit's KLayout LVS deck (`make klayout-lvs`) and prints the figures of the SFDR bench on the extracted cell at the typical corner. `make test` runs the tests. Both create the Python environment in `.venv` on first use.
@@ -45,6 +46,32 @@ Magic extracts no isolbox, so the netlist that signoff hands a bench lacks the j
 
 The step stops with a non-zero exit, and prints no figure, when the table is missing or garbled, when it was written for another layout than the one in `build/gds`, when a well, ring or substrate net is not in the cell's subcircuit, and when ngspice exits with an error or prints no figure.
 
-## 6 Sign-off
+## 6 Kit facts and ngspice runs
+
+`opahold kit` prints the facts that the tool reads from the kit at run time. These are the voltage ratings of the hv devices, the model card's SOA thresholds, the valid geometry, the MIM density with its corner factors and the library section of each corner. The gate-oxide rating comes from the process specification through `pdftotext`, with a comma or a point as decimal mark, and must equal the drain-source maximum of the hv library header. A missing file, a line that cannot be read or a disagreement between the two stops the command and names the file and the line searched for.
+
+Every ngspice run of the tool goes through one runner. Each run has a folder of its own with a copy of the kit's `.spiceinit` that sets one thread, and a deck that sets no seed gets seed 1. Runs that go together share a process pool with one worker for each core that the process may use. A run fails with the tail of its log when ngspice exits with an error, prints an error line, fails a measurement or prints no figure.
+
+## 7 Stress check
+
+`opahold stress DECK` runs in signoff's command form like `opahold bench`. It reads every MOS device and isolbox of the cell, with its nets by pin position, from the netlist with the wells, and adds a control block to the deck that writes the voltage of each of those nets. The deck must instantiate the cell once, with one port on ground, which is taken as the substrate. The check holds each pair in the table below to the kit's rating, read as in section 6.
+
+| Pair | Limit |
+| --- | --- |
+| VGS, VGD and VGB, in either sense | gate-oxide maximum |
+| VDS, in either sense | drain-source maximum |
+| drain and source over bulk, reverse, n-well over substrate, isolation ring over p-well and over substrate | junction breakdown |
+
+An excursion counts when it lasts 50 ps or longer. The command prints the figures in the table below, and one line that is no figure for the worst pair of each, and for every device over its rating.
+
+| Figure | Meaning |
+| --- | --- |
+| `margin_mv` | smallest margin of any pair to its limit, excursions of 50 ps or longer |
+| `peak_margin_mv` | the same without the filter |
+| `soa_card_margin_mv` | smallest margin to the model card's SOA thresholds, which gates nothing |
+
+A device shorter than the gate length at which its model is rated, a device of the kit that has no rating, a netlist or waveform line that cannot be read and a net without a voltage each stop the command with the reason.
+
+## 8 Sign-off
 
 `make signoff` runs `signoff run signoff/bootstrap_switch.toml`. Only a last line of SIGNOFF PASS from that command is signed off.

@@ -32,7 +32,7 @@ The bulk BW of MS is switched. In track MBT, gated by G, ties it to VIN, so the 
 
 ### 3.2 Voltage stress
 
-G and CT reach VIN plus VDD, about 6 V. Each device that touches them is placed so that, in steady track and in steady hold, no terminal pair spans more than the boost voltage. Section 7 gives the transient at the hold edge where this does not yet hold. MB, MX, MK, MR and MC sit in an isolated p-well on CB. MS and MBT sit in an isolated p-well on BW. Both isolation rings are on VDD. MP has its n-well on CT. The charger MCH has its n-well on NW, which the pair MWA and MWB holds at the higher of VDD and CT.
+G and CT reach VIN plus VDD, about 6 V. Each device that touches them is placed so that, in steady track and in steady hold, no terminal pair spans more than the boost voltage. Section 5.4 gives the transients where this does not yet hold. MB, MX, MK, MR and MC sit in an isolated p-well on CB. MS and MBT sit in an isolated p-well on BW. Both isolation rings are on VDD. MP has its n-well on CT. The charger MCH has its n-well on NW, which the pair MWA and MWB holds at the higher of VDD and CT.
 
 MR is the stress-limiting device. Its gate is X, which equals the input in track, and its source N1 is held on CB in track by the weak keeper MC. MR therefore sees only the boost voltage between G and N1 in track, and MN sees no more than the input. A short across MR would put G on MN's drain.
 
@@ -163,6 +163,44 @@ Over 20 fixed-seed mismatch samples at tt the sfdr bench read 75.97 dB to 76.09 
 
 The sfdr row catches a bootstrap capacitor that is too small. The planted fault `cboot_quarter_sfdr` cuts CBOOT to 15 um by 15 um in a copy of the project. In `signoff run signoff/bootstrap_switch.toml --only faults` at commit 540fc32 the extracted copy with its wells read 65.9 dB at tt, 59.8 dB at ss_hot and 58.4 dB at ff_hot, and the row failed as it must.
 
+### 5.4 Voltage stress
+
+The stress bench steps VIN between 0.1 V and 3.2 V in the middle of each hold for ten periods, so that every track edge finds VOUT 3.1 V away from VIN, and then runs the sine of the sfdr bench for 32 periods. `opahold stress` runs it on the extracted cell with its wells and holds every terminal pair of every device to the kit's ratings, 3.3 V on the gate oxide and from drain to source and 12 V on each junction. The kit states these ratings at 27 C only, and every corner is held to them. The model cards carry lower SOA thresholds, 3.0 V and 1.6 V from drain or source to bulk, which the kit ships switched off and which an inverter at the rated supply already exceeds. Their margin is printed and gates nothing.
+
+The table below gives the figures of the committed cell from `signoff sim signoff/bootstrap_switch.toml stress --samples 0` at commit 53c2dc2. The row is missed at every corner.
+
+| Figure                        | tt       | ss_hot   | ff_hot   | Row           |
+|-------------------------------|---------:|---------:|---------:|---------------|
+| `stress.margin_mv`            | -989.6   | -574.1   | -878.6   | at least 0 mV |
+| `stress.peak_margin_mv`       | -994.0   | -574.6   | -886.2   |               |
+| `stress.soa_card_margin_mv`   | -2584.2  | -2173.9  | -2578.6  |               |
+
+The bench names each device over its rating with its worst pair. The table below gives them at tt from the same run, with the extracted devices matched to the device table on model and nets. At ss_hot 12 devices are over, at ff_hot the same 19 as at tt.
+
+| Device | Pair | Nets       | Level (V) | Time (ns) |
+|--------|------|------------|----------:|----------:|
+| MCH    | VGB  | G to NW    |     4.290 |    1950.5 |
+| MD2P   | VGS  | CKE to VDD |     4.184 |    1950.4 |
+| MD1P   | VDS  | CKE to VDD |     4.184 |    1950.4 |
+| MD2N   | VGD  | CKE to CKD |     4.023 |    2250.4 |
+| MD1N   | VDS  | CKE to VSS |     3.975 |     800.3 |
+| MP     | VDS  | G to CT    |     3.904 |    3150.5 |
+| MS     | VGD  | G to VIN   |     3.775 |     750.5 |
+| MB     | VGD  | G to VIN   |     3.775 |     750.5 |
+| MBT    | VGD  | G to VIN   |     3.775 |     750.5 |
+| MBH    | VGS  | CKD to VSS |     3.636 |     153.2 |
+| MC     | VGD  | G to N1    |     3.622 |    1900.3 |
+| MR     | VDS  | N1 to G    |     3.622 |    1900.3 |
+| MX     | VGD  | G to X     |     3.391 |    3850.1 |
+| MK     | VDS  | X to CB    |     3.388 |    1150.1 |
+| MINP   | VDS  | VDD to CKB |     3.343 |    3400.0 |
+| MN     | VGD  | CKB to VSS |     3.340 |    3650.0 |
+| MCB    | VGS  | CKB to VSS |     3.340 |    3650.0 |
+| MINN   | VDS  | CKB to VSS |     3.340 |    3650.0 |
+| MXP    | VGS  | CLK to X   |     3.301 |     125.0 |
+
+Five mechanisms stand out, each read from the waveforms of the tt run. Just after each track edge G undershoots to -0.57 V while NW still holds 3.7 V from the track phase before, so MCH sees 4.29 V from gate to n-well and MP 3.9 V from G to CT (section 7). At a track edge with VIN at 3.2 V, G overshoots VIN plus VDD by about 0.5 V, which MS, MB and MBT see from gate to input. At the hold edge MN pulls N1 down before G has fallen, and MR and MC see 3.6 V between G and N1. The long-channel delay inverters MD1 and MD2 cannot hold CKE against the edge of CKB that couples through the gate of MD1, so CKE swings from -0.90 V to 3.98 V and CKD overdrives MBH. Last, CKB rings 60 mV past either rail and X stands 100 mV above VDD, which is enough where the rated supply equals the rating. Each of these needs a change of the topology rather than of a size.
+
 ## 6 Layout
 
 The layout is drawn by `layout/bootstrap_switch.py` from the kit's SG13_dev PCells and written to `build/gds/bootstrap_switch.gds`. It reads every width, length and finger count from `devices.toml`. The devices stand in one row above a channel of Metal3 buses, one for each net, and each terminal drops to its bus on a Metal2 stub. CBOOT and CBL sit at the right end over the channel. One guard ring of substrate ties encloses the whole cell, and every port and inner net is labelled on its bus.
@@ -182,7 +220,7 @@ The planted fault `ring_tie_cut` removes the Metal2 stub that ties the ring of D
 
 ## 7 Open items
 
-The stress check is not yet written. The sfdr bench prints two hazards it sees for the record. The gate-drain voltage of MS (`sfdr.ms_vgd_max_v`) stays under the rating, at 2.95 V to 3.12 V, once MP was cut to 2 um. The voltage from CT to G (`sfdr.mp_vsd_max_v`), which MP sees from source to drain and MCH from drain to gate, reaches 3.91 V at tt. In a rerun of the tt deck of the sign-off run at commit c44931b with G and CT saved, it peaks 0.41 ns after a track edge, where G is pulled to -0.56 V while CT still stands at VDD. At that edge MK pulls X down and CKB falls, and the charge that MR and MN release lands on G and N1. That undershoot has to be mended before the stress row can be met.
+The stress row is missed at every corner (section 5.4). The sfdr bench also prints two hazards for the record. The gate-drain voltage of MS (`sfdr.ms_vgd_max_v`) stays under the rating in steady tracking of the sine, at 2.95 V to 3.12 V, once MP was cut to 2 um. The voltage from CT to G (`sfdr.mp_vsd_max_v`) reaches 3.91 V at tt. In a rerun of the tt deck of the sign-off run at commit c44931b with G and CT saved, it peaks 0.41 ns after a track edge, where G is pulled to -0.56 V while CT still stands at VDD. At that edge MK pulls X down and CKB falls, and the charge that MR and MN release lands on G and N1.
 
 The junctions bench clocks the extracted cell, with its wells, with a full-scale sine and prints the largest forward bias of each well junction, read from node voltages after the first two periods. No row reads it yet, so `signoff run` does not run it. The table below gives the junctions that are forward-biased by more than 0.1 V at some corner, each figure from `signoff sim signoff/bootstrap_switch.toml junctions --samples 0` at commit f73134c.
 
