@@ -32,7 +32,7 @@ The ten findings of the Design review of the architecture, section 1, stand as f
    * - R2
      - At the track edge G jumps ahead of VOUT and the gate-drain voltage of MS reaches 4 V to 5 V, which a 1 ns filter hid.
      - high
-     - MP is 2 um wide so that G rises slowly. The stress bench steps VIN between 0.1 V and 3.2 V in each hold, so that every track edge finds VOUT 3.1 V away from VIN. The stress check filters only excursions shorter than 50 ps and prints the unfiltered worst as ``peak_margin_mv``. On the extracted cell G stands 3.78 V above VIN at a track edge at tt, and the worst device is the charger MCH at 4.29 V from gate to n-well.
+     - MP is 2 um wide so that G rises slowly. The stress bench steps VIN between 0.1 V and 3.2 V in each hold, so that every track edge finds VOUT 3.1 V away from VIN. The stress check filters only excursions shorter than 50 ps and prints the unfiltered worst as ``peak_margin_mv``. On the extracted cell at tt the worst pair of MS is 3.78 V from G to VIN, reached where G undershoots to -0.58 V just after a track edge, and the worst device is the charger MCH at 4.29 V from gate to n-well.
      - The stress row at the three corners in every sign-off run, still listed in pending as ``bootstrap_switch:spec:stress``, and the test of the check in which a 0.9 ns excursion of 4 V fails.
    * - R3
      - No budget tied Ron to the SFDR row, so a switch sized for settling alone reads about 50 dB.

@@ -199,7 +199,7 @@ The bench names each device over its rating with its worst pair. The table below
 | MINN   | VDS  | CKB to VSS |     3.340 |    3650.0 |
 | MXP    | VGS  | CLK to X   |     3.301 |     125.0 |
 
-Five mechanisms stand out, each read from the waveforms of the tt run. Just after each track edge G undershoots to -0.57 V while NW still holds 3.7 V from the track phase before, so MCH sees 4.29 V from gate to n-well and MP 3.9 V from G to CT (section 7). At a track edge with VIN at 3.2 V, G overshoots VIN plus VDD by about 0.5 V, which MS, MB and MBT see from gate to input. At the hold edge MN pulls N1 down before G has fallen, and MR and MC see 3.6 V between G and N1. The long-channel delay inverters MD1 and MD2 cannot hold CKE against the edge of CKB that couples through the gate of MD1, so CKE swings from -0.90 V to 3.98 V and CKD overdrives MBH. Last, CKB rings 60 mV past either rail and X stands 100 mV above VDD, which is enough where the rated supply equals the rating. Each of these needs a change of the topology rather than of a size.
+Four mechanisms stand out, each read from the waveforms of the tt run. Just after each track edge, before G rises, it undershoots to -0.58 V. MCH then sees 4.29 V from G to NW, which still holds 3.7 V from the track phase before, MS, MB and MBT see 3.78 V from G to VIN where VIN stands at 3.2 V, and MP sees 3.9 V from G to CT (section 7). At the hold edge MN pulls N1 down before G has fallen, and MR and MC see 3.6 V between G and N1. The long-channel delay inverters MD1 and MD2 cannot hold CKE against the edge of CKB that couples through the gate of MD1, so CKE swings from -0.90 V to 3.98 V and CKD overdrives MBH. Last, CKB rings 60 mV past either rail and X stands 100 mV above VDD, which is enough where the rated supply equals the rating. Each of these needs a change of the topology rather than of a size.
 
 ## 6 Layout
 
