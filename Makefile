@@ -11,7 +11,7 @@ KLAYOUT    = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 # The post scripts of the benches run as python3, so the venv comes first.
 SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all venv test schematic netlist layout klayout-lvs signoff clean
+.PHONY: all venv test schematic netlist layout klayout-lvs lut signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -74,6 +74,17 @@ klayout-lvs: venv
 	    || { echo "klayout-lvs: rules/lvs_isolbox.py stopped with exit $$?; see $(LVS_DIR)/reader.out" >&2; exit 1; }
 	$(KLAYOUT_LVS) judge --netlist $(LVS_NETLIST) --log $(LVS_DIR)/bootstrap_switch.log \
 	    --reader $(LVS_DIR)/lvs_isolbox.txt --layout $(LVS_LAYOUT) --output $(LVS_DIR)/isolboxes.toml
+
+# ----------------------------------------------------------------------------
+# Lookup tables of the hv devices
+# ----------------------------------------------------------------------------
+
+# The command prints its own wall time as lut_build_s.
+LUT_DIR     := build/lut
+LUT_WORKERS := 2
+
+lut: venv
+	PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/opahold lut --out $(LUT_DIR) --workers $(LUT_WORKERS)
 
 # ----------------------------------------------------------------------------
 # Sign-off

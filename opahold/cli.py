@@ -5,10 +5,10 @@
 import argparse
 import sys
 
-from opahold import bench, kit, sfdr, spice, stress, wells
+from opahold import bench, kit, lut, sfdr, spice, stress, wells
 
 ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, spice.SpiceError, kit.KitError,
-               stress.StressError)
+               stress.StressError, lut.LutError)
 WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
 
 
@@ -36,6 +36,10 @@ def _stress(arguments):
     result = stress.run_bench(arguments.deck, arguments.wells)
     print(result.lines())
     print(result.notes())
+
+
+def _lut(arguments):
+    print(lut.build(arguments.out, arguments.workers, kit_name=arguments.kit).lines())
 
 
 def parser():
@@ -69,6 +73,12 @@ def parser():
     facts = commands.add_parser("kit", help="print the ratings, geometry, MIM density and corners read from the kit")
     facts.add_argument("--kit", default=kit.KIT, help="kit folder under $PDK_ROOT (default %(default)s)")
     facts.set_defaults(action=_kit)
+
+    tables = commands.add_parser("lut", help="build the lookup tables of the hv devices from ngspice sweeps")
+    tables.add_argument("--out",     default=str(lut.FOLDER), help="folder of the tables (default %(default)s)")
+    tables.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: one a core)")
+    tables.add_argument("--kit",     default=kit.KIT, help="kit folder under $PDK_ROOT (default %(default)s)")
+    tables.set_defaults(action=_lut)
     return top
 
 
