@@ -113,7 +113,7 @@ def test_m_line_is_a_device():
     ("7.5e-6", 7.5e-6),
 ])
 def test_spice_numbers(text, value):
-    assert kit.spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert kit.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -72,6 +72,20 @@ An excursion counts when it lasts 50 ps or longer. The command prints the figure
 
 A device shorter than the gate length at which its model is rated, a device of the kit that has no rating, a netlist or waveform line that cannot be read and a net without a voltage each stop the command with the reason.
 
-## 8 Sign-off
+## 8 Lookup tables
+
+`make lut` runs `opahold lut`, which sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at the corners tt, ss, ff, sf and fs and at -40 C, 27 C and 125 C, and writes the tables below to `build/lut/`. The 30 runs share two workers, and the command prints its wall time as `lut_build_s`. Each device is 10 um wide, and every figure is given per um of width. The gate lengths run from the rated minimum, 0.6 um for the nmos and 0.5 um for the pmos, to 2 um.
+
+| Table | Axes | Figures |
+| --- | --- | --- |
+| `DEVICE_op.csv` | L, VGS 0 V to 3.3 V in 50 mV steps, VDS 10 mV to 3.3 V at 8 points, VSB 0 V to 3.2 V at 10 points | drain current, gm, gds, gmb, cgg, cgs, cgd, cgb and threshold voltage |
+| `DEVICE_ron.csv` | L, VGS, VSB in 0.2 V steps | conductance and on-resistance times width at VDS = 0 |
+| `DEVICE_charge.csv` | L, VIN 0 V to 3.2 V in 20 mV steps | cgg and gate charge at the hold bias, with the gate at VSS and the other terminals at VIN |
+
+The capacitances include the overlap capacitances, which PSP reports apart from its intrinsic ones. The bias axes of the pmos hold magnitudes in its on sense. The gate charge is the integral of cgg over VIN, since the model does not report the charge itself.
+
+A lookup matches the corner exactly and interpolates linearly over temperature, L and the bias axes. A query outside the swept range, a missing table, a table that lacks a column or a grid point, and a table written for another kit each stop the lookup with the reason. Linear interpolation is close in strong inversion, within 0.4% in drain current between VGS steps, but it misses by up to 26% in weak inversion and by up to 36% in gds between the triode points of VDS. These errors were found by direct ngspice runs between grid points.
+
+## 9 Sign-off
 
 `make signoff` runs `signoff run signoff/bootstrap_switch.toml`. Only a last line of SIGNOFF PASS from that command is signed off.
