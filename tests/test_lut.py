@@ -199,3 +199,35 @@ def test_full_grid_spans_the_asked_ranges():
     assert lut.GRID.vgs()[-1] == pytest.approx(3.3)
     assert (min(lut.GRID.vds_v), max(lut.GRID.vds_v)) == (0.01, 3.3)
     assert max(lut.GRID.vsb_v) >= 3.2 and lut.GRID.ron_vsb()[-1] >= 3.2
+
+
+# ----------------------------------------------------------------------------
+# Listed misses of linear interpolation
+# ----------------------------------------------------------------------------
+# The production steps of VGS and VDS, so that each case sits halfway between
+# two grid points as it would in a sizing query. Both cases miss today and
+# stay in as listed misses: the drain current is exponential in weak
+# inversion, and gds falls steeply where the device enters saturation.
+
+BIAS_STEPS = lut.Grid(width_um=WIDTH_UM, lengths_um=(1.0,), vsb_v=(0.0, 0.2), ron_vsb_step_v=0.2)
+
+
+@pytest.fixture(scope="module")
+def production_steps(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("steps")
+    lut.build(folder, workers=1, grid=BIAS_STEPS, devices=(NMOS,), corners=("tt",), temperatures=(27.0,))
+    return lut.Tables(folder)
+
+
+@pytest.mark.xfail(reason="listed miss: linear interpolation in weak inversion reads id about 26% high")
+def test_weak_inversion_between_vgs_steps(production_steps, direct):
+    found = operating_point(direct, NMOS, 0.6, 0.525, 1.6, 0.0)
+    value = production_steps.op(NMOS, "id_a_per_um", "tt", 27, 0.6, 0.525, 1.6, 0.0)
+    assert value * WIDTH_UM == near(found["id_a"], 0.02)
+
+
+@pytest.mark.xfail(reason="listed miss: linear interpolation near the edge of saturation reads gds about 44% high")
+def test_gds_near_saturation_between_vds_steps(production_steps, direct):
+    found = operating_point(direct, NMOS, 0.6, 1.0, 0.3, 0.0)
+    value = production_steps.op(NMOS, "gds_s_per_um", "tt", 27, 0.6, 1.0, 0.3, 0.0)
+    assert value * WIDTH_UM == near(found["gds_s"], 0.02)

@@ -84,7 +84,14 @@ A device shorter than the gate length at which its model is rated, a device of t
 
 The capacitances include the overlap capacitances, which PSP reports apart from its intrinsic ones. The bias axes of the pmos hold magnitudes in its on sense. The gate charge is the integral of cgg over VIN, since the model does not report the charge itself.
 
-A lookup matches the corner exactly and interpolates linearly over temperature, L and the bias axes. A query outside the swept range, a missing table, a table that lacks a column or a grid point, and a table written for another kit each stop the lookup with the reason. Linear interpolation is close in strong inversion, within 0.4% in drain current between VGS steps, but it misses by up to 26% in weak inversion and by up to 36% in gds between the triode points of VDS. These errors were found by direct ngspice runs between grid points.
+A lookup matches the corner exactly and interpolates linearly over temperature, L and the bias axes. A query outside the swept range, a missing table, a table that lacks a column or a grid point, and a table written for another kit each stop the lookup with the reason.
+
+Linear interpolation is close in strong inversion, but it misses in two places, which the tests keep as listed misses. The table below gives both at tt and 27 C for the nmos of 0.6 um, halfway between grid points, against a direct ngspice operating point.
+
+| Case | Bias | Table over direct run |
+| --- | --- | --- |
+| drain current in weak inversion | VGS 0.525 V, VDS 1.6 V, VSB 0 V | +25.8% |
+| gds near the edge of saturation | VGS 1.0 V, VDS 0.3 V, VSB 0 V | +44.1% |
 
 ## 9 Sign-off
 
