@@ -13,6 +13,7 @@ import numpy as np
 from opahold import bench, kit, spice, wells
 
 FILTER_S            = 50e-12
+FORWARD_LIMIT_V     = 0.3
 LENGTH_TOLERANCE_UM = 1e-3
 BLOCK               = 32768
 
@@ -86,17 +87,21 @@ class StressResult:
     worst:              Worst
     peak_worst:         Worst
     soa_card_worst:     Worst
+    junction_margin_mv: float = math.nan
+    junction_worst:     Worst = None
     over:               tuple = ()
 
     def lines(self):
         return "\n".join([f"margin_mv = {self.margin_mv:.3f}",
                           f"peak_margin_mv = {self.peak_margin_mv:.3f}",
-                          f"soa_card_margin_mv = {self.soa_card_margin_mv:.3f}"])
+                          f"soa_card_margin_mv = {self.soa_card_margin_mv:.3f}",
+                          f"junction_margin_mv = {self.junction_margin_mv:.3f}"])
 
     def notes(self):
         return "\n".join([self.worst.note("filtered"),
                           self.peak_worst.note("unfiltered"),
-                          self.soa_card_worst.note("filtered", "against the model card's")]
+                          self.soa_card_worst.note("filtered", "against the model card's"),
+                          self.junction_worst.note("filtered", "forward, against", label="worst junction")]
                          + [item.note("filtered", label="over, worst pair") for item in self.over])
 
 
@@ -404,6 +409,32 @@ def well_pairs(isolbox, ratings):
             Pair(isolbox.name, "ring-substrate", isolbox.ring, isolbox.substrate, False, junction)]
 
 
+def junction_pairs(device, substrate):
+    """Forward sense of each junction of a MOS device."""
+    drain, source, bulk = device.drain, device.source, device.bulk
+    if POLARITY[device.model] == "n":
+        return [Pair(device.name, "bulk-drain",  bulk, drain,  False, FORWARD_LIMIT_V),
+                Pair(device.name, "bulk-source", bulk, source, False, FORWARD_LIMIT_V)]
+    return [Pair(device.name, "drain-bulk",      drain, bulk,      False, FORWARD_LIMIT_V),
+            Pair(device.name, "source-bulk",     source, bulk,     False, FORWARD_LIMIT_V),
+            Pair(device.name, "substrate-well",  substrate, bulk,  False, FORWARD_LIMIT_V)]
+
+
+def well_junction_pairs(isolbox):
+    return [Pair(isolbox.name, "well-ring",      isolbox.well, isolbox.ring,      False, FORWARD_LIMIT_V),
+            Pair(isolbox.name, "substrate-ring", isolbox.substrate, isolbox.ring, False, FORWARD_LIMIT_V)]
+
+
+def check_wells(devices, isolboxes, substrate):
+    """Each nmos sits in the substrate or in an isolbox's p-well."""
+    wells = {box.well.lower() for box in isolboxes}
+    loose = [f"{device.name} (bulk {device.bulk})" for device in devices
+             if POLARITY.get(device.model) == "n" and device.bulk.lower() != substrate.lower()
+             and device.bulk.lower() not in wells]
+    if loose:
+        raise StressError(f"nmos bulk in no isolbox and not on the substrate {substrate}: {', '.join(loose)}")
+
+
 def node_voltages(pairs, voltage_of, time):
     voltages = {}
     for pair in pairs:
@@ -547,13 +578,20 @@ def margins(devices, isolboxes, time, voltage_of, ratings, substrate, filter_s=F
     for isolbox in isolboxes:
         rated += well_pairs(isolbox, ratings)
 
-    levels = Levels(time, node_voltages(rated + card, voltage_of, time), filter_s)
+    check_wells(devices, isolboxes, substrate)
+    junctions = [pair for device in devices for pair in junction_pairs(device, substrate)]
+    junctions += [pair for isolbox in isolboxes for pair in well_junction_pairs(isolbox)]
+
+    levels = Levels(time, node_voltages(rated + card + junctions, voltage_of, time), filter_s)
     worst = filtered_worst(rated, levels)
     peak = peak_worst(rated, levels)
     soa_card = filtered_worst(card, levels)
+    junction = filtered_worst(junctions, levels)
     return StressResult(margin_mv=worst.margin_mv, peak_margin_mv=peak.margin_mv,
                         soa_card_margin_mv=soa_card.margin_mv, worst=worst,
-                        peak_worst=peak, soa_card_worst=soa_card, over=over_rating(rated, levels))
+                        peak_worst=peak, soa_card_worst=soa_card,
+                        junction_margin_mv=junction.margin_mv, junction_worst=junction,
+                        over=over_rating(rated, levels))
 
 
 # ============================================================================

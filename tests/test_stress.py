@@ -70,9 +70,17 @@ def grid(nets):
     return time, voltages
 
 
-def check(cell_devices, nets, wells=(), ratings=RATINGS):
+def own_wells(cell_devices, ring):
+    """An isolbox for each nmos bulk off the substrate, as the cell would draw it."""
+    bulks = sorted({device.bulk for device in cell_devices
+                    if device.model == "sg13_hv_nmos" and device.bulk.lower() != "vss"})
+    return [Isolbox(f"Xwell_{bulk}", bulk, ring, "VSS") for bulk in bulks]
+
+
+def check(cell_devices, nets, wells=None, ratings=RATINGS):
     time, voltages = grid({"VSS": 0.0} | nets)
-    return margins(cell_devices, list(wells), time, voltages.__getitem__, ratings, "VSS")
+    wells = own_wells(cell_devices, "VSS") if wells is None else list(wells)
+    return margins(cell_devices, wells, time, voltages.__getitem__, ratings, "VSS")
 
 
 # ----------------------------------------------------------------------------
@@ -259,8 +267,12 @@ def test_nmos_drain_above_bulk_is_reverse():
 
 
 def test_nmos_bulk_above_drain_is_forward():
+    # Read as reverse, VDB would give 7000 mV and be the worst rated pair.
     result = check([nmos("X1", "VSS", "b", "VSS", "b")], {"b": 5.0}, ratings=JUNCTION)
-    assert (result.worst.pair, result.margin_mv) == ("VGS", pytest.approx(15000.0))
+    assert result.margin_mv == pytest.approx(12000.0)
+    assert result.worst.pair != "VDB"
+    assert (result.junction_worst.device, result.junction_worst.pair) == ("X1", "bulk-drain")
+    assert result.junction_margin_mv == pytest.approx(-4700.0)
 
 
 def test_pmos_bulk_above_drain_is_reverse():
@@ -288,6 +300,48 @@ def test_isolbox_ring_on_the_smaller_junction_rating():
 def test_card_takes_drain_bulk_either_way(drain_v, bulk_v):
     result = check([nmos("X1", "d", "VSS", "b", "b")], {"d": drain_v, "b": bulk_v})
     assert (result.soa_card_worst.pair, result.soa_card_margin_mv) == ("VDB", pytest.approx(-400.0))
+
+
+# ----------------------------------------------------------------------------
+# Junction forward bias
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("drain_v, margin_mv", [(-0.301, -1.0), (-0.299, 1.0)])
+def test_junction_at_the_limit(drain_v, margin_mv):
+    result = check([nmos("X1", "d", "VSS", "VSS", "VSS")], {"d": drain_v})
+    assert result.junction_margin_mv == pytest.approx(margin_mv, abs=1e-6)
+    assert (result.junction_worst.device, result.junction_worst.pair) == ("X1", "bulk-drain")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_larger_of_two_forward_biases(reverse):
+    cell_devices = [nmos("X1", "d1", "VSS", "VSS", "VSS"), nmos("X2", "d2", "VSS", "VSS", "VSS")]
+    result = check(cell_devices[::-1] if reverse else cell_devices, {"d1": -0.4, "d2": -0.55})
+    assert (result.junction_worst.device, result.junction_margin_mv) == ("X2", pytest.approx(-250.0))
+
+
+def test_junction_spike_is_filtered():
+    result = check([nmos("X1", "d", "VSS", "VSS", "VSS")], {"d": pulse(-0.1, -1.0, 3e-9, 40e-12)})
+    assert result.junction_margin_mv == pytest.approx(200.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("nets, pair, margin_mv", [({"d": 3.6, "n": 3.3}, "drain-bulk", 0.0),
+                                                   ({"d": -0.35, "n": -0.35}, "substrate-well", -50.0)])
+def test_pmos_junctions_forward(nets, pair, margin_mv):
+    result = check([pmos("X1", "d", "VSS", "n", "n")], nets)
+    assert (result.junction_worst.pair, result.junction_margin_mv) == (pair, pytest.approx(margin_mv, abs=1e-6))
+
+
+def test_well_over_its_ring_is_forward():
+    wells = [Isolbox("Xwell_DIB", "cb", "ring", "VSS")]
+    result = check([nmos("X1", "cb", "VSS", "cb", "cb")], {"cb": 3.5, "ring": 3.3}, wells=wells)
+    assert (result.junction_worst.device, result.junction_worst.pair) == ("Xwell_DIB", "well-ring")
+    assert result.junction_margin_mv == pytest.approx(100.0)
+
+
+def test_nmos_in_no_isolbox_fails():
+    with pytest.raises(StressError, match="nmos bulk in no isolbox and not on the substrate VSS: X1 \\(bulk bw\\)"):
+        check([nmos("X1", "VSS", "VSS", "VSS", "bw")], {"bw": 0.0}, wells=[])
 
 
 # ----------------------------------------------------------------------------
@@ -329,7 +383,8 @@ def test_figures_and_notes_apart():
     result = check([nmos("X14", "VIN", "g", "VIN", "VIN")], {"g": pulse(2.0, 4.0, 3e-9, 0.9e-9), "VIN": 0.1})
     assert spice.figures(result.lines()) == {"margin_mv": pytest.approx(-600.0),
                                              "peak_margin_mv": pytest.approx(-600.0),
-                                             "soa_card_margin_mv": pytest.approx(-900.0)}
+                                             "soa_card_margin_mv": pytest.approx(-900.0),
+                                             "junction_margin_mv": pytest.approx(200.0)}
     assert spice.figures(result.notes()) == {}
     assert result.notes().split("\n")[0] == \
            "stress: worst VGS of X14 (g to VIN) 3.900 V at 0.0030 us, filtered, against 3.300 V"
@@ -352,7 +407,7 @@ def test_forty_devices_on_150000_points_in_time():
                                  + rng.normal(scale=0.02, size=count))
     names = list(voltages)
     cell_devices = [(nmos if index % 2 else pmos)(f"X{index}", *rng.choice(names, 4)) for index in range(40)]
-    wells = [Isolbox("Xwell_DIS", "n1", "VDD", "VSS"), Isolbox("Xwell_DIB", "n2", "VDD", "VSS")]
+    wells = own_wells(cell_devices, "VDD")
 
     start = clock.process_time()
     margins(cell_devices, wells, time, voltages.__getitem__, RATINGS, "VSS")
@@ -427,6 +482,16 @@ def test_bench_gives_the_hand_margin(signoff_run):
     [wrdata] = [line for line in (signoff_run[0] / "run" / "run.sp").read_text().splitlines()
                 if line.startswith("wrdata")]
     assert wrdata.split()[2:] == ["v(a)", "v(vdd)", "v(w)"]
+
+
+def test_bench_gives_the_hand_junction_margin(signoff_run):
+    # W at 3.5 V under its ring on VDD at 3.3 V: 200 mV forward, 100 mV of margin.
+    folder, _ = signoff_run
+    text = (folder / "bench.sp").read_text()
+    (folder / "bench.sp").write_text(text.replace("VW    w   0  0", "VW    w   0  3.5"))
+    result = bench_run(signoff_run)
+    assert result.junction_margin_mv == pytest.approx(100.0, abs=0.5)
+    assert (result.junction_worst.device, result.junction_worst.pair) == ("Xwell_DW", "well-ring")
 
 
 def test_bench_with_two_instances_fails(signoff_run):
