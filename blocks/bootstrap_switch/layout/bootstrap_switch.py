@@ -377,7 +377,7 @@ def place_bottom_plate(left, right):
 # ============================================================================
 
 x = nwell_group(0.0, ["MINP", "MD1P", "MD2P", "MXP"], "VDD")
-x = substrate_group(x + GROUP_GAP, ["MINN", "MD1N", "MD2N", "MBH", "MCB", "MN"])
+x = substrate_group(x + GROUP_GAP, ["MINN", "MD1N", "MD2N", "MBH", "MCB", "MN", "MNL"])
 x = isolated_group(x + GROUP_GAP, "DIS", "BW", place_switch)
 x = isolated_group(x + GROUP_GAP, "DIB", "CB", place_bottom_plate)
 x = nwell_group(x + GROUP_GAP, ["MP"], "CT")
