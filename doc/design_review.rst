@@ -106,8 +106,8 @@ The second part of the Design review of the architecture, section 3, read the ch
    * - R11
      - The junction check finds junctions in the extracted netlist, which holds no isolbox, so no p-well to ring pair is judged.
      - high
-     - The wells step adds the isolboxes as the kit's KLayout LVS deck extracts them to the netlist of every bench that gates a row. The junction figure and its check of an NMOS bulk that lies in no isolbox are not built.
-     - ``bootstrap_switch:spec:junction_bias`` in pending. The wells step is covered by its tests, one of which holds the pin order of the added isolbox against an ngspice run of the kit's model.
+     - The wells step adds the isolboxes as the kit's KLayout LVS deck extracts them to the netlist of every bench that gates a row. The stress check prints ``junction_margin_mv`` over every junction it finds in that netlist, each p-well to its ring and each ring to the substrate among them, and fails when an NMOS bulk is neither the substrate nor the p-well of an isolbox.
+     - The junction_bias row in every sign-off run, still listed in pending at -922 mV at tt, and the tests of the check, among them a well 200 mV over its ring run through the whole command in ngspice and a netlist without the isolbox of a used well, which fails.
    * - R12
      - A power-up row that leaves out the first 100 ns misses the charging of Cboot, when a charger n-well on CT forward-biases.
      - high

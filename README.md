@@ -54,23 +54,25 @@ Every ngspice run of the tool goes through one runner. Each run has a folder of 
 
 ## 7 Stress check
 
-`opahold stress DECK` runs in signoff's command form like `opahold bench`. It reads every MOS device and isolbox of the cell, with its nets by pin position, from the netlist with the wells, and adds a control block to the deck that writes the voltage of each of those nets. The deck must instantiate the cell once, with one port on ground, which is taken as the substrate. The check holds each pair in the table below to the kit's rating, read as in section 6.
+`opahold stress DECK` runs in signoff's command form like `opahold bench`. It reads every MOS device and isolbox of the cell, with its nets by pin position, from the netlist with the wells, and adds a control block to the deck that writes the voltage of each of those nets. The deck must instantiate the cell once, with one port on ground, which is taken as the substrate. The check holds each pair in the table below to its limit. The first three limits are the kit's ratings, read as in section 6.
 
 | Pair | Limit |
 | --- | --- |
 | VGS, VGD and VGB, in either sense | gate-oxide maximum |
 | VDS, in either sense | drain-source maximum |
 | drain and source over bulk, reverse, n-well over substrate, isolation ring over p-well and over substrate | junction breakdown |
+| every junction above, forward | 300 mV |
 
 An excursion counts when it lasts 50 ps or longer. The command prints the figures in the table below, and one line that is no figure for the worst pair of each, and for every device over its rating.
 
 | Figure | Meaning |
 | --- | --- |
-| `margin_mv` | smallest margin of any pair to its limit, excursions of 50 ps or longer |
+| `margin_mv` | smallest margin of any pair to its rating, excursions of 50 ps or longer |
 | `peak_margin_mv` | the same without the filter |
 | `soa_card_margin_mv` | smallest margin to the model card's SOA thresholds, which gates nothing |
+| `junction_margin_mv` | 300 mV less the largest forward bias of any junction, excursions of 50 ps or longer |
 
-A device shorter than the gate length at which its model is rated, a device of the kit that has no rating, a netlist or waveform line that cannot be read and a net without a voltage each stop the command with the reason.
+An nmos whose bulk is neither the substrate nor the p-well of an isolbox, a device shorter than the gate length at which its model is rated, a device of the kit that has no rating, a netlist or waveform line that cannot be read and a net without a voltage each stop the command with the reason.
 
 ## 8 Lookup tables
 

@@ -22,17 +22,17 @@ The cell has five pins.
 
 In hold, MCB pulls the bottom plate CB of the bootstrap capacitor CBOOT to VSS and the charger MCH fills it to VDD from the top plate CT. The gate G of MS is held at VSS through the relief device MR and the foot MN.
 
-At the track edge MK pulls node X down to CB. The PMOS MP then joins CT to G, MB joins CB to VIN, and G rises to VIN plus the stored voltage. MX keeps X on CB for the rest of the track phase, so X follows the input.
+At the track edge MK pulls node X down to CB. The PMOS MP then joins CT to G, MB joins CB to VIN, and G rises to VIN plus the stored voltage. MX keeps X on CB for the rest of the track phase, so X follows the input. MNL, gated by the delayed clock CKD, keeps N1 on VSS until MR has turned off. The channel charge that MN releases as CKB falls then lands on N1 alone and not on G.
 
 At the hold edge MXP lifts X to VDD and MN pulls G down through MR. The switch opens on this edge. MCB then empties CB and the charger starts again. MXP is wide, so that X rises fast whatever the input and the moment at which MS opens does not move with the input (section 5.2).
 
 CBL, a MIM capacitor from CB to VSS, holds the bottom plate steady through the hold edge. The likely path is MP, which at the hold edge still joins CT to G for as long as CT stands more than a threshold above VDD, so that the fall of G depends on how far CT sags, and that depends on the input.
 
-The bulk BW of MS is switched. In track MBT, gated by G, ties it to VIN, so the threshold of MS does not move with the input. In hold MBH ties it to VSS, so the junctions of MS stay reverse-biased however far VIN moves during the hold. MBH is driven through a delay of two long-channel inverters (CKE, CKD), so that the bulk is released only after MS has opened.
+The bulk BW of MS is switched. In track MBT, gated by G, ties it to VIN, so the threshold of MS does not move with the input. In hold MBH ties it to VSS, so the junctions of MS stay reverse-biased however far VIN moves during the hold. MBH is driven through a delay of two inverters of 1 um gate length (CKE, CKD), so that the bulk is released only after MS has opened.
 
 ### 3.2 Voltage stress
 
-G and CT reach VIN plus VDD, about 6 V. Each device that touches them is placed so that, in steady track and in steady hold, no terminal pair spans more than the boost voltage. Section 5.4 gives the transients where this does not yet hold. MB, MX, MK, MR and MC sit in an isolated p-well on CB. MS and MBT sit in an isolated p-well on BW. Both isolation rings are on VDD. MP has its n-well on CT. The charger MCH has its n-well on NW, which the pair MWA and MWB holds at the higher of VDD and CT.
+G and CT reach VIN plus VDD, about 6 V. Each device that touches them is placed so that, in steady track and in steady hold, no terminal pair spans more than the boost voltage. Section 5.4 gives the transients where this does not yet hold. MB, MX, MK, MR and MC sit in an isolated p-well on CB. MS and MBT sit in an isolated p-well on BW. Both isolation rings are on VDD. MP has its n-well on CT. The charger MCH has its n-well on NW, which the pair MWA and MWB holds at the higher of VDD and CT. MWA is gated by G, so that in hold it ties NW to VDD. A selector gated by CT left NW floating at about 3.7 V through the hold, 3.7 V from the gate of MCH.
 
 MR is the stress-limiting device. Its gate is X, which equals the input in track, and its source N1 is held on CB in track by the weak keeper MC. MR therefore sees only the boost voltage between G and N1 in track, and MN sees no more than the input. A short across MR would put G on MN's drain.
 
@@ -52,15 +52,16 @@ The device table `devices.toml` is the single source of sizes. The schematic is 
 | MXP    | hv p |     20 |    0.5 |       2 | VDD  | lifts X to VDD in hold                |
 | MR     | hv n |     30 |    0.6 |       4 | CB   | relief device of the gate pull-down   |
 | MN     | hv n |     30 |    0.6 |       4 | VSS  | foot of the gate pull-down            |
+| MNL    | hv n |     10 |    0.6 |       1 | VSS  | holds N1 until X has fallen           |
 | MC     | hv n |    0.5 |    5.0 |       1 | CB   | keeps N1 on CB in track               |
 | MP     | hv p |      2 |    0.5 |       1 | CT   | top plate to gate in track            |
 | MCH    | hv p |     10 |    0.5 |       1 | NW   | charger                               |
-| MWA    | hv p |      1 |    0.5 |       1 | NW   | well selector, VDD side               |
+| MWA    | hv p |      1 |    0.5 |       1 | NW   | well selector, VDD side, gate on G    |
 | MWB    | hv p |      1 |    0.5 |       1 | NW   | well selector, CT side                |
 | MINP   | hv p |     16 |    0.5 |       2 | VDD  | clock inverter                        |
 | MINN   | hv n |      8 |    0.6 |       1 | VSS  | clock inverter                        |
-| MD1P, MD2P | hv p | 1 |    4.0 |       1 | VDD  | bulk release delay                    |
-| MD1N, MD2N | hv n | 1 |    4.0 |       1 | VSS  | bulk release delay                    |
+| MD1P, MD2P | hv p | 1 |    1.0 |       1 | VDD  | bulk release delay                    |
+| MD1N, MD2N | hv n | 1 |    1.0 |       1 | VSS  | bulk release delay                    |
 | CBOOT  | MIM  |     30 |     30 |         |      | bootstrap capacitor, 1.35 pF          |
 | CBL    | MIM  |     16 |     16 |         |      | fixed load on CB, 0.38 pF             |
 | DIS    | isolbox |   14 |     16 |         | VSS  | p-well BW of MS and MBT, ring on VDD  |
@@ -165,41 +166,77 @@ The sfdr row catches a bootstrap capacitor that is too small. The planted fault 
 
 ### 5.4 Voltage stress
 
-The stress bench steps VIN between 0.1 V and 3.2 V in the middle of each hold for ten periods, so that every track edge finds VOUT 3.1 V away from VIN, and then runs the sine of the sfdr bench for 32 periods. `opahold stress` runs it on the extracted cell with its wells and holds every terminal pair of every device to the kit's ratings, 3.3 V on the gate oxide and from drain to source and 12 V on each junction. The kit states these ratings at 27 C only, and every corner is held to them. The model cards carry lower SOA thresholds, 3.0 V and 1.6 V from drain or source to bulk, which the kit ships switched off and which an inverter at the rated supply already exceeds. Their margin is printed and gates nothing.
+The stress bench steps VIN between 0.1 V and 3.2 V in the middle of each hold for ten periods, so that every track edge finds VOUT 3.1 V away from VIN, and then runs the sine of the sfdr bench for 32 periods. `opahold stress` runs it on the extracted cell with its wells and holds every terminal pair of every device to the kit's ratings, 3.3 V on the gate oxide and from drain to source and 12 V on each junction in reverse. It also holds every junction to 300 mV of forward bias. The kit states the ratings at 27 C only, and every corner is held to them. The model cards carry lower SOA thresholds, 3.0 V and 1.6 V from drain or source to bulk, which the kit ships switched off and which an inverter at the rated supply already exceeds. Their margin is printed and gates nothing.
 
-The table below gives the figures of the committed cell from `signoff sim signoff/bootstrap_switch.toml stress --samples 0` at commit 53c2dc2. The row is missed at every corner.
+The table below gives the figures of the committed cell from `signoff sim signoff/bootstrap_switch.toml stress --samples 0` on the tree of commit af934e4. The sign-off run of that tree read the same stress and junction figures. Both rows are missed at every corner.
 
 | Figure                        | tt       | ss_hot   | ff_hot   | Row           |
 |-------------------------------|---------:|---------:|---------:|---------------|
-| `stress.margin_mv`            | -989.6   | -574.1   | -878.6   | at least 0 mV |
-| `stress.peak_margin_mv`       | -994.0   | -574.6   | -886.2   |               |
-| `stress.soa_card_margin_mv`   | -2584.2  | -2173.9  | -2578.6  |               |
+| `stress.margin_mv`            | -339.7   | -302.8   | -357.8   | at least 0 mV |
+| `stress.peak_margin_mv`       | -542.8   | -341.6   | -471.2   |               |
+| `stress.soa_card_margin_mv`   | -1970.2  | -1677.9  | -1976.9  |               |
+| `stress.junction_margin_mv`   | -922.1   | -844.4   | -834.2   | at least 0 mV |
 
-The bench names each device over its rating with its worst pair. The table below gives them at tt from the same run, with the extracted devices matched to the device table on model and nets. At ss_hot 12 devices are over, at ff_hot the same 19 as at tt.
+The bench names each device over its rating with its worst pair. The table below gives them at tt from the same run, with the extracted devices matched to the device table on model and nets. At ss_hot 8 devices are over, led by MR at 3.603 V from N1 to G, and at ff_hot the same 21 as at tt, led by MR at 3.658 V.
 
-| Device | Pair | Nets       | Level (V) | Time (ns) |
-|--------|------|------------|----------:|----------:|
-| MCH    | VGB  | G to NW    |     4.290 |    1950.5 |
-| MD2P   | VGS  | CKE to VDD |     4.184 |    1950.4 |
-| MD1P   | VDS  | CKE to VDD |     4.184 |    1950.4 |
-| MD2N   | VGD  | CKE to CKD |     4.023 |    2250.4 |
-| MD1N   | VDS  | CKE to VSS |     3.975 |     800.3 |
-| MP     | VDS  | G to CT    |     3.904 |    3150.5 |
-| MS     | VGD  | G to VIN   |     3.775 |     750.5 |
-| MB     | VGD  | G to VIN   |     3.775 |     750.5 |
-| MBT    | VGD  | G to VIN   |     3.775 |     750.5 |
-| MBH    | VGS  | CKD to VSS |     3.636 |     153.2 |
-| MC     | VGD  | G to N1    |     3.622 |    1900.3 |
-| MR     | VDS  | N1 to G    |     3.622 |    1900.3 |
-| MX     | VGD  | G to X     |     3.391 |    3850.1 |
-| MK     | VDS  | X to CB    |     3.388 |    1150.1 |
-| MINP   | VDS  | VDD to CKB |     3.343 |    3400.0 |
-| MN     | VGD  | CKB to VSS |     3.340 |    3650.0 |
-| MCB    | VGS  | CKB to VSS |     3.340 |    3650.0 |
-| MINN   | VDS  | CKB to VSS |     3.340 |    3650.0 |
-| MXP    | VGS  | CLK to X   |     3.301 |     125.0 |
+| Device     | Pair | Nets       | Level (V) | Time (ns) |
+|------------|------|------------|----------:|----------:|
+| MD2P, MD2N | VGD  | CKE to CKD |     3.640 |    3750.3 |
+| MR         | VDS  | N1 to G    |     3.632 |    1900.2 |
+| MC         | VGD  | G to N1    |     3.632 |    1900.2 |
+| MD1P       | VDS  | CKE to VDD |     3.570 |    3450.3 |
+| MD1N       | VDS  | CKE to VSS |     3.521 |    1800.2 |
+| MP, MCH    | VDS, VGD | G to CT |    3.495 |    1350.4 |
+| MNL        | VGD  | CKD to N1  |     3.491 |    2150.3 |
+| MWA        | VGD  | G to NW    |     3.454 |    2150.3 |
+| MBH        | VGD  | CKD to BW  |     3.438 |    1350.5 |
+| MX         | VGD  | G to X     |     3.390 |    1550.1 |
+| MK         | VDS  | X to CB    |     3.387 |    1150.1 |
+| MS, MB, MBT | VGS, VGD | G to VIN |   3.351 |     150.3 |
+| MINP       | VDS  | VDD to CKB |     3.343 |    3600.0 |
+| MN, MCB, MINN | VGD, VGS, VDS | CKB to VSS | 3.340 | 2250.0 |
+| MXP        | VGD  | CLK to X   |     3.301 |     125.0 |
 
-Four mechanisms stand out, each read from the waveforms of the tt run. Just after each track edge, before G rises, it undershoots to -0.58 V. MCH then sees 4.29 V from G to NW, which still holds 3.7 V from the track phase before, MS, MB and MBT see 3.78 V from G to VIN where VIN stands at 3.2 V, and MP sees 3.9 V from G to CT (section 7). At the hold edge MN pulls N1 down before G has fallen, and MR and MC see 3.6 V between G and N1. The long-channel delay inverters MD1 and MD2 cannot hold CKE against the edge of CKB that couples through the gate of MD1, so CKE swings from -0.90 V to 3.98 V and CKD overdrives MBH. Last, CKB rings 60 mV past either rail and X stands 100 mV above VDD, which is enough where the rated supply equals the rating. Each of these needs a change of the topology rather than of a size.
+Three mechanisms remain. At the hold edge MN pulls N1 down while G is still high, so MR and MC see up to 3.66 V between G and N1, and the n+ of N1 stands 1.22 V forward inside the CB well, which sets the junction figure at every corner. CKE still swings up to 0.27 V past the rails, and MD2 sees 3.64 V between CKE and CKD. CKB, X and the other nodes that a clock edge drives overshoot the rails by 40 mV to 90 mV, and at a supply of 3.3 V that alone puts a device over the rating, as section 5.6 shows.
+
+### 5.5 Attempts on the stress row
+
+The cell as first drawn read -990 mV, -574 mV and -879 mV at tt, ss_hot and ff_hot. The table below gives each attempt on it, in order, from a copy of the project with the change named. Each row comes from `signoff sim signoff/bootstrap_switch.toml stress --samples 0` and `signoff sim signoff/bootstrap_switch.toml sfdr --samples 0` after `make netlist layout klayout-lvs` on that copy. Attempts 3 and 4 were taken back, and the committed cell is attempt 5.
+
+| Attempt | Change                                         | Stress tt / ss_hot / ff_hot (mV) | Junction tt / ss_hot / ff_hot (mV) | SFDR tt / ss_hot / ff_hot (dB) |
+|--------:|------------------------------------------------|---------------------------------:|-----------------------------------:|-------------------------------:|
+|       1 | MD1 and MD2 at L = 1 um in place of 4 um       | -1011 / -594 / -769              | -925 / -849 / -837                 | 76.08 / 75.28 / 78.09          |
+|       2 | and MWA gated by G in place of CT              | -626 / -427 / -539               | -925 / -849 / -837                 | 75.61 / 76.08 / 79.41          |
+|       3 | and MN at 10 um in place of 30 um              | -743 / -512 / -649               | -562 / -574 / -500                 | 70.17 / 69.86 / 68.36          |
+|       4 | MN at 30 um, gated by CKD in place of CKB      | -403 / -116 / -423               | -547 / -434 / -508                 | 47.88 / 41.61 / 45.05          |
+|       5 | MN on CKB, and MNL of 10 um on CKD beside it   | -340 / -303 / -358               | -922 / -844 / -834                 | 76.70 / 76.88 / 80.32          |
+
+Attempt 1 cut the swing of CKE from 0.9 V to 0.3 V past the rails. Attempt 2 ended the hold phase in which NW floated at 3.7 V under a gate at VSS. Attempts 3 and 4 show that G undershoots at the track edge because MN releases its channel charge onto N1 while MR still joins N1 to G. A smaller or later MN removes the undershoot and most of the forward bias of N1, but it slows the fall of G at the hold edge, and the SFDR row fails. Attempt 5 keeps MN for the hold edge and holds N1 with MNL until X has fallen. A capacitor of 36 um2 on CKE was tried as a sixth attempt, but its top plate did not reach the CKE bus in the layout, so it was not simulated.
+
+### 5.6 Overshoot at the rated supply
+
+`benches/inverter_overshoot.sp` drives the clock inverter of the cell, MINP and MINN with 150 fF of load, at tt and 3.3 V, with input edges from 0.2 ns to 4 ns. It is run in ngspice in a folder that holds the kit's `.spiceinit`, with PDK=ihp-sg13g2 and SPICE_USERINIT_DIR set to that folder. The table below gives how far the output stands past each rail.
+
+| Input edge (ns) | Above VDD (mV) | Below VSS (mV) |
+|----------------:|---------------:|---------------:|
+|             0.2 |           89.3 |           62.4 |
+|             0.5 |           50.0 |           29.5 |
+|             1   |           28.7 |           15.1 |
+|             2   |           14.9 |            7.4 |
+|             4   |            7.4 |            3.5 |
+
+The overshoot is the input edge coupled through the gate-drain capacitance of the inverter, against the on-resistance that holds its output. The capacitance grows with the width and the on-resistance falls with it, so the overshoot does not fall with size, only with a slower edge. In a run of the same deck with two measurements added, the output stood above 3.302 V for 113 ps at the 0.2 ns edge and for 920 ps at the 4 ns edge, so the 50 ps filter never removes it. Every CMOS stage that switches at a supply of 3.3 V therefore puts the off device of the pair past 3.3 V from drain to source. The stress row cannot be met at tt and ff_hot by a cell that has a clock inverter at the rated supply. The best figure it can reach there is set by its fastest clock node, about -40 mV for CKB in the committed cell. At ss_hot, with 3.0 V of supply, the overshoot leaves about 200 mV of margin, and the row stays open to a mended topology.
+
+### 5.7 Crossings of the stress bench
+
+The stress bench was run once outside CI at four crossings of the locked corners. Each run used the extracted netlist of the tt run of section 5.4 and a header written for the crossing, with `opahold stress` called directly and the signoff variables set by hand. At -40 C the operating point at ss and tt did not converge in the model of the CB well's isolbox. Those two runs had `rshunt=1e12` added to the options, which puts 1 pS from every node to ground, and the other two ran without it. The table below gives the results. Every crossing misses the row, as the locked corners do.
+
+| MOS | MIM | Supply (V) | Temperature (C) | `margin_mv` | `junction_margin_mv` | Worst pair                |
+|-----|-----|-----------:|----------------:|------------:|---------------------:|---------------------------|
+| ss  | wcs |        3.0 |             -40 |      -330.1 |              -1044.5 | MR, G to N1 at hold edge  |
+| ff  | wcs |        3.0 |             125 |      -265.0 |               -882.5 | MR, G to N1 at hold edge  |
+| ff  | bcs |        3.3 |             -40 |      -306.2 |               -934.9 | MD2, CKE to CKD           |
+| tt  | typ |        3.3 |             -40 |      -315.7 |               -964.2 | MD2, CKE to CKD           |
 
 ## 6 Layout
 
