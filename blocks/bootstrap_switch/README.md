@@ -34,7 +34,7 @@ The bulk BW of MS is switched. In track MBT, gated by G, ties it to VIN, so the 
 
 G and CT reach VIN plus VDD, about 6 V. Each device that touches them is placed so that, in steady track and in steady hold, no terminal pair spans more than the boost voltage. Section 5.4 gives the transients where this does not yet hold. MB, MX, MK, MR and MC sit in an isolated p-well on CB. MS and MBT sit in an isolated p-well on BW. Both isolation rings are on VDD. MP has its n-well on CT. The charger MCH has its n-well on NW, which the pair MWA and MWB holds at the higher of VDD and CT. MWA is gated by G, so that in hold it ties NW to VDD. A selector gated by CT left NW floating at about 3.7 V through the hold, 3.7 V from the gate of MCH.
 
-MR is the stress-limiting device. Its gate is X, which equals the input in track, and its source N1 is held on CB in track by the weak keeper MC. MR therefore sees only the boost voltage between G and N1 in track, and MN sees no more than the input. A short across MR would put G on MN's drain.
+MR is the stress-limiting device. Its gate is X, which equals the input in track, and its source N1 is held on CB in track by the weak keeper MC. MR therefore sees only the boost voltage between G and N1 in track, and MN and MNL see no more than the input. A short across MR would put G on the drains of MN and MNL. At the hold edge MR still sees up to 3.66 V, the worst pair of the cell at ss_hot and ff_hot (section 5.4).
 
 ### 3.3 Devices
 
@@ -50,7 +50,7 @@ The device table `devices.toml` is the single source of sizes. The schematic is 
 | MX     | hv n |      1 |    2.0 |       1 | CB   | keeps X on CB in track                |
 | MK     | hv n |      2 |    0.6 |       1 | CB   | pulls X down at the track edge        |
 | MXP    | hv p |     20 |    0.5 |       2 | VDD  | lifts X to VDD in hold                |
-| MR     | hv n |     30 |    0.6 |       4 | CB   | relief device of the gate pull-down   |
+| MR     | hv n |     30 |    0.6 |       4 | CB   | relief device, stress-limiting        |
 | MN     | hv n |     30 |    0.6 |       4 | VSS  | foot of the gate pull-down            |
 | MNL    | hv n |     10 |    0.6 |       1 | VSS  | holds N1 until X has fallen           |
 | MC     | hv n |    0.5 |    5.0 |       1 | CB   | keeps N1 on CB in track               |
@@ -151,18 +151,18 @@ The wells raise the figure at tt and ff_hot, since the CB well's junction adds t
 
 ### 5.3 Sign-off figures
 
-The table below gives the figures of the committed cell from `signoff run signoff/bootstrap_switch.toml` at commit f73134c, on the netlist extracted from the layout with the wells added. The stress hazards are printed by the sfdr bench for the record and gate nothing.
+The table below gives the figures of the committed cell from `signoff run signoff/bootstrap_switch.toml --only spec -v` at commit 97adb16, on the netlist extracted from the layout with the wells added. The stress hazards are printed by the sfdr bench for the record and gate nothing.
 
 | Figure                        | tt      | ss_hot  | ff_hot  | Row             |
 |-------------------------------|--------:|--------:|--------:|-----------------|
-| `sfdr.sfdr_db`                | 76.05   | 75.09   | 78.30   | at least 72 dB  |
-| largest spur                  | HD2     | HD3     | HD2     |                 |
-| `sfdr.ms_vgd_max_v`           | 3.10 V  | 2.95 V  | 3.12 V  |                 |
-| `sfdr.mp_vsd_max_v`           | 3.91 V  | 3.54 V  | 3.82 V  |                 |
+| `sfdr.sfdr_db`                | 76.70   | 76.88   | 80.32   | at least 72 dB  |
+| largest spur                  | HD2     | HD3     | HD3     |                 |
+| `sfdr.ms_vgd_max_v`           | 3.09 V  | 2.85 V  | 3.11 V  |                 |
+| `sfdr.mp_vsd_max_v`           | 3.50 V  | 3.18 V  | 3.50 V  |                 |
 
-Over 20 fixed-seed mismatch samples at tt the sfdr bench read 75.97 dB to 76.09 dB, against the 72 dB of the sfdr_mc row. The cell measures 6514 um2 against 15000 um2. One run of the sfdr bench on the extracted cell at tt took 37 s of wall time on one core, extraction and wells included, in `taskset -c 7 signoff sim signoff/bootstrap_switch.toml sfdr --corner tt --samples 0`.
+Over 20 fixed-seed mismatch samples at tt the sfdr bench read 76.58 dB to 76.81 dB, against the 72 dB of the sfdr_mc row. The cell measures 6172 um2 against 15000 um2. One run of the sfdr bench on the extracted cell at tt took 37 s of wall time on one core at commit f73134c, extraction and wells included, in `taskset -c 7 signoff sim signoff/bootstrap_switch.toml sfdr --corner tt --samples 0`.
 
-The sfdr row catches a bootstrap capacitor that is too small. The planted fault `cboot_quarter_sfdr` cuts CBOOT to 15 um by 15 um in a copy of the project. In `signoff run signoff/bootstrap_switch.toml --only faults` at commit 540fc32 the extracted copy with its wells read 65.9 dB at tt, 59.8 dB at ss_hot and 58.4 dB at ff_hot, and the row failed as it must.
+The sfdr row catches a bootstrap capacitor that is too small. The planted fault `cboot_quarter_sfdr` cuts CBOOT to 15 um by 15 um in a copy of the project. In `signoff run signoff/bootstrap_switch.toml --only faults` at commit 97adb16 the extracted copy with its wells read 63.5 dB at tt, 58.0 dB at ss_hot and 55.9 dB at ff_hot, and the row failed as it must.
 
 ### 5.4 Voltage stress
 
@@ -257,7 +257,7 @@ The planted fault `ring_tie_cut` removes the Metal2 stub that ties the ring of D
 
 ## 7 Open items
 
-The stress row is missed at every corner (section 5.4). The sfdr bench also prints two hazards for the record. The gate-drain voltage of MS (`sfdr.ms_vgd_max_v`) stays under the rating in steady tracking of the sine, at 2.95 V to 3.12 V, once MP was cut to 2 um. The voltage from CT to G (`sfdr.mp_vsd_max_v`) reaches 3.91 V at tt. In a rerun of the tt deck of the sign-off run at commit c44931b with G and CT saved, it peaks 0.41 ns after a track edge, where G is pulled to -0.56 V while CT still stands at VDD. At that edge MK pulls X down and CKB falls, and the charge that MR and MN release lands on G and N1.
+The stress and junction_bias rows are missed at every corner (sections 5.4 to 5.7), and at tt and ff_hot the stress row is out of reach for any clock inverter at the rated supply (section 5.6). At ss_hot it is left to a further change of the topology, first of the gate pull-down at the hold edge, where MN pulls N1 down while G is still high. The junctions bench below is the characterisation that the stress check now replaces in the junction_bias row. Its table was taken on the cell before the attempts of section 5.5.
 
 The junctions bench clocks the extracted cell, with its wells, with a full-scale sine and prints the largest forward bias of each well junction, read from node voltages after the first two periods. No row reads it yet, so `signoff run` does not run it. The table below gives the junctions that are forward-biased by more than 0.1 V at some corner, each figure from `signoff sim signoff/bootstrap_switch.toml junctions --samples 0` at commit f73134c.
 
