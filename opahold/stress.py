@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from opahold import bench, kit, spice, wells
+from opahold.klayout_lvs import Isolbox
 
 FILTER_S            = 50e-12
 FORWARD_LIMIT_V     = 0.3
@@ -40,14 +41,6 @@ class Device:
     bulk:      str
     width_um:  float
     length_um: float
-
-
-@dataclasses.dataclass(frozen=True)
-class Isolbox:
-    name:      str
-    well:      str
-    ring:      str
-    substrate: str
 
 
 @dataclasses.dataclass(frozen=True)
