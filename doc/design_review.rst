@@ -134,3 +134,64 @@ The three repairs stand as follows.
 
 4.3 The junction rows
    The locked specification gained the rows junction_bias and junction_bias_power_up. Neither bench exists yet, so both are listed in ``signoff/pending``, the first with the figure of the junctions bench on the cell with its wells, 1.23 V of forward bias on the n+ of N1 at tt, a margin of -930 mV.
+
+5 Review of the stress mending
+------------------------------
+
+Attempt 5 of the stress mending (the datasheet note of the block, section 5.5) was reviewed by one reviewer who had no part in it. The reviewer got the specification, the device table and the schematic netlist, and worked each case in small ngspice runs of the schematic with the isolboxes added, at tt, ss_hot and ff_hot. The extracted cell, mismatch, the cold and mixed corners and the rows other than stress, junction_bias and sfdr were not checked. The table below gives the findings and their state in the committed cell, attempt 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the project
+     - Covered by
+   * - S1
+     - The faster delay lets MBH release BW while G rises, and MBT lifts BW up to 0.84 V over VOUT at the track edge after an upward step. The change introduced it.
+     - high
+     - MBT cut to 0.5 um in attempt 6. On the extracted cell BW stands at most 0.02 V over VOUT.
+     - The junction_bias row, where N1 still sets the figure, so a return of this junction would not show until N1 is mended.
+   * - S2
+     - At the hold edge MN pulls N1 down while MB still holds CB near VIN, so the n+ of N1 is 1.29 V to 1.36 V forward and MR and MC see 3.72 V to 3.78 V between G and N1.
+     - high
+     - Not mended. MR and MC in a p-well of their own on N1 removed the junction in a review run but made the moment at which MS opens move with VIN by up to 128 ps.
+     - ``bootstrap_switch:spec:junction_bias`` and ``bootstrap_switch:spec:stress`` in pending.
+   * - S3
+     - At power-up, with VIN at 3.2 V while VDD ramps, both p-wells stand up to 1.14 V over their rings whenever the cell tracks. Holding CLK low until VDD is good keeps them at or below 0.08 V.
+     - high
+     - Not built. The cell needs to force hold until VDD is good.
+     - ``bootstrap_switch:spec:junction_bias_power_up`` in pending.
+   * - S4
+     - The delay inverters still exceed the rating at tt and ff_hot, up to 3.65 V, and the drain of MD2N is 0.35 V forward.
+     - medium
+     - MD1 and MD2 at the rated minimum lengths in attempt 6. The extracted cell reads 3.49 V on MD2.
+     - ``bootstrap_switch:spec:stress`` in pending.
+   * - S5
+     - G still undershoots to -0.19 V at the track edge, so MP sees 3.51 V from CT to G and MS, MB and MBT 3.37 V from VIN to G.
+     - medium
+     - Not mended. A wider MNL cleared MS but cost 0.17 V to 0.29 V of boost at VIN = 3.2 V.
+     - ``bootstrap_switch:spec:stress`` in pending.
+   * - S6
+     - If CKD falls late, MNL holds N1 low while X rises and drains boost charge, so the spread of G over VIN grows by 25 mV to 35 mV.
+     - medium
+     - Not mended. MNL is to have a fast edge of its own, apart from the bulk release delay.
+     - The sfdr row, met at every corner.
+   * - S7
+     - With MWA gated by G, CT stands up to 0.33 V over NW at an upward track edge.
+     - medium
+     - MWB widened to 4 um in attempt 6, which the review found brings it to 0.31 V at tt.
+     - ``bootstrap_switch:spec:junction_bias`` in pending.
+   * - S8
+     - The clock nodes overshoot the rails by 40 mV to 100 mV, which puts devices over the rating at a supply of 3.3 V.
+     - low
+     - None possible with a clock inverter at the rated supply. The datasheet note of the block, section 5.6, gives the overshoot against the input edge.
+     - ``bootstrap_switch:spec:stress`` in pending, as out of reach at tt and ff_hot.
+   * - S9
+     - The kit's isolbox stops ngspice with a time step too small once a p-well is about 0.35 V forward at 27 C, or 0.26 V at 125 C, so no power-up run finished.
+     - low
+     - The power-up bench is not built. Its runs will need a way through this stop.
+     - ``bootstrap_switch:spec:junction_bias_power_up`` in pending.
+
