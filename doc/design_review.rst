@@ -152,7 +152,7 @@ Attempt 5 of the stress mending (the datasheet note of the block, section 5.5) w
    * - S1
      - The faster delay lets MBH release BW while G rises, and MBT lifts BW up to 0.84 V over VOUT at the track edge after an upward step. The change introduced it.
      - high
-     - MBT cut to 0.5 um in attempt 6. On the extracted cell BW stands at most 0.02 V over VOUT.
+     - MBT cut to 0.5 um in attempt 6. On the extracted cell BW stands at most 0.03 V over VOUT.
      - The junction_bias row, where N1 still sets the figure, so a return of this junction would not show until N1 is mended.
    * - S2
      - At the hold edge MN pulls N1 down while MB still holds CB near VIN, so the n+ of N1 is 1.29 V to 1.36 V forward and MR and MC see 3.72 V to 3.78 V between G and N1.

@@ -211,7 +211,7 @@ The cell as first drawn read -990 mV, -574 mV and -879 mV at tt, ss_hot and ff_h
 |       5 | MN on CKB, and MNL of 10 um on CKD beside it   | -340 / -303 / -358               | -922 / -844 / -834                 | 76.70 / 76.88 / 80.32          |
 |       6 | and MBT at 0.5 um, MD1 and MD2 at the rated minimum lengths, MWB at 4 um | -331 / -306 / -371 | -927 / -850 / -839 | 74.97 / 77.03 / 79.41 |
 
-Attempt 1 cut the swing of CKE from 0.9 V to 0.3 V past the rails. Attempt 2 ended the hold phase in which NW floated at 3.7 V under a gate at VSS. Attempts 3 and 4 show that G undershoots at the track edge because MN releases its channel charge onto N1 while MR still joins N1 to G. A smaller or later MN removes the undershoot and most of the forward bias of N1, but it slows the fall of G at the hold edge, and the SFDR row fails. Attempt 5 keeps MN for the hold edge and holds N1 with MNL until X has fallen. The review found that in attempt 5 the faster delay let MBH release BW while G rose, so that MBT lifted BW up to 0.77 V above VOUT at the track edge, a junction that the junction figure hid behind the worse one of N1. Attempt 6 cuts MBT to 0.5 um, which brings BW over VOUT down to 0.02 V on the extracted cell, and shortens the delay inverters and widens MWB as the review proposed. A capacitor of 36 um2 on CKE was tried as a sixth attempt, but its top plate did not reach the CKE bus in the layout, so it was not simulated.
+Attempt 1 cut the swing of CKE from 0.9 V to 0.3 V past the rails. Attempt 2 ended the hold phase in which NW floated at 3.7 V under a gate at VSS. Attempts 3 and 4 show that G undershoots at the track edge because MN releases its channel charge onto N1 while MR still joins N1 to G. A smaller or later MN removes the undershoot and most of the forward bias of N1, but it slows the fall of G at the hold edge, and the SFDR row fails. Attempt 5 keeps MN for the hold edge and holds N1 with MNL until X has fallen. The review found that in attempt 5 the faster delay let MBH release BW while G rose, so that MBT lifted BW up to 0.77 V above VOUT at the track edge, a junction that the junction figure hid behind the worse one of N1. Attempt 6 cuts MBT to 0.5 um, which brings BW over VOUT down to 0.03 V on the extracted cell, and shortens the delay inverters and widens MWB as the review proposed. A capacitor of 36 um2 on CKE was tried as a sixth attempt, but its top plate did not reach the CKE bus in the layout, so it was not simulated.
 
 ### 5.6 Overshoot at the rated supply
 
