@@ -167,7 +167,7 @@ Attempt 5 of the stress mending (the datasheet note of the block, section 5.5) w
    * - S4
      - The delay inverters still exceed the rating at tt and ff_hot, up to 3.65 V, and the drain of MD2N is 0.35 V forward.
      - medium
-     - MD1 and MD2 at the rated minimum lengths in attempt 6. The extracted cell reads 3.49 V on MD2.
+     - Not mended. MD1 and MD2 at the rated minimum lengths read 3.49 V on MD2 in the extracted cell, but that layout broke the Metal2 spacing rule M2.b, so they stay at 1 um and MD2 reads 3.64 V.
      - ``bootstrap_switch:spec:stress`` in pending.
    * - S5
      - G still undershoots to -0.19 V at the track edge, so MP sees 3.51 V from CT to G and MS, MB and MBT 3.37 V from VIN to G.

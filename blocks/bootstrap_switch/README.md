@@ -28,13 +28,13 @@ At the hold edge MXP lifts X to VDD and MN pulls G down through MR. The switch o
 
 CBL, a MIM capacitor from CB to VSS, holds the bottom plate steady through the hold edge. The likely path is MP, which at the hold edge still joins CT to G for as long as CT stands more than a threshold above VDD, so that the fall of G depends on how far CT sags, and that depends on the input.
 
-The bulk BW of MS is switched. In track MBT, gated by G, ties it to VIN, so the threshold of MS does not move with the input. In hold MBH ties it to VSS, so the junctions of MS stay reverse-biased however far VIN moves during the hold. MBH is driven through a delay of two small inverters (CKE, CKD), so that the bulk is released only after MS has opened. MBT is only 0.5 um wide, so that BW cannot rise ahead of VOUT at the track edge.
+The bulk BW of MS is switched. In track MBT, gated by G, ties it to VIN, so the threshold of MS does not move with the input. In hold MBH ties it to VSS, so the junctions of MS stay reverse-biased however far VIN moves during the hold. MBH is driven through a delay of two inverters of 1 um gate length (CKE, CKD), so that the bulk is released only after MS has opened. MBT is only 0.5 um wide, so that BW cannot rise ahead of VOUT at the track edge.
 
 ### 3.2 Voltage stress
 
 G and CT reach VIN plus VDD, about 6 V. Each device that touches them is placed so that, in steady track and in steady hold, no terminal pair spans more than the boost voltage. Section 5.4 gives the transients where this does not yet hold. MB, MX, MK, MR and MC sit in an isolated p-well on CB. MS and MBT sit in an isolated p-well on BW. Both isolation rings are on VDD. MP has its n-well on CT. The charger MCH has its n-well on NW, which the pair MWA and MWB holds at the higher of VDD and CT. MWA is gated by G, so that in hold it ties NW to VDD. A selector gated by CT left NW floating at about 3.7 V through the hold, 3.7 V from the gate of MCH.
 
-MR is the stress-limiting device. Its gate is X, which equals the input in track, and its source N1 is held on CB in track by the weak keeper MC. MR therefore sees only the boost voltage between G and N1 in track, and MN and MNL see no more than the input. A short across MR would put G on the drains of MN and MNL. At the hold edge MR still sees up to 3.67 V, the worst pair of the cell at every corner (section 5.4).
+MR is the stress-limiting device. Its gate is X, which equals the input in track, and its source N1 is held on CB in track by the weak keeper MC. MR therefore sees only the boost voltage between G and N1 in track, and MN and MNL see no more than the input. A short across MR would put G on the drains of MN and MNL. At the hold edge MR still sees up to 3.65 V, one of the two worst pairs of the cell (section 5.4).
 
 ### 3.3 Devices
 
@@ -60,8 +60,8 @@ The device table `devices.toml` is the single source of sizes. The schematic is 
 | MWB    | hv p |      4 |    0.5 |       1 | NW   | well selector, CT side                |
 | MINP   | hv p |     16 |    0.5 |       2 | VDD  | clock inverter                        |
 | MINN   | hv n |      8 |    0.6 |       1 | VSS  | clock inverter                        |
-| MD1P, MD2P | hv p | 1 |    0.5 |       1 | VDD  | bulk release delay                    |
-| MD1N, MD2N | hv n | 1 |    0.6 |       1 | VSS  | bulk release delay                    |
+| MD1P, MD2P | hv p | 1 |    1.0 |       1 | VDD  | bulk release delay                    |
+| MD1N, MD2N | hv n | 1 |    1.0 |       1 | VSS  | bulk release delay                    |
 | CBOOT  | MIM  |     30 |     30 |         |      | bootstrap capacitor, 1.35 pF          |
 | CBL    | MIM  |     16 |     16 |         |      | fixed load on CB, 0.38 pF             |
 | DIS    | isolbox |   14 |     16 |         | VSS  | p-well BW of MS and MBT, ring on VDD  |
@@ -168,35 +168,36 @@ The sfdr row catches a bootstrap capacitor that is too small. The planted fault 
 
 The stress bench steps VIN between 0.1 V and 3.2 V in the middle of each hold for ten periods, so that every track edge finds VOUT 3.1 V away from VIN, and then runs the sine of the sfdr bench for 32 periods. `opahold stress` runs it on the extracted cell with its wells and holds every terminal pair of every device to the kit's ratings, 3.3 V on the gate oxide and from drain to source and 12 V on each junction in reverse. It also holds every junction to 300 mV of forward bias. The kit states the ratings at 27 C only, and every corner is held to them. The model cards carry lower SOA thresholds, 3.0 V and 1.6 V from drain or source to bulk, which the kit ships switched off and which an inverter at the rated supply already exceeds. Their margin is printed and gates nothing.
 
-The table below gives the figures of the committed cell from `signoff sim signoff/bootstrap_switch.toml stress --samples 0` on the tree of commit e886bae. Both rows are missed at every corner.
+The table below gives the figures of the committed cell from `signoff sim signoff/bootstrap_switch.toml stress --samples 0` on the tree of commit 1447ec8. Both rows are missed at every corner.
 
 | Figure                        | tt       | ss_hot   | ff_hot   | Row           |
 |-------------------------------|---------:|---------:|---------:|---------------|
-| `stress.margin_mv`            | -330.9   | -306.0   | -370.9   | at least 0 mV |
-| `stress.peak_margin_mv`       | -552.8   | -343.6   | -493.4   |               |
-| `stress.soa_card_margin_mv`   | -1897.8  | -1633.3  | -1900.1  |               |
-| `stress.junction_margin_mv`   | -926.7   | -849.7   | -839.4   | at least 0 mV |
+| `stress.margin_mv`            | -339.7   | -295.5   | -350.5   | at least 0 mV |
+| `stress.peak_margin_mv`       | -537.4   | -332.8   | -469.7   |               |
+| `stress.soa_card_margin_mv`   | -1970.1  | -1677.8  | -1977.0  |               |
+| `stress.junction_margin_mv`   | -922.4   | -845.1   | -834.7   | at least 0 mV |
 
-The bench names each device over its rating with its worst pair. The table below gives them at tt from the same run, with the extracted devices matched to the device table on model and nets. At ss_hot 6 devices are over, led by MR at 3.606 V, and at ff_hot the same 21 as at tt, led by MR at 3.671 V.
+The bench names each device over its rating with its worst pair. The table below gives them at tt from the same run, with the extracted devices matched to the device table on model and nets. At ss_hot 8 devices are over, led by MR at 3.596 V, and at ff_hot the same 21 as at tt, led by MD2 at 3.651 V and MR at 3.650 V.
 
 | Device        | Pair          | Nets       | Level (V) | Time (ns) |
 |---------------|---------------|------------|----------:|----------:|
-| MR, MC        | VDS, VGD      | G to N1    |     3.631 |    1900.2 |
-| MS, MBT       | VGB, VGS      | G to BW    |     3.599 |     552.4 |
-| MP, MCH       | VDS, VGD      | G to CT    |     3.498 |    3650.4 |
-| MNL           | VGD           | CKD to N1  |     3.489 |    2550.3 |
-| MD2P, MD2N    | VGD           | CKE to CKD |     3.486 |    4050.2 |
-| MWA           | VGD           | G to NW    |     3.455 |    2550.3 |
-| MBH           | VGD           | CKD to BW  |     3.410 |    1750.2 |
-| MD1N, MD1P    | VDS           | CKE to VSS or VDD | 3.404 |   1800.2 |
-| MX            | VGD           | G to X     |     3.390 |     750.1 |
-| MK            | VDS           | X to CB    |     3.387 |    1750.1 |
-| MB            | VGD           | G to VIN   |     3.351 |     950.3 |
-| MINP          | VDS           | VDD to CKB |     3.343 |    3200.0 |
-| MINN, MN, MCB | VDS, VGS, VGD | CKB to VSS |     3.340 |    3550.0 |
-| MXP           | VGS           | CLK to X   |     3.301 |     925.0 |
+| MD2P, MD2N    | VGD           | CKE to CKD |     3.640 |    2450.3 |
+| MR, MC        | VDS, VGD      | G to N1    |     3.620 |    1900.2 |
+| MS, MBT       | VGB, VGS      | G to BW    |     3.591 |     552.4 |
+| MD1P          | VDS           | CKE to VDD |     3.570 |    2750.3 |
+| MD1N          | VDS           | CKE to VSS |     3.521 |    1800.2 |
+| MP, MCH       | VDS, VGD      | G to CT    |     3.495 |      50.4 |
+| MNL           | VGD           | CKD to N1  |     3.491 |    3150.3 |
+| MWA           | VGD           | G to NW    |     3.455 |    1950.3 |
+| MBH           | VGD           | CKD to BW  |     3.439 |    1750.5 |
+| MX            | VGD           | G to X     |     3.390 |     550.1 |
+| MK            | VDS           | X to CB    |     3.387 |    1350.1 |
+| MB            | VGS           | G to VIN   |     3.351 |     150.3 |
+| MINP          | VDS           | VDD to CKB |     3.343 |    3600.0 |
+| MINN, MN, MCB | VDS, VGD, VGS | CKB to VSS |     3.340 |    1050.0 |
+| MXP           | VGD           | CLK to X   |     3.301 |     325.0 |
 
-Three mechanisms remain. At the hold edge MN pulls N1 down while G is still high, so MR and MC see up to 3.67 V between G and N1, and the n+ of N1 stands 1.23 V forward inside the CB well, which sets the junction figure at every corner. At the track edge G now rises ahead of BW, which the small MBT lifts more slowly, and MS and MBT see 3.60 V from G to BW. CKB, X, CKE and the other nodes that a clock edge drives overshoot the rails by 40 mV to 100 mV, and at a supply of 3.3 V that alone puts a device over the rating, as section 5.6 shows.
+Four mechanisms remain. At the hold edge MN pulls N1 down while G is still high, so MR and MC see up to 3.65 V between G and N1, and the n+ of N1 stands 1.22 V forward inside the CB well, which sets the junction figure at every corner. At the track edge G now rises ahead of BW, which the small MBT lifts more slowly, and MS and MBT see 3.60 V from G to BW. CKE still swings up to 0.29 V past the rails, and MD2 sees 3.65 V between CKE and CKD. CKB, X and the other nodes that a clock edge drives overshoot the rails by 40 mV to 100 mV, and at a supply of 3.3 V that alone puts a device over the rating, as section 5.6 shows.
 
 ### 5.5 Attempts on the stress row
 
@@ -209,9 +210,9 @@ The cell as first drawn read -990 mV, -574 mV and -879 mV at tt, ss_hot and ff_h
 |       3 | and MN at 10 um in place of 30 um              | -743 / -512 / -649               | -562 / -574 / -500                 | 70.17 / 69.86 / 68.36          |
 |       4 | MN at 30 um, gated by CKD in place of CKB      | -403 / -116 / -423               | -547 / -434 / -508                 | 47.88 / 41.61 / 45.05          |
 |       5 | MN on CKB, and MNL of 10 um on CKD beside it   | -340 / -303 / -358               | -922 / -844 / -834                 | 76.70 / 76.88 / 80.32          |
-|       6 | and MBT at 0.5 um, MD1 and MD2 at the rated minimum lengths, MWB at 4 um | -331 / -306 / -371 | -927 / -850 / -839 | 74.97 / 77.03 / 79.41 |
+|       6 | and MBT at 0.5 um, MWB at 4 um                 | -340 / -296 / -351               | -922 / -845 / -835                 | 75.19 / 77.19 / 80.39          |
 
-Attempt 1 cut the swing of CKE from 0.9 V to 0.3 V past the rails. Attempt 2 ended the hold phase in which NW floated at 3.7 V under a gate at VSS. Attempts 3 and 4 show that G undershoots at the track edge because MN releases its channel charge onto N1 while MR still joins N1 to G. A smaller or later MN removes the undershoot and most of the forward bias of N1, but it slows the fall of G at the hold edge, and the SFDR row fails. Attempt 5 keeps MN for the hold edge and holds N1 with MNL until X has fallen. The review found that in attempt 5 the faster delay let MBH release BW while G rose, so that MBT lifted BW up to 0.77 V above VOUT at the track edge, a junction that the junction figure hid behind the worse one of N1. Attempt 6 cuts MBT to 0.5 um, which brings BW over VOUT down to 0.03 V on the extracted cell, and shortens the delay inverters and widens MWB as the review proposed. A capacitor of 36 um2 on CKE was tried as a sixth attempt, but its top plate did not reach the CKE bus in the layout, so it was not simulated.
+Attempt 1 cut the swing of CKE from 0.9 V to 0.3 V past the rails. Attempt 2 ended the hold phase in which NW floated at 3.7 V under a gate at VSS. Attempts 3 and 4 show that G undershoots at the track edge because MN releases its channel charge onto N1 while MR still joins N1 to G. A smaller or later MN removes the undershoot and most of the forward bias of N1, but it slows the fall of G at the hold edge, and the SFDR row fails. Attempt 5 keeps MN for the hold edge and holds N1 with MNL until X has fallen. The review found that in attempt 5 the faster delay let MBH release BW while G rose, so that MBT lifted BW up to 0.77 V above VOUT at the track edge, a junction that the junction figure hid behind the worse one of N1. Attempt 6 cuts MBT to 0.5 um, which brings BW over VOUT down to 0.03 V on the extracted cell, and widens MWB as the review proposed. The review also proposed the delay inverters at the rated minimum lengths. With them the stress figures were -331 mV, -306 mV and -371 mV, but the layout broke the Metal2 spacing rule M2.b beside MD1N, so the inverters stay at 1 um. A capacitor of 36 um2 on CKE was tried as a sixth attempt, but its top plate did not reach the CKE bus in the layout, so it was not simulated.
 
 ### 5.6 Overshoot at the rated supply
 
