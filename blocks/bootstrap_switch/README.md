@@ -151,18 +151,18 @@ The wells raise the figure at tt and ff_hot, since the CB well's junction adds t
 
 ### 5.3 Sign-off figures
 
-The table below gives the figures of the committed cell from `signoff run signoff/bootstrap_switch.toml --only spec -v` at commit 97adb16, on the netlist extracted from the layout with the wells added. The stress hazards are printed by the sfdr bench for the record and gate nothing.
+The table below gives the figures of the committed cell from `signoff run signoff/bootstrap_switch.toml --only drc,lvs,pex,spec,rebuilt,faults -v` at commit 1447ec8, on the netlist extracted from the layout with the wells added. The stress hazards are printed by the sfdr bench for the record and gate nothing.
 
 | Figure                        | tt      | ss_hot  | ff_hot  | Row             |
 |-------------------------------|--------:|--------:|--------:|-----------------|
-| `sfdr.sfdr_db`                | 76.70   | 76.88   | 80.32   | at least 72 dB  |
+| `sfdr.sfdr_db`                | 75.19   | 77.19   | 80.39   | at least 72 dB  |
 | largest spur                  | HD2     | HD3     | HD3     |                 |
-| `sfdr.ms_vgd_max_v`           | 3.09 V  | 2.85 V  | 3.11 V  |                 |
+| `sfdr.ms_vgd_max_v`           | 3.10 V  | 2.92 V  | 3.12 V  |                 |
 | `sfdr.mp_vsd_max_v`           | 3.50 V  | 3.18 V  | 3.50 V  |                 |
 
-Over 20 fixed-seed mismatch samples at tt the sfdr bench read 76.58 dB to 76.81 dB, against the 72 dB of the sfdr_mc row. The cell measures 6172 um2 against 15000 um2. One run of the sfdr bench on the extracted cell at tt took 37 s of wall time on one core at commit f73134c, extraction and wells included, in `taskset -c 7 signoff sim signoff/bootstrap_switch.toml sfdr --corner tt --samples 0`.
+Over 20 fixed-seed mismatch samples at tt the sfdr bench read 75.09 dB to 75.26 dB, against the 72 dB of the sfdr_mc row. The cell measures 6172 um2 against 15000 um2. One run of the sfdr bench on the extracted cell at tt took 37 s of wall time on one core at commit f73134c, extraction and wells included, in `taskset -c 7 signoff sim signoff/bootstrap_switch.toml sfdr --corner tt --samples 0`.
 
-The sfdr row catches a bootstrap capacitor that is too small. The planted fault `cboot_quarter_sfdr` cuts CBOOT to 15 um by 15 um in a copy of the project. In `signoff run signoff/bootstrap_switch.toml --only faults` at commit 97adb16 the extracted copy with its wells read 63.5 dB at tt, 58.0 dB at ss_hot and 55.9 dB at ff_hot, and the row failed as it must.
+The sfdr row catches a bootstrap capacitor that is too small. The planted fault `cboot_quarter_sfdr` cuts CBOOT to 15 um by 15 um in a copy of the project. In the fault run of the same command the extracted copy with its wells read 64.4 dB at tt, 59.0 dB at ss_hot and 56.6 dB at ff_hot, and the row failed as it must.
 
 ### 5.4 Voltage stress
 
