@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import numbers
 
 import numpy as np
 from scipy.integrate import trapezoid
@@ -23,18 +24,21 @@ SLOPE_STEP_V   = 0.05
 # ----------------------------------------------------------------------------
 
 def positive(value, name):
+    """The value, when it is above zero."""
     if not value > 0:
         raise ValueError(f"{name} = {value!r} must be positive")
     return value
 
 
 def not_negative(value, name):
+    """The value, when it is zero or above."""
     if not value >= 0:
         raise ValueError(f"{name} = {value!r} must not be negative")
     return value
 
 
 def fraction_of_one(value, name):
+    """The value, when it lies above zero and at most one."""
     if not 0 < value <= 1:
         raise ValueError(f"{name} = {value!r} lies outside (0, 1]")
     return value
@@ -56,7 +60,7 @@ def cs_for_noise_f(noise_v, temp_k):
 
 def lsb_v(full_scale_v, bits):
     """LSB in V of an ideal binary converter over full_scale_v."""
-    if not (isinstance(bits, int) and bits > 0):
+    if not (isinstance(bits, numbers.Integral) and bits > 0):
         raise ValueError(f"bits = {bits!r} must be a positive whole number")
     return positive(full_scale_v, "full_scale_v") / 2 ** bits
 
