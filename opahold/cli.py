@@ -5,10 +5,10 @@
 import argparse
 import sys
 
-from opahold import bench, kit, lut, sfdr, spice, stress, wells
+from opahold import audit, bench, kit, lut, sfdr, spice, stress, wells
 
 ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, spice.SpiceError, kit.KitError,
-               stress.StressError, lut.LutError)
+               stress.StressError, lut.LutError, audit.AuditError)
 WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
 
 
@@ -40,6 +40,10 @@ def _stress(arguments):
 
 def _lut(arguments):
     print(lut.build(arguments.out, arguments.workers, kit_name=arguments.kit).lines())
+
+
+def _audit(arguments):
+    audit.run(arguments.fixture, arguments.write)
 
 
 def parser():
@@ -79,6 +83,11 @@ def parser():
     tables.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: one a core)")
     tables.add_argument("--kit",     default=kit.KIT, help="kit folder under $PDK_ROOT (default %(default)s)")
     tables.set_defaults(action=_lut)
+
+    review = commands.add_parser("audit", help="recompute the figures printed in the reference notes")
+    review.add_argument("--fixture", default=str(audit.FIXTURE), help="figures copied from the notes (default %(default)s)")
+    review.add_argument("--write",   metavar="FILE", default=None, help="write the audit document instead of printing it")
+    review.set_defaults(action=_audit)
     return top
 
 
