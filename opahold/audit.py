@@ -24,6 +24,7 @@ VERDICTS     = (CONSISTENT, INCONSISTENT, COMPARED)
 
 NO_FORMULA   = "none"
 REQUIRED     = ("id", "note", "section", "quantity", "printed", "printed_text", "unit", "inputs", "formula")
+OPTIONAL     = ("expected", "reason", "finding", "assumed", "unused_inputs")
 TEXT_KEYS    = ("id", "note", "section", "quantity", "printed_text", "unit", "formula")
 
 PREFIXES     = ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"),
@@ -228,8 +229,11 @@ def figure_of(entry, position):
     where = str(entry.get("id", f"figure {position}"))
 
     missing = [key for key in REQUIRED if key not in entry]
+    unknown = [key for key in entry if key not in REQUIRED + OPTIONAL]
     if missing:
         raise AuditError(f"{where}: missing key {', '.join(missing)}")
+    if unknown:
+        raise AuditError(f"{where}: unknown key {', '.join(unknown)}")
     for key in TEXT_KEYS:
         if not isinstance(entry[key], str) or not entry[key]:
             raise AuditError(f"{where}: {key} is not a text")

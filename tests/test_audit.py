@@ -101,6 +101,7 @@ def test_inconsistent_figure_needs_a_finding(results):
     ("text_input",      r"^text_input: input current_a = '100nA' is not a number"),
     ("text_printed",    r"^text_printed: printed = '10uV' is not a number"),
     ("missing_input",   r"^missing_input: ohm_drop_v lacks input resistance_ohm"),
+    ("unknown_key",     r"^misspelled_reason: unknown key reasons"),
 ])
 def test_garbled_fixture_names_the_entry(case, message):
     with pytest.raises(AuditError, match=message):
