@@ -401,7 +401,8 @@ def render(results, fixture):
               "equations of the engine or, where the engine has no such equation, with a formula of the audit itself. "
               f"The ratio is the printed value over the recomputed one. A figure whose ratio lies within "
               f"{TOLERANCE:.0%} of unity is consistent and any other is inconsistent. A figure whose note does not "
-              "print the inputs it rests on is compared only and stands as printed.",
+              "print the inputs it rests on is compared only and stands as printed. Where a note leaves out an input "
+              "that the physics needs, the paragraph of the figure states the value taken.",
               "",
               "## 3 Results",
               "",
@@ -421,29 +422,25 @@ def render(results, fixture):
     lines += ["",
               "## 4 Inconsistent figures",
               "",
-              "Each paragraph below names a figure that does not follow from its own inputs and gives the value "
-              "that does."]
+              "Each paragraph below names a figure whose printed value does not follow from its own inputs and "
+              "says where the note goes wrong. The recomputed value and the ratio stand in the table of section 3."]
     for number, result in enumerate(wrong, 1):
         figure  = result.figure
         opening = (f"The note *{figure.note}*, in section {section_number(figure.section)} "
-                   f"\"{section_title(figure.section)}\", prints `{figure.printed_text}` "
-                   f"for the {figure.quantity}. Its own inputs give {value_text(result.recomputed, figure.unit)}, "
-                   f"so the printed figure is {result.ratio:.4g} times the recomputed one.")
+                   f"\"{section_title(figure.section)}\", prints `{figure.printed_text}` for the {figure.quantity}.")
         assumed = "".join(f" {text}" for text in figure.assumed.values())
         lines += ["", f"### 4.{number} {heading_of(figure.quantity)}", "", f"{opening} {figure.finding}{assumed}"]
 
     lines += ["",
               "## 5 Figures compared only",
               "",
-              "The figures below cannot be recomputed from the inputs their notes print. Each stands as printed for "
-              "comparison with the project's own results, for the reason given.",
+              "The figures below cannot be recomputed from the inputs their notes print. Each stands as printed in "
+              "the table of section 3 for comparison with the project's own results, for the reason given here.",
               "",
-              _row(["Id", "Note and section", "Printed", "Reason"]),
-              _row(["---", "---", "---:", "---"])]
+              _row(["Id", "Reason"]),
+              _row(["---", "---"])]
     for result in compared:
-        figure = result.figure
-        lines.append(_row([f"`{figure.id}`", f"{letters[figure.note]} {section_number(figure.section)}",
-                           value_text(figure.printed, figure.unit), figure.reason]))
+        lines.append(_row([f"`{result.figure.id}`", result.figure.reason]))
     return "\n".join(lines) + "\n"
 
 

@@ -16,7 +16,7 @@ The note *SAR ADC capacitor switching schemes and their energy* carries no audit
 
 ## 2 Method
 
-Each figure is recomputed from the inputs its note prints, converted to SI units, with the sizing equations of the engine or, where the engine has no such equation, with a formula of the audit itself. The ratio is the printed value over the recomputed one. A figure whose ratio lies within 5% of unity is consistent and any other is inconsistent. A figure whose note does not print the inputs it rests on is compared only and stands as printed.
+Each figure is recomputed from the inputs its note prints, converted to SI units, with the sizing equations of the engine or, where the engine has no such equation, with a formula of the audit itself. The ratio is the printed value over the recomputed one. A figure whose ratio lies within 5% of unity is consistent and any other is inconsistent. A figure whose note does not print the inputs it rests on is compared only and stands as printed. Where a note leaves out an input that the physics needs, the paragraph of the figure states the value taken.
 
 ## 3 Results
 
@@ -86,91 +86,91 @@ Of the 59 figures, 15 are consistent, 12 are inconsistent and 32 are compared on
 
 ## 4 Inconsistent figures
 
-Each paragraph below names a figure that does not follow from its own inputs and gives the value that does.
+Each paragraph below names a figure whose printed value does not follow from its own inputs and says where the note goes wrong. The recomputed value and the ratio stand in the table of section 3.
 
 ### 4.1 Charge held on Cboot
 
-The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 2.2 "Four fatal traps of the bootstrap loop and how to avoid them", prints `0.96fC` for the charge held on Cboot. Its own inputs give 960 fC, so the printed figure is 0.001 times the recomputed one. The product of 0.8 pF and 1.2 V is in picocoulombs. The note writes femtocoulombs, a factor of a thousand too small.
+The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 2.2 "Four fatal traps of the bootstrap loop and how to avoid them", prints `0.96fC` for the charge held on Cboot. The product of 0.8 pF and 1.2 V is in picocoulombs. The note writes femtocoulombs, a factor of a thousand too small.
 
 ### 4.2 Gate voltage drop from charge sharing
 
-The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 2.2 "Four fatal traps of the bootstrap loop and how to avoid them", prints `0.192V` for the gate voltage drop from charge sharing. Its own inputs give 240 mV, so the printed figure is 0.8 times the recomputed one. The note writes ΔVg = Qboot × Cgs/(Cboot + Cgs), a charge times a capacitance ratio, which is a charge and not a voltage, and prints its number as volts. The charge held on Cboot spreads over Cboot and Cgs together, so the gate drops by Vdd × Cgs/(Cboot + Cgs).
+The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 2.2 "Four fatal traps of the bootstrap loop and how to avoid them", prints `0.192V` for the gate voltage drop from charge sharing. The note writes ΔVg = Qboot × Cgs/(Cboot + Cgs), a charge times a capacitance ratio, which is a charge and not a voltage, and prints its number as volts. The charge held on Cboot spreads over Cboot and Cgs together, so the gate drops by Vdd × Cgs/(Cboot + Cgs).
 
 ### 4.3 Charge-sharing drop as a share of a 1.2 V gate-source voltage
 
-The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 2.2 "Four fatal traps of the bootstrap loop and how to avoid them", prints `16%` for the charge-sharing drop as a share of a 1.2 V gate-source voltage. Its own inputs give 0.2, so the printed figure is 0.8 times the recomputed one. The share is taken from the drop of the same paragraph, which is a charge printed as a voltage. The corrected drop over the same gate-source voltage gives the recomputed share.
+The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 2.2 "Four fatal traps of the bootstrap loop and how to avoid them", prints `16%` for the charge-sharing drop as a share of a 1.2 V gate-source voltage. The share is taken from the drop of the same paragraph, which is a charge printed as a voltage. The corrected drop over the same gate-source voltage gives the recomputed share.
 
 ### 4.4 Switch W/L for a 60 ohm Ron
 
-The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 3.1 "Choice of the core topology: single-ended or differential, NMOS or PMOS", prints `1230` for the switch W/L for a 60 ohm Ron. Its own inputs give 1532, so the printed figure is 0.8029 times the recomputed one. The note writes Ron ≈ 1/(μn·Cox·W/L) with no overdrive, which is the triode resistance at an overdrive of exactly 1 V. The square law reads Ron = L/(μn·Cox·W·(Vgs - Vth)), and the same section gives Vgs = 1.2 V and Vth = 0.4 V. The printed arithmetic also takes Cox in F/um2 beside a mobility in m2/Vs, and 1230 follows only with Cox in F/m2.
+The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 3.1 "Choice of the core topology: single-ended or differential, NMOS or PMOS", prints `1230` for the switch W/L for a 60 ohm Ron. The note writes Ron ≈ 1/(μn·Cox·W/L) with no overdrive, which is the triode resistance at an overdrive of exactly 1 V. The square law reads Ron = L/(μn·Cox·W·(Vgs - Vth)), and the same section gives Vgs = 1.2 V and Vth = 0.4 V. The printed arithmetic also takes Cox in F/um2 beside a mobility in m2/Vs, and 1230 follows only with Cox in F/m2.
 
 ### 4.5 Switch width for a 60 ohm Ron at L = 0.18 um
 
-The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 3.1 "Choice of the core topology: single-ended or differential, NMOS or PMOS", prints `220μm` for the switch width for a 60 ohm Ron at L = 0.18 um. Its own inputs give 275.7 um, so the printed figure is 0.7979 times the recomputed one. The width is the printed W/L times the channel length, so it carries the same missing overdrive.
+The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 3.1 "Choice of the core topology: single-ended or differential, NMOS or PMOS", prints `220μm` for the switch width for a 60 ohm Ron at L = 0.18 um. The width is the printed W/L times the channel length, so it carries the same missing overdrive.
 
 ### 4.6 W/L of the Cboot driver in saturation
 
-The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 3.1 "Choice of the core topology: single-ended or differential, NMOS or PMOS", prints `15` for the W/L of the Cboot driver in saturation. Its own inputs give 9.191, so the printed figure is 1.632 times the recomputed one. The saturation-current formula of the note, with the mobility and oxide capacitance the same section gives and an overdrive of 0.8 V, delivers the 40 uA peak at a smaller W/L. The printed ratio oversizes the driver.
+The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 3.1 "Choice of the core topology: single-ended or differential, NMOS or PMOS", prints `15` for the W/L of the Cboot driver in saturation. The saturation-current formula of the note, with the mobility and oxide capacitance the same section gives and an overdrive of 0.8 V, delivers the 40 uA peak at a smaller W/L. The printed ratio oversizes the driver.
 
 ### 4.7 Width of the Cboot driver at L = 0.18 um
 
-The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 3.1 "Choice of the core topology: single-ended or differential, NMOS or PMOS", prints `2.7μm` for the width of the Cboot driver at L = 0.18 um. Its own inputs give 1.654 um, so the printed figure is 1.632 times the recomputed one. The width is the printed W/L of the driver times the channel length and is oversized by the same factor.
+The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 3.1 "Choice of the core topology: single-ended or differential, NMOS or PMOS", prints `2.7μm` for the width of the Cboot driver at L = 0.18 um. The width is the printed W/L of the driver times the channel length and is oversized by the same factor.
 
 ### 4.8 Coupling from Cboot to the sampling node as a share of Cboot
 
-The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 3.3 "Practical method of timing verification", prints `16%` for the coupling from Cboot to the sampling node as a share of Cboot. Its own inputs give 0.0016, so the printed figure is 100 times the recomputed one. The note drops a factor of a hundred in the quotient of 0.8 fF and 0.5 pF. By its own rule of 0.01 × Cboot the coupling passes, and the rerouting it reports was not called for.
+The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 3.3 "Practical method of timing verification", prints `16%` for the coupling from Cboot to the sampling node as a share of Cboot. The note drops a factor of a hundred in the quotient of 0.8 fF and 0.5 pF. By its own rule of 0.01 × Cboot the coupling passes, and the rerouting it reports was not called for.
 
 ### 4.9 kT/C noise of a 100 fF sampling capacitor
 
-The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 4.1 "Interface design between the bootstrap switch and the sample-and-hold amplifier (SHA)", prints `12.6μVrms` for the kT/C noise of a 100 fF sampling capacitor. Its own inputs give 203.5 uV, so the printed figure is 0.06191 times the recomputed one. The note writes the kT/C noise as √(4kT/Cs × BW), which puts the SHA bandwidth of 50 MHz into it, and even that expression does not give the printed figure. The noise held on a sampling capacitor is √(kT/Cs) whatever the bandwidth, since a wider bandwidth of the switch is met by a smaller Ron and the two cancel. The note prints no temperature, and 300 K is taken.
+The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 4.1 "Interface design between the bootstrap switch and the sample-and-hold amplifier (SHA)", prints `12.6μVrms` for the kT/C noise of a 100 fF sampling capacitor. The note writes the kT/C noise as √(4kT/Cs × BW), which puts the SHA bandwidth of 50 MHz into it, and even that expression does not give the printed figure. The noise held on a sampling capacitor is √(kT/Cs) whatever the bandwidth, since the density 4kT·Ron of the switch integrated over the noise bandwidth 1/(4·Ron·Cs) of the RC network leaves Ron out. The note prints no temperature, and 300 K is taken.
 
 ### 4.10 kT/C noise of a 500 fF sampling capacitor
 
-The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 4.1 "Interface design between the bootstrap switch and the sample-and-hold amplifier (SHA)", prints `5.6μVrms` for the kT/C noise of a 500 fF sampling capacitor. Its own inputs give 91.02 uV, so the printed figure is 0.06153 times the recomputed one. The figure comes from the same expression with the bandwidth in it. It falls with the square root of the capacitance as it should, but its level is as far off as that of the 100 fF figure. The note prints no temperature, and 300 K is taken.
+The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 4.1 "Interface design between the bootstrap switch and the sample-and-hold amplifier (SHA)", prints `5.6μVrms` for the kT/C noise of a 500 fF sampling capacitor. The figure comes from the same expression with the bandwidth in it. It falls with the square root of the capacitance as it should, but its level is as far off as that of the 100 fF figure. The note prints no temperature, and 300 K is taken.
 
 ### 4.11 Settling time 2.2 Ron Cs with a 500 fF capacitor
 
-The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 4.1 "Interface design between the bootstrap switch and the sample-and-hold amplifier (SHA)", prints `66ns` for the settling time 2.2 Ron Cs with a 500 fF capacitor. Its own inputs give 66 ps, so the printed figure is 1000 times the recomputed one. The product of 60 ohm and 500 fF is in picoseconds, and the note prints nanoseconds. Its conclusion that the settling overruns a 10 MS/s sampling period does not hold.
+The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 4.1 "Interface design between the bootstrap switch and the sample-and-hold amplifier (SHA)", prints `66ns` for the settling time 2.2 Ron Cs with a 500 fF capacitor. The product of 60 ohm and 500 fF is in picoseconds, and the note prints nanoseconds. Its conclusion that the settling overruns a 10 MS/s sampling period does not hold.
 
 ### 4.12 Thermal noise of a 50 kohm feedback resistor over 50 MHz
 
-The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 4.1 "Interface design between the bootstrap switch and the sample-and-hold amplifier (SHA)", prints `1.8μVrms` for the thermal noise of a 50 kohm feedback resistor over 50 MHz. Its own inputs give 203.5 uV, so the printed figure is 0.008844 times the recomputed one. The recomputed noise equals the kT/C noise of a 100 fF capacitor, so the conclusion that the resistor noise lies far below the kT/C noise does not hold. The note prints no temperature, and 300 K is taken.
+The note *ADC sampling circuit system design: the bootstrap switch (advanced IC design masterclass)*, in section 4.1 "Interface design between the bootstrap switch and the sample-and-hold amplifier (SHA)", prints `1.8μVrms` for the thermal noise of a 50 kohm feedback resistor over 50 MHz. The recomputed noise equals the kT/C noise of a 100 fF capacitor, so the conclusion that the resistor noise lies far below the kT/C noise does not hold. The note prints no temperature, and 300 K is taken.
 
 ## 5 Figures compared only
 
-The figures below cannot be recomputed from the inputs their notes print. Each stands as printed for comparison with the project's own results, for the reason given.
+The figures below cannot be recomputed from the inputs their notes print. Each stands as printed in the table of section 3 for comparison with the project's own results, for the reason given here.
 
-| Id | Note and section | Printed | Reason |
-| --- | --- | ---: | --- |
-| `plain_switch_ron` | A 1 | 320 ohm | The note gives neither the device size nor the overdrive. |
-| `plain_switch_dnl` | A 1 | 0.3 LSB | The note gives no sampling capacitance, sampling time or resolution for it. |
-| `bootstrap_ron_spread` | A 1 | 5 ohm | The note gives it as an outcome of design without device data. |
-| `bootstrap_enob` | A 1 | 13.2 bit | The note gives no noise or distortion budget behind it. |
-| `cboot_settling` | A 2.1 | 5.8 ns | It is a measured figure, and the note gives no Ron, drive or load for it. |
-| `body_effect_vth_shift` | A 2.2 | 80 mV | It is a measured figure, and the note gives no body-effect coefficient. |
-| `body_effect_ron_swing` | A 2.2 | 0.2 | The note gives no overdrive, so the swing cannot be taken from the threshold shift. |
-| `boot_enable_lag_dnl` | A 2.2 | 0.15 LSB | It is a measured comparison in a 55 nm process without circuit data. |
-| `ss_cboot_voltage` | A 2.2 | 950 mV | It is a measured figure, and the note gives no charger resistance or charging time. |
-| `ss_ron_rise` | A 2.2 | 0.4 | The note gives no threshold voltage at the SS corner. |
-| `bootstrap_enob_gain` | A 2.3 | 0.3 bit | It is a measured figure of a product without circuit data. |
-| `supply_spur` | A 2.3 | -72 dBc | It is a measured figure, and the note gives no supply rejection or noise level. |
-| `cboot_area_180nm` | A 2.3 | 14400 um2 | The note gives no MIM density for 180 nm. The printed area implies 0.035 fF/um2. |
-| `nmos_ron_40nm` | A 3.1 | 65 ohm | The note gives no device size for it. |
-| `nmos_settling_40nm` | A 3.1 | 3.8 ns | The note gives no load capacitance or settling accuracy for it. |
-| `pmos_ron_ratio` | A 3.1 | 2.3 | The note gives no hole and electron mobilities. |
-| `pmos_ron_widened` | A 3.1 | 95 ohm | The note gives neither the width before widening nor the overdrive. |
-| `settling_sigma` | A 3.3 | 400 ps | It is a simulated figure without circuit data. |
-| `parasitic_settling` | A 5.2 | 8.2 ns | It is a measured figure, and the note gives no resistance for the wire or the switch. |
-| `cboot_peak_voltage` | A 5.2 | 2.4 V | The note gives no Vin or Vdd in this section. Across its plates Cboot holds about Vdd, and Vin + Vdd is the potential of its top plate. |
-| `esd_leakage_error` | A 5.2 | 0.1 LSB | The section gives neither the resolution nor the reference voltage. |
-| `ktc_floor_14bit` | B 1.1 | -92 dB | The note does not say whether the 10 % margin scales the 30 % kT/C share or is taken off it, and the two readings differ by more than the tolerance. |
-| `nmos_switch_thd` | B 2.1 | 0.01 | It is a simulated figure without device size, load or input frequency. |
-| `bootstrap_switch_thd` | B 2.1 | 0.0001 | It is a simulated figure without device size, load or input frequency. |
-| `offset_bits` | B 3 | 2 bit | The note gives no full-scale voltage for the 14-bit system. |
-| `cs_raise_snr` | B 4.2 | 85 dB | The note changes the switch together with Cs. The capacitor alone can add at most 6 dB, so the 7 dB rise cannot come from kT/C noise alone. |
-| `cs_raise_settling` | B 4.2 | 5 ns | The note gives no Ron for either switch. |
-| `sar_cboot` | C 2.1 | 200 fF | It is a design choice, and the note gives no gate capacitance to check its boost against. |
-| `sar_enob` | C 4.2 | 9.8 bit | It is a measured figure, and the note gives no SNR or SINAD behind it. |
-| `sar_sfdr` | C 4.2 | 68 dB | It is a measured figure, and the note gives no Ron or input frequency for it. |
-| `sar_input_bandwidth` | C 4.2 | 12 MHz | The note gives no Ron for the switch, so the bandwidth cannot be taken from the CDAC capacitance. |
-| `sar_switch_width` | C 4.3 | 10 um | It is a rule of thumb without an SFDR target or a Ron. |
+| Id | Reason |
+| --- | --- |
+| `plain_switch_ron` | The note gives neither the device size nor the overdrive. |
+| `plain_switch_dnl` | The note gives no sampling capacitance, sampling time or resolution for it. |
+| `bootstrap_ron_spread` | The note gives it as an outcome of design without device data. |
+| `bootstrap_enob` | The note gives no noise or distortion budget behind it. |
+| `cboot_settling` | It is a measured figure, and the note gives no Ron, drive or load for it. |
+| `body_effect_vth_shift` | It is a measured figure, and the note gives no body-effect coefficient. |
+| `body_effect_ron_swing` | The note gives no overdrive, so the swing cannot be taken from the threshold shift. |
+| `boot_enable_lag_dnl` | It is a measured comparison in a 55 nm process without circuit data. |
+| `ss_cboot_voltage` | It is a measured figure, and the note gives no charger resistance or charging time. |
+| `ss_ron_rise` | The note gives no threshold voltage at the SS corner. |
+| `bootstrap_enob_gain` | It is a measured figure of a product without circuit data. |
+| `supply_spur` | It is a measured figure, and the note gives no supply rejection or noise level. |
+| `cboot_area_180nm` | The note gives no MIM density for 180 nm. The printed area implies 0.035 fF/um2. |
+| `nmos_ron_40nm` | The note gives no device size for it. |
+| `nmos_settling_40nm` | The note gives no load capacitance or settling accuracy for it. |
+| `pmos_ron_ratio` | The note gives no hole and electron mobilities. |
+| `pmos_ron_widened` | The note gives neither the width before widening nor the overdrive. |
+| `settling_sigma` | It is a simulated figure without circuit data. |
+| `parasitic_settling` | It is a measured figure, and the note gives no resistance for the wire or the switch. |
+| `cboot_peak_voltage` | The note gives no Vin or Vdd in this section. Across its plates Cboot holds about Vdd, and Vin + Vdd is the potential of its top plate. |
+| `esd_leakage_error` | The section gives neither the resolution nor the reference voltage. |
+| `ktc_floor_14bit` | The note does not say whether the 10 % margin scales the 30 % kT/C share or is taken off it. The two readings give -91.7 dB and -93.0 dB, and the printed value lies between them. |
+| `nmos_switch_thd` | It is a simulated figure without device size, load or input frequency. |
+| `bootstrap_switch_thd` | It is a simulated figure without device size, load or input frequency. |
+| `offset_bits` | The note gives no full-scale voltage for the 14-bit system. |
+| `cs_raise_snr` | The note changes the switch together with Cs. The capacitor alone can add at most 6 dB, so the 7 dB rise cannot come from kT/C noise alone. |
+| `cs_raise_settling` | The note gives no Ron for either switch. |
+| `sar_cboot` | It is a design choice, and the note gives no gate capacitance to check its boost against. |
+| `sar_enob` | It is a measured figure, and the note gives no SNR or SINAD behind it. |
+| `sar_sfdr` | It is a measured figure, and the note gives no Ron or input frequency for it. |
+| `sar_input_bandwidth` | The note gives no Ron for the switch, so the bandwidth cannot be taken from the CDAC capacitance. |
+| `sar_switch_width` | It is a rule of thumb without an SFDR target or a Ron. |
