@@ -4,11 +4,12 @@
 
 import argparse
 import sys
+import time
 
-from opahold import audit, bench, kit, lut, sfdr, spice, stress, wells
+from opahold import audit, bench, kit, lut, sfdr, size, spice, stress, wells
 
 ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, spice.SpiceError, kit.KitError,
-               stress.StressError, lut.LutError, audit.AuditError)
+               stress.StressError, lut.LutError, audit.AuditError, size.SizeError)
 WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
 
 
@@ -46,6 +47,13 @@ def _audit(arguments):
     audit.run(arguments.fixture, arguments.write)
 
 
+def _size(arguments):
+    start = time.perf_counter()
+    at = None if arguments.at is None else (arguments.at[0], arguments.at[1] * 1e-12)
+    print(size.run(arguments.spec, arguments.tables, arguments.out, at), end="")
+    print(f"size_s = {time.perf_counter() - start:.1f}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="opahold", description="Sizing and sign-off of the bootstrapped sampling switch.")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -73,6 +81,15 @@ def parser():
     check.add_argument("deck", metavar="DECK", help="ngspice deck with a title line, instantiating the cell once")
     check.add_argument("--wells", default=WELLS_TABLE, help=table_help)
     check.set_defaults(action=_stress)
+
+    sizing = commands.add_parser("size", help="size the switch from the specification and the tables")
+    sizing.add_argument("spec", metavar="SPEC", nargs="?", default="blocks/bootstrap_switch/spec.toml",
+                        help="sampling conditions (default %(default)s)")
+    sizing.add_argument("--tables", default="build/lut", help="lookup tables from make lut (default %(default)s)")
+    sizing.add_argument("--out", default="build/size/sizes.toml", help="sizes written (default %(default)s)")
+    sizing.add_argument("--at", nargs=2, type=float, metavar=("WIDTH_UM", "CBOOT_PF"),
+                        help="predict for these sizes instead of sizing")
+    sizing.set_defaults(action=_size)
 
     facts = commands.add_parser("kit", help="print the ratings, geometry, MIM density and corners read from the kit")
     facts.add_argument("--kit", default=kit.KIT, help="kit folder under $PDK_ROOT (default %(default)s)")
