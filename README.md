@@ -95,6 +95,14 @@ Linear interpolation is close in strong inversion, but it misses in two places, 
 | drain current in weak inversion | VGS 0.525 V, VDS 1.6 V, VSB 0 V | +25.8% |
 | gds near the edge of saturation | VGS 1.0 V, VDS 0.3 V, VSB 0 V | +44.1% |
 
-## 9 Sign-off
+## 9 Sizing and the reference audit
+
+`opahold/equations.py` holds the design equations as plain functions in SI units. They give the sampled kT/C noise and its budget, the two-phase bootstrap with the gate charge of the switch taken from the tables, tracking distortion and the split of the SFDR row into shares, settling, the charger current and the MIM area.
+
+`opahold size` reads the sampling conditions from `blocks/bootstrap_switch/spec.toml` and the binding rows and corners from the locked specification, and writes `build/size/sizes.toml`. It gives the SFDR row equal shares in amplitude to tracking distortion and to the hold edge, which sets the tracking share at 78 dB. It then takes the smallest CBOOT, and with it the narrowest switch, for which the tracking share, the Ron spread row and the settling row are met at every locked corner. The switch width steps by 2 um from 2 um to 40 um, and CBOOT by 0.1 pF from 0.3 pF to 8 pF. MB follows from the rule that CB settles with the time constant that MS gives VOUT, and the charger from the current that refills CBOOT in 0.3 of a period. `opahold size --at WIDTH_UM CBOOT_PF` prints the predictions for given sizes instead. A specification that lacks a key or holds one that is no number stops the command with the key named.
+
+`opahold audit --write doc/reference_audit.md` recomputes every printed figure of the reference notes that bears on the switch from `tests/fixtures/reference_figures.toml` and writes the audit. A figure within 5% of its recomputed value is consistent.
+
+## 10 Sign-off
 
 `make signoff` runs `signoff run signoff/bootstrap_switch.toml`. Only a last line of SIGNOFF PASS from that command is signed off.

@@ -97,6 +97,19 @@ MP is 2 um wide, so that G rises slowly enough for VOUT to follow before G arriv
 
 The gate pull-down must be fast and equal for all inputs, since a hold edge whose timing moves with the input turns the steep near-Nyquist input into distortion. MR and MN are therefore 30 um wide against the 2 um of MP, and the clock inverter that drives MN is sized up to match.
 
+### 4.7 Sizes from the engine
+
+`opahold size` at commit 24672a3, on the tables of `make lut`, sizes the cell for the 78 dB tracking share at every locked corner. The table below sets its sizes beside those of the committed cell.
+
+| Size           | Engine  | Committed cell | Used in the cell |
+|----------------|--------:|---------------:|------------------|
+| MS width       | 22 um   | 12 um          | committed        |
+| CBOOT          | 4.5 pF  | 1.35 pF        | committed        |
+| MB width       | 49.5 um | 20 um          | committed        |
+| MCH width      | 11.7 um | 10 um          | committed        |
+
+The engine sizes against tracking distortion alone and takes the Ron deviation over the input as its δ, and it leaves the hold edge to its share. For the committed sizes, `opahold size --at 12 1.35` predicts a tracking spur at 76.5 dB, 68.3 dB and 72.0 dB below the carrier at tt, ss_hot and ff_hot, with a Ron spread of 3.0%, 4.2% and 3.4%. The extracted cell reads 75.2 dB, 77.2 dB and 80.4 dB for its largest spur (section 5.3), and the spur at ss_hot is the third harmonic. The tracking share is therefore pessimistic by at least 9 dB at ss_hot, and the cell keeps its hand sizes. The hold-edge share binds the width from above, as section 4.3 found, so the wider engine switch would trade the one share against the other. The engine's prediction of SFDR is held against ngspice in the validation of release 1.
+
 ## 5 Simulated figures
 
 ### 5.1 Width sweep
