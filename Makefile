@@ -11,7 +11,7 @@ KLAYOUT    = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 # The post scripts of the benches run as python3, so the venv comes first.
 SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all venv test schematic netlist layout klayout-lvs lut signoff clean
+.PHONY: all venv test schematic netlist layout klayout-lvs lut size signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -85,6 +85,10 @@ LUT_WORKERS := 2
 
 lut: venv
 	PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/opahold lut --out $(LUT_DIR) --workers $(LUT_WORKERS)
+
+# The command prints its own time as size_s.
+size: venv
+	PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/opahold size --tables $(LUT_DIR)
 
 # ----------------------------------------------------------------------------
 # Sign-off
