@@ -212,7 +212,7 @@ def size(spec, tables):
 
 
 def drivers(spec, tables, width_um, cboot_f, worst):
-    """Input device, charger and pull-down sized from the switch and Cboot."""
+    """Input device and charger sized from the switch and Cboot."""
     period = 1.0 / spec.sampler["sample_rate_hz"]
     current = equations.drive_current_a(cboot_f, worst.vdd_v, period, spec.budget["refill_fraction"])
     length = kit.ratings()[PMOS].min_length_um
@@ -225,6 +225,7 @@ def drivers(spec, tables, width_um, cboot_f, worst):
 
 
 def worst_corner(spec, tables, width_um):
+    """The corner of highest Ron times Cs, read at a gate-source voltage of 0.9 VDD."""
     length = kit.ratings()[NMOS].min_length_um
     factors = kit.mim_density().factors
     return max(spec.corners, key=lambda corner: equations.ron_at_bias_ohm(
