@@ -5,11 +5,13 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
-from opahold import audit, bench, kit, lut, sfdr, size, spice, stress, wells
+from opahold import audit, bench, kit, lut, sfdr, size, spice, stress, validate, wells
 
 ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, spice.SpiceError, kit.KitError,
-               stress.StressError, lut.LutError, audit.AuditError, size.SizeError)
+               stress.StressError, lut.LutError, audit.AuditError, size.SizeError,
+               validate.ValidateError)
 WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
 
 
@@ -54,6 +56,16 @@ def _size(arguments):
     print(f"size_s = {time.perf_counter() - start:.1f}")
 
 
+def _validate(arguments):
+    start = time.perf_counter()
+    result = validate.run(arguments.tables)
+    print(validate.lines(result))
+    if arguments.write:
+        Path(arguments.write).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.write).write_text(validate.document(result, arguments.tables))
+    print(f"validate_s = {time.perf_counter() - start:.1f}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="opahold", description="Sizing and sign-off of the bootstrapped sampling switch.")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -90,6 +102,11 @@ def parser():
     sizing.add_argument("--at", nargs=2, type=float, metavar=("WIDTH_UM", "CBOOT_PF"),
                         help="predict for these sizes instead of sizing")
     sizing.set_defaults(action=_size)
+
+    check_engine = commands.add_parser("validate", help="hold the engine's predictions against ngspice transients")
+    check_engine.add_argument("--tables", default="build/lut", help="lookup tables from make lut (default %(default)s)")
+    check_engine.add_argument("--write",  metavar="FILE", default=None, help="write the validation document")
+    check_engine.set_defaults(action=_validate)
 
     facts = commands.add_parser("kit", help="print the ratings, geometry, MIM density and corners read from the kit")
     facts.add_argument("--kit", default=kit.KIT, help="kit folder under $PDK_ROOT (default %(default)s)")
