@@ -22,22 +22,24 @@ COMMAND     = "opahold validate --write doc/validation.md"
 TOLERANCE   = 0.25
 OPTIONS     = "reltol=1e-4 method=gear"
 
-PERIOD_S    = 100e-9
-HALF_S      = 50e-9
-EDGE_S      = 0.2e-9
-WARMUP      = 2
+# ---- Clock -----------------------------------------------------------------
+# The first two periods only charge Cboot, so that each measured track phase
+# starts from a refilled capacitor.
+PERIOD_S       = 100e-9
+HALF_S         = 50e-9
+EDGE_S         = 0.2e-9
+WARMUP         = 2
 
-# Ron bench timing within one period, from the start of its hold phase
-LEVEL_AT_S  = 25e-9
-CURRENT_ON  = 60e-9
-CURRENT_OFF = 80e-9
-LOADED_AT   = 79e-9
-QUIET_AT    = 97e-9
-TEST_A      = 10e-6
+# ---- Times in a period, from the start of its hold phase -------------------
+LEVEL_AT_S     = 25e-9
+CURRENT_ON_S   = 60e-9
+CURRENT_OFF_S  = 80e-9
+LOADED_AT_S    = 79e-9
+QUIET_AT_S     = 97e-9
+FINAL_AT_S     = 99.5e-9
 
-# Settling bench
-FINAL_AT_S  = 99.5e-9
-SFDR_STOP_S = 6.6e-6
+TEST_CURRENT_A = 10e-6
+SFDR_STOP_S    = 6.6e-6
 
 PASS        = "pass"
 MISS        = "miss"
@@ -52,15 +54,14 @@ class Figure:
     key:    str
     name:   str
     phrase: str
-    unit:   str
     digits: int
 
 
-FIGURES = (Figure("gate_loss_v",    "Gate-voltage loss", "gate-voltage loss in V",               "V",   3),
-           Figure("ron_mean_ohm",   "Mean Ron",          "mean Ron in ohm",                      "ohm", 1),
-           Figure("ron_spread_pct", "Ron spread",        "Ron spread in %",                      "%",   2),
-           Figure("settle_ns",      "Settling time",     "settling time in ns",                  "ns",  2),
-           Figure("spur_ratio",     "Tracking spur",     "largest spur over the carrier in amplitude", "", 6))
+FIGURES = (Figure("gate_loss_v",    "Gate-voltage loss", "gate-voltage loss in V",                     3),
+           Figure("ron_mean_ohm",   "Mean Ron",          "mean Ron in ohm",                            1),
+           Figure("ron_spread_pct", "Ron spread",        "Ron spread in %",                            2),
+           Figure("settle_ns",      "Settling time",     "settling time in ns",                        2),
+           Figure("spur_ratio",     "Tracking spur",     "largest spur over the carrier in amplitude", 6))
 
 
 # ============================================================================
@@ -89,7 +90,7 @@ def check_inputs(tables, netlist, wells_table):
         raise ValidateError(f"the lookup tables {tables} do not exist; make lut builds them")
     if not Path(netlist).is_file():
         raise ValidateError(f"the cell netlist {netlist} does not exist; make netlist writes it")
-    if wells_table is not None and not Path(wells_table).is_file():
+    if not Path(wells_table).is_file():
         raise ValidateError(f"the isolbox table {wells_table} does not exist; make layout klayout-lvs writes it")
 
 
@@ -141,8 +142,8 @@ def control(stop_s, step_s, vectors, output, single=True):
 
 def ron_deck(corner, netlist, levels):
     periods = WARMUP + len(levels)
-    current = (f"pulse(0 {TEST_A:g} {WARMUP * PERIOD_S + CURRENT_ON:g} 1n 1n "
-               f"{CURRENT_OFF - CURRENT_ON - 1e-9:g} {PERIOD_S:g})")
+    current = (f"pulse(0 {TEST_CURRENT_A:g} {WARMUP * PERIOD_S + CURRENT_ON_S:g} 1n 1n "
+               f"{CURRENT_OFF_S - CURRENT_ON_S - 1e-9:g} {PERIOD_S:g})")
     lines = [f"* ron and gate bench at {corner.name}"] + header(corner, netlist)
     lines += [f"VIN   vin 0   pwl({steps(levels, WARMUP)})",
               f"ITEST 0 vout  {current}"]
@@ -186,19 +187,23 @@ def at(waves, name, time_s):
     return float(np.interp(time_s, waves["time"], waves[name]))
 
 
-def track_figures(waves, levels, vdd_v, test_a=TEST_A):
-    """Gate-voltage loss and Ron of each level, with Ron from the offset the test current adds."""
+def track_figures(waves, levels, vdd_v, test_a=TEST_CURRENT_A):
+    """Gate-voltage loss and Ron over the levels.
+
+    Ron is the offset the test current adds to the quiet offset late in the
+    same track phase, so the residual offset of the switch drops out.
+    """
     rons, losses = [], []
     for index in range(len(levels)):
         start = (WARMUP + index) * PERIOD_S
-        loaded = at(waves, "v(vout)", start + LOADED_AT) - at(waves, "v(vin)", start + LOADED_AT)
-        quiet = at(waves, "v(vout)", start + QUIET_AT) - at(waves, "v(vin)", start + QUIET_AT)
+        loaded = at(waves, "v(vout)", start + LOADED_AT_S) - at(waves, "v(vin)", start + LOADED_AT_S)
+        quiet = at(waves, "v(vout)", start + QUIET_AT_S) - at(waves, "v(vin)", start + QUIET_AT_S)
         rons.append((loaded - quiet) / test_a)
-        losses.append(vdd_v - (at(waves, "v(xdut.g)", start + QUIET_AT) - at(waves, "v(vin)", start + QUIET_AT)))
+        losses.append(vdd_v - (at(waves, "v(xdut.g)", start + QUIET_AT_S) - at(waves, "v(vin)", start + QUIET_AT_S)))
     rons = np.array(rons)
     mean = float(np.mean(rons))
     return {"gate_loss_v": float(np.mean(losses)), "ron_mean_ohm": mean,
-            "ron_spread_pct": 100 * float(np.max(np.abs(rons - mean)) / mean), "ron_ohm": rons.tolist()}
+            "ron_spread_pct": 100 * float(np.max(np.abs(rons - mean)) / mean)}
 
 
 def settle_time_s(time, vout, edge_s, final_at_s, band_v):
@@ -223,7 +228,7 @@ def settle_figure(waves, band_v):
     for period in (WARMUP, WARMUP + 1):
         edge = edges[np.argmin(np.abs(edges - (period * PERIOD_S + HALF_S)))]
         times.append(settle_time_s(waves["time"], waves["v(vout)"], edge, period * PERIOD_S + FINAL_AT_S, band_v))
-    return {"settle_ns": 1e9 * max(times), "settle_up_ns": 1e9 * times[0], "settle_down_ns": 1e9 * times[1]}
+    return {"settle_ns": 1e9 * max(times)}
 
 
 def spur_ratio(sfdr_db):
@@ -298,20 +303,18 @@ def run(tables=lut.FOLDER, netlist=NETLIST, wells_table=WELLS, spec_path=SPEC, d
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "cell_wells.spice"
-    if wells_table is None:
-        cell.write_text(Path(netlist).read_text())
-    else:
-        wells.write_wells(netlist, wells_table, cell)
+    wells.write_wells(netlist, wells_table, cell)
 
     predicted = {corner.name: predicted_figures(spec, loaded, corner, width, cboot) for corner in spec.corners}
     simulated = simulate(spec, spec.corners, cell, folder / "runs")
-    return Result(width, cboot, spec.corners, predicted, simulated)
+    return Result(width, cboot, spec, spec.corners, predicted, simulated)
 
 
 @dataclasses.dataclass(frozen=True)
 class Result:
     width_um:  float
     cboot_f:   float
+    spec:      size.Spec
     corners:   tuple
     predicted: dict
     simulated: dict
@@ -338,8 +341,11 @@ def corner_text(corner):
 
 def document(result, tables):
     rows = result.rows()
-    lines = [f"<!-- Generated by `{COMMAND}` from {SPEC}, {DEVICES}, {NETLIST} with the isolboxes of "
-             f"{WELLS}, and the tables in {tables}. -->",
+    spec = result.spec
+    sampler = spec.sampler
+    lines = [f"Generated by `{COMMAND}` from {SPEC}, {DEVICES}, the cell netlist written by make netlist, "
+             f"the isolboxes of make klayout-lvs and the tables of make lut in {tables}. Edit the inputs or "
+             "the generator, not this file.",
              "",
              "# Validation of the sizing engine against ngspice",
              "",
@@ -354,29 +360,33 @@ def document(result, tables):
              "",
              "## 2. Benches",
              "",
-             "Each corner runs the three transients below, clocked at 10 MHz with the track phase "
-             "while CLK is high.",
+             f"Each corner runs the three transients below, clocked at {sampler['sample_rate_hz'] / 1e6:g} MHz "
+             "with the track phase while CLK is high.",
              "",
              "| Bench | Stimulus | Figures |",
              "|---|---|---|",
-             f"| Track | VIN held at each of the 8 levels from 0.1 V to 3.2 V, set during hold, with "
-             f"{TEST_A * 1e6:g} uA into VOUT for {1e9 * (CURRENT_OFF - CURRENT_ON):g} ns of each track phase "
+             f"| Track | VIN held at each of the {size.INPUT_LEVELS} levels from {sampler['vin_min_v']:g} V "
+             f"to {sampler['vin_max_v']:g} V, set during hold, with "
+             f"{TEST_CURRENT_A * 1e6:g} uA into VOUT for {1e9 * (CURRENT_OFF_S - CURRENT_ON_S):g} ns of each track phase "
              f"| Gate-voltage loss, mean Ron, Ron spread |",
-             "| Step | VIN stepped from 0.1 V to 3.2 V and back during hold | Settling time |",
-             "| Sine | 4.84375 MHz sine of 3.1 V peak to peak, 64 held values | Tracking spur |",
+             f"| Step | VIN stepped from {sampler['vin_min_v']:g} V to {sampler['vin_max_v']:g} V and back "
+             "during hold | Settling time |",
+             f"| Sine | {sampler['input_hz'] / 1e6:g} MHz sine of {sampler['vin_max_v'] - sampler['vin_min_v']:g} V "
+             f"peak to peak, {sfdr.SAMPLES} held values | Tracking spur |",
              "",
-             f"The gate-voltage loss is VDD less V(G) - V(VIN) {1e9 * (PERIOD_S - QUIET_AT):g} ns before the "
+             f"The gate-voltage loss is VDD less V(G) - V(VIN) {1e9 * (PERIOD_S - QUIET_AT_S):g} ns before the "
              "hold edge, averaged over the levels. Ron is the change of V(VOUT) - V(VIN) that the test "
              "current causes, divided by the current, and its spread is the largest deviation from the mean "
              "over the mean. The settling time runs from the 50 % crossing of the CLK track edge to the last "
-             "entry within 1/4 LSB of 12 bits of the value 0.5 ns before the hold edge, in the worse "
+             f"entry within {spec.budget['settle_error_lsb']:g} LSB of {sampler['bits']} bits of the value "
+             f"{1e9 * (PERIOD_S - FINAL_AT_S):g} ns before the hold edge, in the worse "
              "direction. The spur is the largest spur of the held values over the carrier, as an amplitude "
              "ratio, and the engine predicts it from tracking distortion alone.",
              "",
              "## 3. Results"]
 
-    for number_, figure in enumerate(FIGURES, start=1):
-        lines += ["", f"### 3.{number_} {figure.name}", "",
+    for index, figure in enumerate(FIGURES, start=1):
+        lines += ["", f"### 3.{index} {figure.name}", "",
                   f"The table gives the {figure.phrase} at each corner.", "",
                   "| Corner | Predicted | Simulated | Ratio | Verdict |",
                   "|---|---|---|---|---|"]
@@ -385,13 +395,25 @@ def document(result, tables):
             lines.append(f"| {corner_text(corner)} | {number(row[1], figure.digits)} | "
                          f"{number(row[2], figure.digits)} | {row[3]:.3f} | {row[4]} |")
 
+    lines += ["", "In SFDR terms the same spurs read as follows.", "",
+              "| Corner | Predicted SFDR (dB) | Simulated SFDR (dB) | Difference (dB) |",
+              "|---|---|---|---|"]
+    for corner in result.corners:
+        predicted = result.predicted[corner.name]["sfdr_tracking_db"]
+        simulated = result.simulated[corner.name]["sfdr_db"]
+        lines.append(f"| {corner.name} | {predicted:.1f} | {simulated:.1f} | {predicted - simulated:+.1f} |")
+
     lines += ["", "## 4. Summary", ""]
     misses = result.misses()
     total = sum(len(corner_rows) for corner_rows in rows.values())
     if misses:
         lines.append(f"Of {total} comparisons, {total - len(misses)} pass and {len(misses)} miss. The misses are "
                      "listed below.")
-        lines += [""] + [f"- {figure} at {name}" for name, figure in misses]
+        lines += [""] + [f"- {row[0].name} at {name}, predicted at {row[3]:.2f} times the simulated value"
+                         for name, corner_rows in rows.items() for row in corner_rows if row[4] == MISS]
+        lines += ["", "The simulated held values also carry the error of the hold edge, which the tracking "
+                  "prediction leaves out, so a simulated spur above the predicted one does not by itself "
+                  "show an error of the engine."]
     else:
         lines.append(f"All {total} comparisons pass.")
     return "\n".join(lines) + "\n"
