@@ -11,7 +11,7 @@ KLAYOUT    = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 # The post scripts of the benches run as python3, so the venv comes first.
 SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all venv test schematic netlist layout klayout-lvs lut size signoff clean
+.PHONY: all venv test schematic netlist layout klayout-lvs lut size validate signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -89,6 +89,11 @@ lut: venv
 # The command prints its own time as size_s.
 size: venv
 	PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/opahold size --tables $(LUT_DIR)
+
+# The command prints its own time as validate_s. It needs the netlist, the
+# isolboxes and the tables, so make netlist layout klayout-lvs lut comes first.
+validate: venv
+	PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/opahold validate --tables $(LUT_DIR) --write doc/validation.md
 
 # ----------------------------------------------------------------------------
 # Sign-off
