@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from opahold import kit, lut, sfdr, size, spice, wells
+from opahold import equations, kit, lut, sfdr, size, spice, wells
 
 CELL        = "bootstrap_switch"
 SPEC        = Path("blocks/bootstrap_switch/spec.toml")
@@ -101,6 +101,9 @@ def check_inputs(tables, netlist, wells_table):
 def header(corner, netlist):
     mos = kit.corner_sections("mos", corner.process)
     cap = kit.corner_sections("cap", corner.cap)
+
+    # The locked corners name no diode corner, so the isolbox junctions take
+    # the process corner of the MOS devices.
     dio = kit.corner_sections("dio", corner.process)
     return [f".lib {mos.library} {mos.nominal}",
             f".lib {cap.library} {cap.nominal}",
@@ -253,8 +256,9 @@ def compare(predicted, simulated, tolerance=TOLERANCE):
     """Rows of figure, predicted, simulated, ratio and verdict for one corner."""
     rows = []
     for figure in FIGURES:
-        if figure.key not in predicted or figure.key not in simulated:
-            raise ValidateError(f"no {figure.key} in the {'prediction' if figure.key not in predicted else 'simulation'}")
+        for what, figures in (("prediction", predicted), ("simulation", simulated)):
+            if figure.key not in figures:
+                raise ValidateError(f"no {figure.key} in the {what}")
         value = ratio(predicted[figure.key], simulated[figure.key])
         rows.append((figure, predicted[figure.key], simulated[figure.key], value, verdict(value, tolerance)))
     return rows
@@ -273,7 +277,7 @@ def predicted_figures(spec, tables, corner, width_um, cboot_f):
 def simulate(spec, corners, netlist, folder):
     levels = [float(level) for level in size.inputs(spec)]
     low, high = spec.sampler["vin_min_v"], spec.sampler["vin_max_v"]
-    band = spec.budget["settle_error_lsb"] * (high - low) / 2 ** spec.sampler["bits"]
+    band = spec.budget["settle_error_lsb"] * equations.lsb_v(high - low, spec.sampler["bits"])
     decks = []
     for corner in corners:
         decks += [ron_deck(corner, netlist, levels), settle_deck(corner, netlist, low, high),
@@ -366,9 +370,9 @@ def document(result, tables):
              "| Bench | Stimulus | Figures |",
              "|---|---|---|",
              f"| Track | VIN held at each of the {size.INPUT_LEVELS} levels from {sampler['vin_min_v']:g} V "
-             f"to {sampler['vin_max_v']:g} V, set during hold, with "
-             f"{TEST_CURRENT_A * 1e6:g} uA into VOUT for {1e9 * (CURRENT_OFF_S - CURRENT_ON_S):g} ns of each track phase "
-             f"| Gate-voltage loss, mean Ron, Ron spread |",
+             f"to {sampler['vin_max_v']:g} V, set during hold, with {TEST_CURRENT_A * 1e6:g} uA into VOUT "
+             f"for {1e9 * (CURRENT_OFF_S - CURRENT_ON_S):g} ns of each track phase "
+             "| Gate-voltage loss, mean Ron, Ron spread |",
              f"| Step | VIN stepped from {sampler['vin_min_v']:g} V to {sampler['vin_max_v']:g} V and back "
              "during hold | Settling time |",
              f"| Sine | {sampler['input_hz'] / 1e6:g} MHz sine of {sampler['vin_max_v'] - sampler['vin_min_v']:g} V "
