@@ -103,6 +103,10 @@ Linear interpolation is close in strong inversion, but it misses in two places, 
 
 `opahold audit --write doc/reference_audit.md` recomputes every printed figure of the reference notes that bears on the switch from `tests/fixtures/reference_figures.toml` and writes the audit. A figure within 5% of its recomputed value is consistent.
 
-## 10 Sign-off
+## 10 Validation
+
+`make validate` runs `opahold validate --write doc/validation.md`. It holds the predictions of `opahold size` for the committed sizes against ngspice transients of the cell schematic with its wells at tt, ss_hot and ff_hot, and writes the table of `doc/validation.md`. A prediction within 25% of the simulated figure passes. At commit 4c40a0c, where `make validate` remade the committed document unchanged, the on-resistance, its spread, the settling time and the gate-voltage loss passed at every corner but the Ron spread at ss_hot, and the tracking spur missed at every corner. The document gives each figure with its ratio.
+
+## 11 Sign-off
 
 `make signoff` runs `signoff run signoff/bootstrap_switch.toml`. Only a last line of SIGNOFF PASS from that command is signed off.
