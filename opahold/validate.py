@@ -353,7 +353,7 @@ def document(result, tables):
              "",
              "# Validation of the sizing engine against ngspice",
              "",
-             "## 1. Scope",
+             "## 1 Scope",
              "",
              f"The engine predicts the switch figures from lookup tables, and this document holds those "
              f"predictions against transient simulations of the cell schematic with its drawn isolboxes. "
@@ -362,7 +362,7 @@ def document(result, tables):
              f"when the ratio of predicted to simulated value lies within {100 * TOLERANCE:g} % of one, "
              f"which catches an error of a factor of two in either direction.",
              "",
-             "## 2. Benches",
+             "## 2 Benches",
              "",
              f"Each corner runs the three transients below, clocked at {sampler['sample_rate_hz'] / 1e6:g} MHz "
              "with the track phase while CLK is high.",
@@ -387,7 +387,7 @@ def document(result, tables):
              "direction. The spur is the largest spur of the held values over the carrier, as an amplitude "
              "ratio, and the engine predicts it from tracking distortion alone.",
              "",
-             "## 3. Results"]
+             "## 3 Results"]
 
     for index, figure in enumerate(FIGURES, start=1):
         lines += ["", f"### 3.{index} {figure.name}", "",
@@ -407,7 +407,7 @@ def document(result, tables):
         simulated = result.simulated[corner.name]["sfdr_db"]
         lines.append(f"| {corner.name} | {predicted:.1f} | {simulated:.1f} | {predicted - simulated:+.1f} |")
 
-    lines += ["", "## 4. Summary", ""]
+    lines += ["", "## 4 Summary", ""]
     misses = result.misses()
     total = sum(len(corner_rows) for corner_rows in rows.values())
     if misses:
