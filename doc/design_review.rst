@@ -138,7 +138,7 @@ The three repairs stand as follows.
 5 Review of the stress mending
 ------------------------------
 
-One reader who had no part in attempt 5 of the stress mending (the datasheet note of the block, section 5.5) worked cases through it. The reviewer got the specification, the device table and the schematic netlist, and worked each case in small ngspice runs of the schematic with the isolboxes added, at tt, ss_hot and ff_hot. The extracted cell, mismatch, the cold and mixed corners and the rows other than stress, junction_bias and sfdr were not checked. The table below gives the findings and their state in the committed cell, attempt 6.
+One reader who had no part in attempt 5 of the stress mending (the datasheet note of the block, section 5.5) worked cases through it. That reader got the specification, the device table and the schematic netlist, and worked each case in small ngspice runs of the schematic with the isolboxes added, at tt, ss_hot and ff_hot. The extracted cell, mismatch, the cold and mixed corners and the rows other than stress, junction_bias and sfdr were not checked. The table below gives the findings and their state in the committed cell, attempt 6.
 
 .. list-table::
    :header-rows: 1
