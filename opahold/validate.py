@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from opahold import equations, kit, lut, sfdr, size, spice, wells
+from opahold import equations, kit, lut, sfdr, size, spice, stress, wells
 
 CELL        = "bootstrap_switch"
 SPEC        = Path("blocks/bootstrap_switch/spec.toml")
@@ -175,15 +175,11 @@ def sfdr_deck(corner, netlist, spec):
 # ============================================================================
 
 def read_table(path):
-    path = Path(path)
     try:
-        names = path.read_text().split("\n", 1)[0].split()
-        values = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (FileNotFoundError, ValueError) as error:
-        raise ValidateError(f"{path} cannot be read as a wrdata table: {error}") from None
-    if values.shape[1] != len(names):
-        raise ValidateError(f"{path} has {values.shape[1]} columns under {len(names)} names")
-    return {name: values[:, index] for index, name in enumerate(names)}
+        time, columns = stress.read_waveform(path)
+    except stress.StressError as error:
+        raise ValidateError(str(error)) from None
+    return {"time": time} | columns
 
 
 def at(waves, name, time_s):

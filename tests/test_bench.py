@@ -2,8 +2,6 @@
 # test_bench.py    bench decks run on the netlist with wells
 # ----------------------------------------------------------------------------
 
-import hashlib
-import os
 from pathlib import Path
 
 import pytest
@@ -39,18 +37,8 @@ echo "leak_a = $&vr#branch"
 
 
 @pytest.fixture
-def setting(tmp_path):
-    run = tmp_path / "run"
-    run.mkdir()
-    (tmp_path / "header.spice").write_text(HEADER)
-    (tmp_path / "cells.spice").write_text((CASES / "wells_cell.spice").read_text())
-    (tmp_path / "layout.gds").write_bytes(b"drawn cell")
-    digest = hashlib.sha256(b"drawn cell").hexdigest()
-    (tmp_path / "isolboxes.toml").write_text((CASES / "wells_cell.toml").read_text().replace("SHA256", digest))
-    variables = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                     SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
-    assert variables.get("PDK_ROOT"), "PDK_ROOT is not set"
-    return tmp_path, variables
+def setting(signoff_folder):
+    return signoff_folder(HEADER, CASES / "wells_cell.spice", CASES / "wells_cell.toml")
 
 
 def run_deck(setting, text):

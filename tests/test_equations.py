@@ -2,10 +2,7 @@
 # test_equations.py    design equations against hand values and ngspice
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import itertools
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +12,6 @@ from opahold import equations, kit, lut, spice
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases" / "equations"
-FAULTS = ROOT / "tests" / "faults"
 
 NMOS      = "sg13_hv_nmos"
 LENGTH_UM = 0.6
@@ -234,16 +230,8 @@ def test_hd2_matches_a_tracker_with_a_moving_resistance(deck):
 # Planted factor of two
 # ----------------------------------------------------------------------------
 
-def test_hand_value_catches_a_doubled_hd2(tmp_path):
-    package = tmp_path / "opahold"
-    package.mkdir()
-    shutil.copy(ROOT / "opahold" / "equations.py", package / "equations.py")
-    subprocess.run(["patch", "-p1", "-i", str(FAULTS / "hd2_factor_two.patch")], cwd=tmp_path, check=True,
-                   capture_output=True, text=True)
-
-    spec = importlib.util.spec_from_file_location("equations_with_fault", package / "equations.py")
-    faulty = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(faulty)
+def test_hand_value_catches_a_doubled_hd2(patched_module):
+    faulty = patched_module("equations", "hd2_factor_two.patch")
     assert faulty.hd2_tracking(FIN_HZ, 83.0, 2e-12, 0.1) == near(2 * HAND_HD2)
     with pytest.raises(AssertionError):
         check_hd2_hand_value(faulty)

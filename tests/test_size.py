@@ -14,16 +14,9 @@ ROOT  = Path(__file__).resolve().parents[1]
 SPEC  = ROOT / "blocks" / "bootstrap_switch" / "spec.toml"
 CASES = ROOT / "tests" / "cases" / "size"
 
-# Few bias points off the axes that sizing reads, so that the tables of the
-# three locked corners build in seconds.
-SMALL = lut.Grid(lengths_um=(), vds_v=(0.01, 0.4, 1.6), vsb_v=(0.0, 1.6), ron_vsb_step_v=1.6)
-
-
 @pytest.fixture(scope="module")
-def tables(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("lut")
-    lut.build(folder, workers=2, grid=SMALL, corners=("tt", "ss", "ff"), temperatures=(27.0, 125.0))
-    return folder
+def tables(corner_tables):
+    return corner_tables
 
 
 # ----------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # test_stress.py    terminal stress of MOS devices and wells
 # ----------------------------------------------------------------------------
 
-import hashlib
 import os
 import shutil
 import subprocess
@@ -453,19 +452,10 @@ HEADER = """* tt
 
 
 @pytest.fixture
-def signoff_run(tmp_path):
-    run = tmp_path / "run"
-    run.mkdir()
-    (tmp_path / "header.spice").write_text(HEADER)
-    (tmp_path / "cells.spice").write_text((CASES / "tiny_cell.spice").read_text())
-    (tmp_path / "layout.gds").write_bytes(b"drawn cell")
-    digest = hashlib.sha256(b"drawn cell").hexdigest()
-    (tmp_path / "isolboxes.toml").write_text((CASES / "tiny_cell.toml").read_text().replace("SHA256", digest))
-    (tmp_path / "bench.sp").write_text((CASES / "tiny_bench.sp").read_text())
-    variables = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                     SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
-    assert variables.get("PDK_ROOT"), "PDK_ROOT is not set"
-    return tmp_path, variables
+def signoff_run(signoff_folder):
+    folder, variables = signoff_folder(HEADER, CASES / "tiny_cell.spice", CASES / "tiny_cell.toml")
+    (folder / "bench.sp").write_text((CASES / "tiny_bench.sp").read_text())
+    return folder, variables
 
 
 def bench_run(signoff_run):

@@ -2,10 +2,7 @@
 # test_validate.py    engine predictions against ngspice transients
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -18,16 +15,12 @@ from opahold.validate import MISS, PASS, ValidateError
 ROOT   = Path(__file__).resolve().parents[1]
 SPEC   = ROOT / "blocks" / "bootstrap_switch" / "spec.toml"
 CASES  = ROOT / "tests" / "cases" / "validate"
-FAULTS = ROOT / "tests" / "faults"
 
-SMALL  = lut.Grid(lengths_um=(), vds_v=(0.01, 0.4, 1.6), vsb_v=(0.0, 1.6), ron_vsb_step_v=1.6)
 
 
 @pytest.fixture(scope="module")
-def tables(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("lut")
-    lut.build(folder, workers=2, grid=SMALL, corners=("tt", "ss", "ff"), temperatures=(27.0, 125.0))
-    return folder
+def tables(corner_tables):
+    return corner_tables
 
 
 @pytest.fixture(scope="module")
@@ -83,18 +76,6 @@ def test_committed_sizes_read_from_the_device_table():
 # Recorded simulation
 # ----------------------------------------------------------------------------
 
-def faulty_size(tmp_path):
-    package = tmp_path / "opahold"
-    package.mkdir()
-    shutil.copy(ROOT / "opahold" / "size.py", package / "size.py")
-    subprocess.run(["patch", "-p1", "-i", str(FAULTS / "ron_factor_two.patch")], cwd=tmp_path, check=True,
-                   capture_output=True, text=True)
-    module_spec = importlib.util.spec_from_file_location("size_with_fault", package / "size.py")
-    module = importlib.util.module_from_spec(module_spec)
-    module_spec.loader.exec_module(module)
-    return module
-
-
 def ron_row(predictor, tables, simulated, corner):
     width, cboot = committed()
     figures = predictor.predict(spec(), lut.Tables(tables), corner, width, cboot,
@@ -109,8 +90,8 @@ def test_engine_ron_agrees_with_the_recorded_simulation(tables, simulated):
         assert ron_row(size, tables, simulated, corner)[4] == PASS, corner.name
 
 
-def test_doubled_ron_in_a_copy_of_the_engine_misses(tables, simulated, tmp_path):
-    faulty = faulty_size(tmp_path)
+def test_doubled_ron_in_a_copy_of_the_engine_misses(tables, simulated, patched_module):
+    faulty = patched_module("size", "ron_factor_two.patch")
     for corner in spec().corners:
         row = ron_row(faulty, tables, simulated, corner)
         assert row[4] == MISS, corner.name

@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# conftest.py    shared tables and planted-fault copies for the tests
+# ----------------------------------------------------------------------------
+
+import hashlib
+import importlib.util
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from opahold import lut
+
+ROOT   = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+
+# Few bias points off the axes that sizing reads, so that the tables of the
+# three locked corners build in seconds.
+CORNER_GRID = lut.Grid(lengths_um=(), vds_v=(0.01, 0.4, 1.6), vsb_v=(0.0, 1.6), ron_vsb_step_v=1.6)
+
+
+@pytest.fixture(scope="session")
+def corner_tables(tmp_path_factory):
+    """Small tables of both devices at tt, ss and ff, at 27 C and 125 C."""
+    folder = tmp_path_factory.mktemp("corner_lut")
+    lut.build(folder, workers=2, grid=CORNER_GRID, corners=("tt", "ss", "ff"), temperatures=(27.0, 125.0))
+    return folder
+
+
+@pytest.fixture
+def patched_module(tmp_path):
+    """Imports a copy of an opahold module with a planted fault of tests/faults applied."""
+    def load(name, patch):
+        package = tmp_path / "opahold"
+        package.mkdir(exist_ok=True)
+        shutil.copy(ROOT / "opahold" / f"{name}.py", package / f"{name}.py")
+        subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=tmp_path, check=True,
+                       capture_output=True, text=True)
+        module_spec = importlib.util.spec_from_file_location(f"{name}_with_fault", package / f"{name}.py")
+        module = importlib.util.module_from_spec(module_spec)
+        module_spec.loader.exec_module(module)
+        return module
+    return load
+
+
+@pytest.fixture
+def signoff_folder(tmp_path):
+    """A folder set out as signoff hands it to a command, with a cell and its isolbox table."""
+    def set_out(header, cell, table):
+        run = tmp_path / "run"
+        run.mkdir()
+        (tmp_path / "header.spice").write_text(header)
+        (tmp_path / "cells.spice").write_text(Path(cell).read_text())
+        (tmp_path / "layout.gds").write_bytes(b"drawn cell")
+        digest = hashlib.sha256(b"drawn cell").hexdigest()
+        (tmp_path / "isolboxes.toml").write_text(Path(table).read_text().replace("SHA256", digest))
+        variables = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                         SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+        assert variables.get("PDK_ROOT"), "PDK_ROOT is not set"
+        return tmp_path, variables
+    return set_out
