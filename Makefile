@@ -11,7 +11,7 @@ KLAYOUT    = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 # The post scripts of the benches run as python3, so the venv comes first.
 SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all venv test schematic netlist layout klayout-lvs lut size validate signoff clean
+.PHONY: all venv test views netlist layout klayout-lvs lut size validate signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -39,12 +39,12 @@ test: venv
 # Views
 # ----------------------------------------------------------------------------
 
-# The committed schematic is typed out of the device table. This copy in
-# build/ is what signoff holds it equal to.
-schematic: venv
-	$(VENV)/bin/python blocks/bootstrap_switch/xschem/make_schematic.py build/xschem/bootstrap_switch.sch
+# The committed views are emitted from the device table. This fresh copy in
+# build/views is what signoff holds them equal to.
+views: venv
+	$(VENV)/bin/opahold emit --out build/views
 
-netlist: schematic
+netlist: views
 	mkdir -p build/netlist
 	blocks/bootstrap_switch/xschem/netlist.sh
 

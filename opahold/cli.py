@@ -7,11 +7,11 @@ import sys
 import time
 from pathlib import Path
 
-from opahold import audit, bench, kit, lut, sfdr, size, spice, stress, validate, wells
+from opahold import audit, bench, emit, kit, lut, sfdr, size, spice, stress, validate, wells
 
 ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, spice.SpiceError, kit.KitError,
                stress.StressError, lut.LutError, audit.AuditError, size.SizeError,
-               validate.ValidateError)
+               validate.ValidateError, emit.EmitError)
 WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
 
 
@@ -66,6 +66,12 @@ def _validate(arguments):
     print(f"validate_s = {time.perf_counter() - start:.1f}")
 
 
+def _emit(arguments):
+    output = arguments.out or (emit.BLOCK if arguments.sizes is None else emit.SIZED_VIEWS)
+    for path in emit.run(output, arguments.devices, arguments.sizes):
+        print(f"emit: {path}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="opahold", description="Sizing and sign-off of the bootstrapped sampling switch.")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -102,6 +108,13 @@ def parser():
     sizing.add_argument("--at", nargs=2, type=float, metavar=("WIDTH_UM", "CBOOT_PF"),
                         help="predict for these sizes instead of sizing")
     sizing.set_defaults(action=_size)
+
+    views = commands.add_parser("emit", help="render the cell's schematic, symbol, testbenches and CACE datasheet")
+    views.add_argument("--devices", default=str(emit.DEVICES), help="device table (default %(default)s)")
+    views.add_argument("--sizes",   default=None, help="sizes from opahold size, which replace the table's sizes of MS, MB, MCH and CBOOT")
+    views.add_argument("--out",     default=None,
+                       help=f"folder of the views (default {emit.BLOCK}, or {emit.SIZED_VIEWS} with --sizes)")
+    views.set_defaults(action=_emit)
 
     check_engine = commands.add_parser("validate", help="hold the engine's predictions against ngspice transients")
     check_engine.add_argument("--tables", default="build/lut", help="lookup tables from make lut (default %(default)s)")

@@ -38,7 +38,7 @@ MR is the stress-limiting device. Its gate is X, which equals the input in track
 
 ### 3.3 Devices
 
-The device table `devices.toml` is the single source of sizes. The schematic is typed out of it by `xschem/make_schematic.py`, and the layout script reads it too. All gate lengths are at least 0.6 um for NMOS and 0.5 um for PMOS, the lengths for which the kit states the gate-oxide rating.
+The device table `devices.toml` is the single source of sizes. `opahold emit` renders the schematic and the symbol from it, and the layout script reads it too. All gate lengths are at least 0.6 um for NMOS and 0.5 um for PMOS, the lengths for which the kit states the gate-oxide rating.
 
 | Device | Type | W (um) | L (um) | Fingers | Bulk | Role                                  |
 |--------|------|-------:|-------:|--------:|------|---------------------------------------|
