@@ -40,6 +40,16 @@ class SfdrResult:
 # Spectrum
 # ----------------------------------------------------------------------------
 
+def bin_power(values):
+    """Power of the tone in each bin of a rectangular-window FFT, in V squared."""
+    count = len(values)
+
+    # The Nyquist bin is not doubled, because its tone has no image.
+    power = 2 * np.abs(np.fft.rfft(values)) ** 2 / count ** 2
+    power[count // 2] /= 2
+    return power
+
+
 def sfdr(values, cycles=CYCLES):
     values = np.asarray(values, dtype=float)
     count = values.size
@@ -54,12 +64,7 @@ def sfdr(values, cycles=CYCLES):
     if math.gcd(cycles, count) != 1:
         raise SfdrError(f"the carrier bin {cycles} and the record length {count} are not coprime")
 
-    # Bin power as the power of the tone it holds. The Nyquist bin is not
-    # doubled, because its tone has no image.
-    spectrum = np.fft.rfft(values)
-    power = 2 * np.abs(spectrum) ** 2 / count ** 2
-    power[count // 2] /= 2
-
+    power = bin_power(values)
     bins = np.arange(1, count // 2 + 1)
     largest = bins[np.argmax(power[bins])]
     if largest != cycles:
