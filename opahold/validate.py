@@ -352,7 +352,8 @@ def document(result, tables):
              "## 1 Scope",
              "",
              f"The engine predicts the switch figures from lookup tables, and this document holds those "
-             f"predictions against transient simulations of the cell schematic with its drawn isolboxes. "
+             f"predictions against transient simulations of the cell schematic that opahold emit renders "
+             f"from the device table, with its drawn isolboxes. "
              f"The committed cell has MS {result.width_um:g} um wide and a Cboot of "
              f"{result.cboot_f * 1e12:.3g} pF, and it drives the 2 pF sampling capacitor. A figure passes "
              f"when the ratio of predicted to simulated value lies within {100 * TOLERANCE:g} % of one, "
