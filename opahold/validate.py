@@ -115,8 +115,22 @@ def header(corner, netlist):
             f"XDUT  vdd 0 clk vin vout  {CELL}",
             "XCS   vout 0  cap_cmim w=36.52u l=36.52u m=1",
             f"VDD   vdd 0   {corner.vdd_v:g}",
-            f"VCLK  clk 0   pulse(0 {corner.vdd_v:g} {HALF_S:g} {EDGE_S:g} {EDGE_S:g} "
-            f"{HALF_S - EDGE_S:g} {PERIOD_S:g})"]
+            f"VCLK  clk 0   {clock(f'{corner.vdd_v:g}')}"]
+
+
+def clock(high):
+    """The sample clock, starting in hold so that Cboot charges before the first track phase."""
+    return f"pulse(0 {high} {HALF_S:g} {EDGE_S:g} {EDGE_S:g} {HALF_S - EDGE_S:g} {PERIOD_S:g})"
+
+
+def test_current():
+    """The test current into VOUT, on for part of each measured track phase."""
+    return (f"pulse(0 {TEST_CURRENT_A:g} {WARMUP * PERIOD_S + CURRENT_ON_S:g} 1n 1n "
+            f"{CURRENT_OFF_S - CURRENT_ON_S - 1e-9:g} {PERIOD_S:g})")
+
+
+def transient(stop_s, step_s):
+    return f"tran {step_s / 5:g} {stop_s:g} 0 {step_s:g}"
 
 
 def steps(levels, first):
@@ -134,7 +148,7 @@ def control(stop_s, step_s, vectors, output, single=True):
     if single:
         lines += ["set wr_singlescale", "set wr_vecnames"]
     lines += ["option numdgt=8",
-              f"tran {step_s / 5:g} {stop_s:g} 0 {step_s:g}",
+              transient(stop_s, step_s),
               f"wrdata {output} {' '.join(vectors)}",
               "let points = length(time)",
               'echo "time_points = $&points"',
@@ -145,11 +159,9 @@ def control(stop_s, step_s, vectors, output, single=True):
 
 def ron_deck(corner, netlist, levels):
     periods = WARMUP + len(levels)
-    current = (f"pulse(0 {TEST_CURRENT_A:g} {WARMUP * PERIOD_S + CURRENT_ON_S:g} 1n 1n "
-               f"{CURRENT_OFF_S - CURRENT_ON_S - 1e-9:g} {PERIOD_S:g})")
     lines = [f"* ron and gate bench at {corner.name}"] + header(corner, netlist)
     lines += [f"VIN   vin 0   pwl({steps(levels, WARMUP)})",
-              f"ITEST 0 vout  {current}"]
+              f"ITEST 0 vout  {test_current()}"]
     lines += control(periods * PERIOD_S, 0.1e-9, ["v(vin)", "v(vout)", "v(xdut.g)", "v(clk)"], "ron.txt")
     return "\n".join(lines) + "\n"
 
@@ -186,8 +198,8 @@ def at(waves, name, time_s):
     return float(np.interp(time_s, waves["time"], waves[name]))
 
 
-def track_figures(waves, levels, vdd_v, test_a=TEST_CURRENT_A):
-    """Gate-voltage loss and Ron over the levels.
+def track_levels(waves, levels, vdd_v, test_a=TEST_CURRENT_A):
+    """Ron and gate-voltage loss at each level, as two arrays.
 
     Ron is the offset the test current adds to the quiet offset late in the
     same track phase, so the residual offset of the switch drops out.
@@ -199,7 +211,12 @@ def track_figures(waves, levels, vdd_v, test_a=TEST_CURRENT_A):
         quiet = at(waves, "v(vout)", start + QUIET_AT_S) - at(waves, "v(vin)", start + QUIET_AT_S)
         rons.append((loaded - quiet) / test_a)
         losses.append(vdd_v - (at(waves, "v(xdut.g)", start + QUIET_AT_S) - at(waves, "v(vin)", start + QUIET_AT_S)))
-    rons = np.array(rons)
+    return np.array(rons), np.array(losses)
+
+
+def track_figures(waves, levels, vdd_v, test_a=TEST_CURRENT_A):
+    """Gate-voltage loss, mean Ron and Ron spread over the levels."""
+    rons, losses = track_levels(waves, levels, vdd_v, test_a)
     mean = float(np.mean(rons))
     return {"gate_loss_v": float(np.mean(losses)), "ron_mean_ohm": mean,
             "ron_spread_pct": 100 * float(np.max(np.abs(rons - mean)) / mean)}
