@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# gate_loss.py    CACE figures of one run of the gate_loss bench
+# ----------------------------------------------------------------------------
+
+from opahold import testbench
+
+
+# CACE hangs when a user script prints, since it routes the script's output
+# back through its own logger, so errors leave as exceptions only.
+def postprocess(results, conditions):
+    return testbench.cace_results("gate_loss", results, conditions)
