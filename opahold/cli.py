@@ -3,15 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
 
-from opahold import audit, bench, emit, kit, lut, sfdr, size, spice, stress, validate, wells
+from opahold import audit, bench, emit, kit, lut, sfdr, sim, size, spice, stress, testbench, validate, wells
 
 ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, spice.SpiceError, kit.KitError,
                stress.StressError, lut.LutError, audit.AuditError, size.SizeError,
-               validate.ValidateError, emit.EmitError)
+               validate.ValidateError, emit.EmitError, sim.SimError, testbench.TestbenchError)
 WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
 
 
@@ -72,6 +73,22 @@ def _emit(arguments):
         print(f"emit: {path}")
 
 
+def _sim(arguments):
+    report = sim.run(arguments.datasheet, arguments.corner, arguments.out)
+    print(sim.lines(report))
+    print(f"sim: {Path(arguments.out) / sim.REPORT} and {Path(arguments.out) / sim.PAGE}")
+
+
+def _netlist(arguments):
+    print(f"netlist: {testbench.netlist(arguments.testbench, arguments.output, arguments.symbol)}")
+
+
+def _figures(arguments):
+    columns = testbench.read_columns(arguments.table, testbench.table_names(arguments.bench))
+    vdd = float(os.environ.get("SIGNOFF_VDD", arguments.vdd))
+    print(testbench.lines(testbench.figures(arguments.bench, columns, vdd, testbench.SIGNOFF)))
+
+
 def parser():
     top = argparse.ArgumentParser(prog="opahold", description="Sizing and sign-off of the bootstrapped sampling switch.")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -115,6 +132,27 @@ def parser():
     views.add_argument("--out",     default=None,
                        help=f"folder of the views (default {emit.BLOCK}, or {emit.SIZED_VIEWS} with --sizes)")
     views.set_defaults(action=_emit)
+
+    simulate = commands.add_parser("sim", help="run the datasheet's testbenches through CACE, or plain ngspice where it fails")
+    simulate.add_argument("datasheet", metavar="DATASHEET", nargs="?", default=str(sim.DATASHEET),
+                          help="CACE datasheet (default %(default)s)")
+    simulate.add_argument("--corner", default=sim.CORNER, help="corner of the locked specification (default %(default)s)")
+    simulate.add_argument("--out",    default=str(sim.FOLDER), help="folder of the report and the runs (default %(default)s)")
+    simulate.set_defaults(action=_sim)
+
+    testbench_netlist = commands.add_parser("netlist", help="netlist an emitted testbench with the cell as its instance alone")
+    testbench_netlist.add_argument("testbench", metavar="TESTBENCH", help="xschem testbench")
+    testbench_netlist.add_argument("output",    metavar="OUTPUT",    help="netlist written")
+    testbench_netlist.add_argument("--symbol",  default="blocks/bootstrap_switch/xschem/bootstrap_switch.sym",
+                                   help="the cell's symbol (default %(default)s)")
+    testbench_netlist.set_defaults(action=_netlist)
+
+    bench_figures = commands.add_parser("figures", help="figures of a run of a testbench in its signoff form")
+    bench_figures.add_argument("bench", metavar="BENCH", choices=sorted(testbench.BENCHES), help="the bench")
+    bench_figures.add_argument("table", metavar="TABLE", help="wrdata table the testbench wrote")
+    bench_figures.add_argument("--vdd", type=float, default=3.3,
+                               help="supply in V where SIGNOFF_VDD is not set (default %(default)s)")
+    bench_figures.set_defaults(action=_figures)
 
     check_engine = commands.add_parser("validate", help="hold the engine's predictions against ngspice transients")
     check_engine.add_argument("--tables", default="build/lut", help="lookup tables from make lut (default %(default)s)")
