@@ -11,7 +11,7 @@ KLAYOUT    = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 # The post scripts of the benches run as python3, so the venv comes first.
 SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all venv test views netlist layout klayout-lvs lut size validate signoff clean
+.PHONY: all venv test views netlist layout klayout-lvs lut size validate sim signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -94,6 +94,17 @@ size: venv
 # isolboxes and the tables, so make netlist layout klayout-lvs lut comes first.
 validate: venv
 	PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/opahold validate --tables $(LUT_DIR) --write doc/validation.md
+
+# ----------------------------------------------------------------------------
+# Testbenches through CACE or plain ngspice
+# ----------------------------------------------------------------------------
+
+# CACE and the user scripts run in the venv's Python. The command prints its
+# own time as sim_s.
+CORNER ?= tt
+
+sim: venv
+	PDK_ROOT=$(PDK_ROOT) PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/opahold sim --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Sign-off

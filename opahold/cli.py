@@ -86,7 +86,11 @@ def _netlist(arguments):
 def _figures(arguments):
     columns = testbench.read_columns(arguments.table, testbench.table_names(arguments.bench))
     vdd = float(os.environ.get("SIGNOFF_VDD", arguments.vdd))
-    print(testbench.lines(testbench.figures(arguments.bench, columns, vdd, testbench.SIGNOFF)))
+    found = testbench.figures(arguments.bench, columns, vdd, testbench.SIGNOFF)
+    if arguments.bench == "ron":
+        rons, _ = testbench.track(columns, testbench.read_spec(), vdd)
+        found = {f"ron_level{index}_ohm": float(ron) for index, ron in enumerate(rons, start=1)} | found
+    print(testbench.lines(found))
 
 
 def parser():

@@ -55,11 +55,11 @@ class Figure:
 
 # The unit is CACE's. CACE scales a limit by the prefix of its unit, so each
 # result goes to CACE in the unit's base, a fraction for % and seconds for ns.
-FIGURES = (Figure("sfdr_db",        "sfdr",      "SFDR",              "dB",  1.0),
-           Figure("ron_mean_ohm",   "ron",       "Mean on-resistance", "ohm", 1.0),
-           Figure("ron_spread_pct", "ron",       "On-resistance spread", "%", 1e-2),
-           Figure("settle_ns",      "settle",    "Settling time",     "ns",  1e-9),
-           Figure("gate_loss_v",    "gate_loss", "Gate-voltage loss", "V",   1.0))
+FIGURES = (Figure("sfdr_db",        "sfdr",      "SFDR",                 "dB",  1.0),
+           Figure("ron_mean_ohm",   "ron",       "Mean on-resistance",   "ohm", 1.0),
+           Figure("ron_spread_pct", "ron",       "On-resistance spread", "%",   1e-2),
+           Figure("settle_ns",      "settle",    "Settling time",        "ns",  1e-9),
+           Figure("gate_loss_v",    "gate_loss", "Gate-voltage loss",    "V",   1.0))
 
 BY_KEY = {figure.key: figure for figure in FIGURES}
 

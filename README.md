@@ -107,6 +107,49 @@ Linear interpolation is close in strong inversion, but it misses in two places, 
 
 `make validate` runs `opahold validate --write doc/validation.md`. It holds the predictions of `opahold size` for the committed sizes against ngspice transients of the cell schematic with its wells at tt, ss_hot and ff_hot, and writes the table of `doc/validation.md`. A prediction within 25% of the simulated figure passes. At commit 4c40a0c, where `make validate` remade the committed document unchanged, the on-resistance, its spread, the settling time and the gate-voltage loss passed at every corner but the Ron spread at ss_hot, and the tracking spur missed at every corner. The document gives each figure with its ratio.
 
-## 11 Sign-off
+## 11 Testbenches and their two paths
+
+### 11.1 Testbenches
+
+`opahold emit` renders four xschem testbenches of the cell and its CACE datasheet along with the cell's own views. Each testbench comes in two forms from one template. The CACE form lies in `blocks/bootstrap_switch/cace/templates/` and takes its conditions, models and result path from CACE. The signoff form lies in `blocks/bootstrap_switch/xschem/`, takes the supply from the `{vdd}` parameter and holds neither models nor the cell, since signoff supplies both. The stimulus, the timing and the analysis are those of the validation, so the testbenches and the validator give the same figures. The table below gives the testbenches.
+
+| Testbench | Stimulus | Figures |
+| --- | --- | --- |
+| `tb_sfdr` | full-scale sine from 0.1 V to 3.2 V, 31 carrier cycles in 256 held values in the CACE form and in 64 in the signoff form | `sfdr_db` |
+| `tb_ron` | VIN at 8 levels from 0.1 V to 3.2 V, each set in hold and tracked, with 10 uA into VOUT for part of each track phase | `ron_mean_ohm`, `ron_spread_pct` |
+| `tb_settle` | steps from 0.1 V to 3.2 V and back, each starting from a held value within 0.1 V of the level it leaves | `settle_ns` |
+| `tb_gate_loss` | the stimulus of `tb_ron` | `gate_loss_v` |
+
+The datasheet `blocks/bootstrap_switch/cace/bootstrap_switch.yaml` has one parameter for each figure, with the limits of the locked specification and the conditions of its typical corner. Each parameter runs a user script in `blocks/bootstrap_switch/cace/scripts/`, which computes the figure with the `opahold` package. CACE scales a limit by the prefix of its unit, so the scripts give it the settling time in seconds and the Ron spread as a fraction.
+
+### 11.2 Simulation
+
+`opahold sim [DATASHEET] [--corner tt] [--out build/sim]` runs CACE on a copy of the datasheet with the conditions of the corner, one job, one parameter at a time and no plots. A figure that CACE does not give runs in plain ngspice instead, on the same testbench with the conditions substituted by the command, netlisted with xschem and run with one thread and seed 1. A figure falls back when CACE exits with a code other than 0 or 2, when its summary lacks the figure or marks it neither pass nor fail, when the value cannot be read, and when CACE's mark disagrees with the limits. Exit code 2 is CACE's mark of a missed limit and is taken only if its summary shows that miss. The command writes the files in the table below.
+
+| File | Content |
+| --- | --- |
+| `report.json` | each figure with its value, limits, verdict, path and the reason for a fallback |
+| `report.md` | the same as a datasheet page |
+| `ron_levels.csv` | Ron at each input level |
+| `sfdr_held.csv` | the held values of the SFDR record |
+
+A missing xschem or ngspice and a failure on the plain path stop the command with the reason and leave no report.
+
+For a bench under signoff, `opahold netlist TESTBENCH OUTPUT` netlists a testbench beside a copy of the cell's symbol marked primitive, so that the netlist holds the cell's instance alone. `opahold figures BENCH TABLE` prints the figures of a run of the signoff form as `name = number` lines.
+
+### 11.3 CACE 2.13.0 on this kit
+
+CACE runs the testbenches here with ngspice 45 and the kit's xschemrc and `.spiceinit`. It behaves in the ways in the table below, which the command works around.
+
+| Behaviour | Handling |
+| --- | --- |
+| a datasheet that CACE refuses ends the run with exit code 0 and no run folder | a run without its one run folder falls back |
+| a result of exactly zero passes whatever its limit | the verdict comes from the limits, and a disagreement falls back |
+| a user script that prints hangs CACE | the scripts print nothing and raise on an error |
+| the exit code of xschem on a testbench is not read | a missing result file fails the parameter |
+| a quote in a code block ends the block's text in the netlist | the control lines hold no quotes |
+| parameters netlist their testbenches in parallel threads | one parameter runs at a time |
+
+## 12 Sign-off
 
 `make signoff` runs `signoff run signoff/bootstrap_switch.toml`. Only a last line of SIGNOFF PASS from that command is signed off.
