@@ -17,8 +17,14 @@ SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 # Main job
 # ----------------------------------------------------------------------------
 
-all: venv netlist layout klayout-lvs
-	$(SIGNOFF) sim $(CONFIG) sfdr --corner tt --samples 0
+# The engine sizes the switch from the embedded specification, and its
+# sizes go into views of their own under build/main, beside the block's.
+MAIN_DIR := build/main
+
+all: venv lut size
+	$(VENV)/bin/opahold emit --sizes build/size/sizes.toml --out $(MAIN_DIR)/views
+	PDK_ROOT=$(PDK_ROOT) PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/opahold sim \
+	    $(MAIN_DIR)/views/cace/bootstrap_switch.yaml --corner tt --out $(MAIN_DIR)/sim
 
 # ----------------------------------------------------------------------------
 # Python environment

@@ -4,6 +4,7 @@
 
 import dataclasses
 import math
+import os
 import tomllib
 from pathlib import Path
 
@@ -245,6 +246,12 @@ def render(views, values, output):
 
 def run(output=BLOCK, table=DEVICES, sizes=None, remake=None):
     values = context(table, sizes)
+
+    # The datasheet names the user scripts and the build folder from where
+    # it lies, so views emitted under build/ still find both.
+    root = Path(output).resolve()
+    values["project"] = Path(os.path.relpath(PROJECT, root)).as_posix()
+    values["scripts"] = Path(os.path.relpath(PROJECT / BLOCK / "cace" / "scripts", root)).as_posix()
     if remake is not None:
         values["remake"] = remake
     return render(VIEWS, values, output)

@@ -16,18 +16,21 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
 import yaml
 
-from opahold import spice, testbench
+from opahold import plots, sfdr, spice, testbench
 
-DATASHEET    = Path("blocks/bootstrap_switch/cace/bootstrap_switch.yaml")
-FOLDER       = Path("build/sim")
-CORNER       = "tt"
-REPORT       = "report.json"
-PAGE         = "report.md"
-RON_TABLE    = "ron_levels.csv"
-HELD_TABLE   = "sfdr_held.csv"
-COMMAND      = "opahold sim"
+DATASHEET     = Path("blocks/bootstrap_switch/cace/bootstrap_switch.yaml")
+FOLDER        = Path("build/sim")
+CORNER        = "tt"
+REPORT        = "report.json"
+PAGE          = "report.md"
+RON_TABLE     = "ron_levels.csv"
+HELD_TABLE    = "sfdr_held.csv"
+RON_PLOT      = "ron.png"
+SPECTRUM_PLOT = "spectrum.png"
+COMMAND       = "opahold sim"
 
 CACE_PATH    = "cace"
 PLAIN_PATH   = "ngspice"
@@ -497,6 +500,33 @@ def raw_tables(figures, datasheet, cace_run, plain_runs, conditions, folder):
     return written
 
 
+def read_csv(path, columns):
+    try:
+        table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimError(f"{path}: cannot be read for its plot ({error})") from None
+    if table.shape[1] != columns:
+        raise SimError(f"{path}: {table.shape[1]} columns, not {columns}")
+    return table.T
+
+
+def draw(raw, folder, title):
+    """PNG plots of the raw tables: Ron against VIN and the spectrum of the held values."""
+    drawn = []
+    try:
+        if RON_TABLE in raw:
+            vin, ron = read_csv(folder / RON_TABLE, 2)
+            plots.ron_plot(vin, ron, folder / RON_PLOT, title)
+            drawn.append(RON_PLOT)
+        if HELD_TABLE in raw:
+            _, held = read_csv(folder / HELD_TABLE, 2)
+            plots.spectrum_plot(held, testbench.CYCLES, folder / SPECTRUM_PLOT, title)
+            drawn.append(SPECTRUM_PLOT)
+    except (plots.PlotError, sfdr.SfdrError) as error:
+        raise SimError(f"the plots cannot be drawn: {error}") from None
+    return drawn
+
+
 # ============================================================================
 # Run
 # ============================================================================
@@ -505,7 +535,7 @@ def run(datasheet_path=DATASHEET, corner=CORNER, folder=FOLDER, limits=None):
     start = time.perf_counter()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in (REPORT, PAGE, RON_TABLE, HELD_TABLE):
+    for name in (REPORT, PAGE, RON_TABLE, HELD_TABLE, RON_PLOT, SPECTRUM_PLOT):
         (folder / name).unlink(missing_ok=True)
 
     variables = environment()
@@ -530,6 +560,7 @@ def run(datasheet_path=DATASHEET, corner=CORNER, folder=FOLDER, limits=None):
     missing = [figure for figure in figures if figure.path is None]
     plain_runs = run_plain(datasheet, missing, conditions, folder / PLAIN_PATH, variables) if missing else {}
     raw = raw_tables(figures, datasheet, cace_run, plain_runs, conditions, folder)
+    drawn = draw(raw, folder, f"{datasheet.name} at {corner}")
 
     report = {"generator": COMMAND,
               "command": f"{COMMAND} {datasheet_path} --corner {corner} --out {folder}",
@@ -543,6 +574,7 @@ def run(datasheet_path=DATASHEET, corner=CORNER, folder=FOLDER, limits=None):
                                           "reason": None if figure.path == CACE_PATH else figure.reason}
                           for figure in figures},
               "raw": raw,
+              "plots": drawn,
               "sim_s": round(time.perf_counter() - start, 1)}
     (folder / PAGE).write_text(page(report, datasheet))
     (folder / REPORT).write_text(json.dumps(report, indent=2) + "\n")
@@ -599,6 +631,11 @@ def page(report, datasheet):
                   "| File | Content |", "|---|---|"]
         contents = {RON_TABLE: "on-resistance at each input level", HELD_TABLE: "held value of each sample of the sfdr bench"}
         lines += [f"| {name} | {contents[name]} |" for name in report["raw"]]
+    if report["plots"]:
+        contents = {RON_PLOT: "on-resistance against VIN", SPECTRUM_PLOT: "spectrum of the held values"}
+        lines += ["", "The plots in the table below lie beside this page.", "",
+                  "| File | Plot |", "|---|---|"]
+        lines += [f"| {name} | {contents[name]} |" for name in report["plots"]]
     lines += ["", f"The run took {report['sim_s']:g} s."]
     return "\n".join(lines) + "\n"
 

@@ -221,3 +221,32 @@ def test_sfdr_record_length_follows_the_form():
     assert testbench.sine(spec, testbench.CACE_SAMPLES).split()[2] == "1210937.5"
     assert testbench.sine(spec, testbench.SIGNOFF_SAMPLES).split()[2] == f"{spec.sampler['input_hz']:.8g}"
     assert testbench.SIGNOFF_SAMPLES == sfdr.SAMPLES
+
+
+# ----------------------------------------------------------------------------
+# Plots of the raw data
+# ----------------------------------------------------------------------------
+
+def raw_folder(folder, held_text=None):
+    index = np.arange(testbench.CACE_SAMPLES)
+    held = 1.65 + 1.55 * np.sin(2 * np.pi * testbench.CYCLES * index / testbench.CACE_SAMPLES)
+    (folder / sim.RON_TABLE).write_text("vin_v,ron_ohm\n0.1,165.6\n1.65,170.8\n3.2,172.2\n")
+    (folder / sim.HELD_TABLE).write_text(held_text or "sample,vout_v\n" + "".join(
+        f"{number},{value:.9g}\n" for number, value in enumerate(held)))
+    return [sim.RON_TABLE, sim.HELD_TABLE]
+
+
+def test_raw_tables_are_drawn(tmp_path):
+    drawn = sim.draw(raw_folder(tmp_path), tmp_path, "tt")
+    assert drawn == [sim.RON_PLOT, sim.SPECTRUM_PLOT]
+    for name in drawn:
+        assert (tmp_path / name).read_bytes()[:4] == b"\x89PNG"
+
+
+@pytest.mark.parametrize("text, words", [("sample,vout_v\n0,1.6\n1,x\n", "cannot be read"),
+                                         ("sample\n0\n1\n", "columns"),
+                                         ("sample,vout_v\n0,1.6\n1,1.7\n2,1.6\n", "record length")])
+def test_garbled_held_values_are_not_drawn(tmp_path, text, words):
+    with pytest.raises(sim.SimError, match=words):
+        sim.draw(raw_folder(tmp_path, text), tmp_path, "tt")
+    assert not (tmp_path / sim.SPECTRUM_PLOT).exists()

@@ -11,10 +11,10 @@ cace_format: 5.2
 paths:
   root:      ..
   schematic: xschem
-  netlist:   ../../build/cace/netlist
+  netlist:   {{ project }}/build/cace/netlist
   templates: cace/templates
-  scripts:   cace/scripts
-  runs:      ../../build/cace/runs
+  scripts:   {{ scripts }}
+  runs:      {{ project }}/build/cace/runs
 
 pins:
 {% for pin in datasheet.pins %}
