@@ -244,12 +244,13 @@ def render(views, values, output):
     return [Path(output) / name for name in texts]
 
 
-def run(output=BLOCK, table=DEVICES, sizes=None, remake=None):
+def run(output=BLOCK, table=DEVICES, sizes=None, remake=None, place=None):
+    """Every view written under output; place, where given, stands for output in the datasheet's paths."""
     values = context(table, sizes)
 
     # The datasheet names the user scripts and the build folder from where
     # it lies, so views emitted under build/ still find both.
-    root = Path(output).resolve()
+    root = Path(output if place is None else place).resolve()
     values["project"] = Path(os.path.relpath(PROJECT, root)).as_posix()
     values["scripts"] = Path(os.path.relpath(PROJECT / BLOCK / "cace" / "scripts", root)).as_posix()
     if remake is not None:
