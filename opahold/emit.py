@@ -252,7 +252,7 @@ def run(output=BLOCK, table=DEVICES, sizes=None, remake=None, place=None):
     # it lies, so views emitted under build/ still find both.
     root = Path(output if place is None else place).resolve()
     values["project"] = Path(os.path.relpath(PROJECT, root)).as_posix()
-    values["scripts"] = Path(os.path.relpath(PROJECT / BLOCK / "cace" / "scripts", root)).as_posix()
+    values["scripts"] = f"{values['project']}/{(BLOCK / 'cace' / 'scripts').as_posix()}"
     if remake is not None:
         values["remake"] = remake
     return render(VIEWS, values, output)
