@@ -8,7 +8,7 @@ CONFIG    := signoff/bootstrap_switch.toml
 PDK_ROOT  ?= $(error PDK_ROOT is not set)
 KLAYOUT    = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-# The post scripts of the benches run as python3, so the venv comes first.
+# The bench commands run python3, so the venv comes first.
 SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
 .PHONY: all venv test views netlist layout klayout-lvs lut size validate sim signoff clean
@@ -50,9 +50,17 @@ test: venv
 views: venv
 	$(VENV)/bin/opahold emit --out build/views
 
+# The signoff form of each testbench is netlisted beside a primitive copy of
+# the cell's symbol, so that signoff's own cell netlist is the only one.
+BENCHES := sfdr ron settle gate_loss
+
 netlist: views
 	mkdir -p build/netlist
 	blocks/bootstrap_switch/xschem/netlist.sh
+	for bench in $(BENCHES); do \
+	    PDK_ROOT=$(PDK_ROOT) $(VENV)/bin/opahold netlist blocks/bootstrap_switch/xschem/tb_$$bench.sch \
+	        build/netlist/tb/tb_$$bench.spice || exit 1; \
+	done
 
 layout:
 	mkdir -p build/gds

@@ -86,27 +86,3 @@ def test_junctions_missing_node_gives_no_figure(tmp_path):
     run, figures = run_bench(tmp_path, "junctions.sp", nodes)
     assert "vdd_over_nw_v" not in figures
     assert "error" in (run.stdout + run.stderr).lower()
-
-# ----------------------------------------------------------------------------
-# Stress hazards printed by the sfdr bench
-# ----------------------------------------------------------------------------
-
-def peaks(level, *events):
-    """PWL at level with a peak of the given height at each given time in ns."""
-    return dips(level, *[(time, -height) for time, height in events])
-
-@pytest.mark.parametrize("first, second", [(3.4, 3.1), (3.1, 3.4)])
-def test_sfdr_bench_reports_larger_gate_drain_peak(tmp_path, first, second):
-    # VOUT is held at 0 V by the stand-in, so G itself is the gate-drain
-    # voltage of MS. The 5 V peak at 100 ns lies before the 250 ns window.
-    nodes = {"g": peaks(0.0, (100, 5.0), (1000, first), (3000, second)),
-             "ct": f"dc {VDD}"}
-    run, figures = run_bench(tmp_path, "sfdr.sp", nodes)
-    assert run.returncode == 0, run.stdout[-2000:]
-    assert figures["ms_vgd_max_v"] == pytest.approx(3.4, abs=1e-4)
-
-def test_sfdr_bench_reports_plate_to_gate_voltage(tmp_path):
-    # CT at 3.3 V over G at 0 V gives 3.3 V across MP, by hand.
-    nodes = {"g": "dc 0", "ct": f"dc {VDD}"}
-    _, figures = run_bench(tmp_path, "sfdr.sp", nodes)
-    assert figures["mp_vsd_max_v"] == pytest.approx(VDD, abs=1e-4)

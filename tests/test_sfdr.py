@@ -17,7 +17,6 @@ from opahold.sfdr import SfdrError, sfdr, sfdr_of_file
 
 ROOT        = Path(__file__).resolve().parents[1]
 CASES       = ROOT / "tests" / "cases"
-POST_SCRIPT = ROOT / "blocks" / "bootstrap_switch" / "benches" / "sfdr_post.py"
 
 SAMPLES     = 64
 CYCLES      = 31
@@ -167,31 +166,30 @@ def test_command_prints_four_figures(tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
-# Post script on a real ngspice run
+# Figures of the sfdr bench on a real ngspice run
 # ----------------------------------------------------------------------------
 
-def run_post(folder):
-    return subprocess.run([sys.executable, str(POST_SCRIPT)], cwd=ROOT, capture_output=True, text=True,
-                          env=os.environ | {"SIGNOFF_DIR": str(folder)}, timeout=60)
+def run_figures(table):
+    return subprocess.run([sys.executable, "-m", "opahold", "figures", "sfdr", str(table)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
 
 
-def test_post_script_reads_ngspice_run(tmp_path):
+def test_bench_figures_read_ngspice_run(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     shutil.copy(CASES / "sample_hold.sp", tmp_path)
     spice = subprocess.run(["ngspice", "-b", "sample_hold.sp"], cwd=tmp_path, capture_output=True, text=True,
                            env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)}, timeout=120)
     assert spice.returncode == 0, spice.stdout + spice.stderr
 
-    post = run_post(tmp_path)
-    assert post.returncode == 0, post.stderr
-    figures = dict(line.split(" = ") for line in post.stdout.splitlines())
-    assert list(figures) == ["sfdr_db", "spur_bin", "spur_dbc", "carrier_v"]
+    done = run_figures(tmp_path / "tb_sfdr.txt")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert list(figures) == ["sfdr_db"]
     assert float(figures["sfdr_db"]) > 90
-    assert float(figures["carrier_v"]) == pytest.approx(0.4, rel=0.01)
 
 
-def test_post_script_fails_without_table(tmp_path):
-    post = run_post(tmp_path)
-    assert post.returncode != 0
-    assert post.stdout == ""
-    assert "sfdr_wave.txt does not exist" in post.stderr
+def test_bench_figures_fail_without_table(tmp_path):
+    done = run_figures(tmp_path / "tb_sfdr.txt")
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "tb_sfdr.txt does not exist" in done.stderr

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* sample_hold.sp    ideal sample and hold for the SFDR post script
+* sample_hold.sp    ideal sample and hold for the sfdr bench's figures
 * ----------------------------------------------------------------------------
 
 .param period    = 1u
@@ -22,8 +22,9 @@ chold vout 0 1p
 
 .control
 set num_threads=1
+set wr_singlescale
 run
-wrdata sfdr_wave.txt v(vout) v(clk)
+wrdata tb_sfdr.txt v(vout) v(clk)
 .endc
 
 .end

@@ -29,7 +29,7 @@ The bootstrapped switch is described in blocks/bootstrap_switch/README.md.
 
 `opahold sfdr FILE` reads a table written by ngspice `wrdata` with the vectors `v(vout)` and `v(clk)`. The held value of each period is VOUT 1 ns before the rising edge of CLK, where the edge is the crossing of the midpoint of the clock swing. The last 64 held values must hold exactly 31 carrier cycles, and `--samples` and `--cycles` change these two numbers. The spectrum uses a rectangular window, so a record that is not coherent fails.
 
-The command prints the figures in the table below. The bench's post script prints the same lines for each run.
+The command prints the figures in the table below. The sfdr bench takes its held values by the same rule and prints `sfdr_db` for each run.
 
 | Figure | Meaning |
 | --- | --- |
