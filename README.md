@@ -19,7 +19,7 @@ The project needs the tools in the table below on PATH.
 | `pdftotext` (Debian's poppler-utils) | the kit's process specification |
 | `signoff` | sign-off of the block |
 
-Two commands cover normal work. `make` runs the main job on the embedded default. It builds the netlist and layout of the bootstrapped switch, checks its isolated wells with the kit's KLayout LVS deck (`make klayout-lvs`) and prints the figures of the SFDR bench on the extracted cell at the typical corner. `make test` runs the tests. Both create the Python environment in `.venv` on first use.
+Two commands cover normal work. `make` runs the main job on the embedded default, the specification in `blocks/bootstrap_switch/spec.toml`. It builds the lookup tables, sizes the switch, emits the cell's views at those sizes into `build/main/views` and runs their testbenches through `opahold sim` at the typical corner (section 11). The report, the datasheet page and the plots of Ron against VIN and of the SFDR spectrum are written to `build/main/sim`. `make test` runs the tests. Both create the Python environment in `.venv` on first use, with CACE installed from PyPI.
 
 ## 3 Blocks
 
@@ -105,7 +105,7 @@ Linear interpolation is close in strong inversion, but it misses in two places, 
 
 ## 10 Validation
 
-`make validate` runs `opahold validate --write doc/validation.md`. It holds the predictions of `opahold size` for the committed sizes against ngspice transients of the cell schematic with its wells at tt, ss_hot and ff_hot, and writes the table of `doc/validation.md`. A prediction within 25% of the simulated figure passes. At commit 4c40a0c, where `make validate` remade the committed document unchanged, the on-resistance, its spread, the settling time and the gate-voltage loss passed at every corner but the Ron spread at ss_hot, and the tracking spur missed at every corner. The document gives each figure with its ratio.
+`make validate` runs `opahold validate --write doc/validation.md`. It holds the predictions of `opahold size` for the committed sizes against ngspice transients of the emitted cell schematic with its wells at tt, ss_hot and ff_hot, and writes the table of `doc/validation.md`. A prediction within 25% of the simulated figure passes. In the run that wrote the document at commit 257326c, the on-resistance, its spread, the settling time and the gate-voltage loss passed at every corner but the Ron spread at ss_hot, and the tracking spur missed at every corner. The document gives each figure with its ratio.
 
 ## 11 Testbenches and their two paths
 
@@ -122,6 +122,8 @@ Linear interpolation is close in strong inversion, but it misses in two places, 
 
 The datasheet `blocks/bootstrap_switch/cace/bootstrap_switch.yaml` has one parameter for each figure, with the limits of the locked specification and the conditions of its typical corner. Each parameter runs a user script in `blocks/bootstrap_switch/cace/scripts/`, which computes the figure with the `opahold` package. CACE scales a limit by the prefix of its unit, so the scripts give it the settling time in seconds and the Ron spread as a fraction.
 
+The signoff forms of `tb_sfdr`, `tb_ron` and `tb_settle` are the decks of the sfdr, ron and settle benches in `signoff/bootstrap_switch.toml`, which run them through `opahold bench` on the extracted cell with its wells (section 5) and then through `opahold figures`. `make netlist` netlists all four signoff forms into `build/netlist/tb/`.
+
 ### 11.2 Simulation
 
 `opahold sim [DATASHEET] [--corner tt] [--out build/sim]` runs CACE on a copy of the datasheet with the conditions of the corner, one job, one parameter at a time and no plots. A figure that CACE does not give runs in plain ngspice instead, on the same testbench with the conditions substituted by the command, netlisted with xschem and run with one thread and seed 1. A figure falls back when CACE exits with a code other than 0 or 2, when its summary lacks the figure or marks it neither pass nor fail, when the value cannot be read, and when CACE's mark disagrees with the limits. Exit code 2 is CACE's mark of a missed limit and is taken only if its summary shows that miss. The command writes the files in the table below.
@@ -132,6 +134,8 @@ The datasheet `blocks/bootstrap_switch/cace/bootstrap_switch.yaml` has one param
 | `report.md` | the same as a datasheet page |
 | `ron_levels.csv` | Ron at each input level |
 | `sfdr_held.csv` | the held values of the SFDR record |
+| `ron.png` | Ron against VIN |
+| `spectrum.png` | the spectrum of the held values, with the largest spur marked |
 
 A missing xschem or ngspice and a failure on the plain path stop the command with the reason and leave no report.
 

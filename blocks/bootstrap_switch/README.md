@@ -108,7 +108,9 @@ The gate pull-down must be fast and equal for all inputs, since a hold edge whos
 | MB width       | 49.5 um | 20 um          | committed        |
 | MCH width      | 11.7 um | 10 um          | committed        |
 
-The engine sizes against tracking distortion alone and takes the Ron deviation over the input as its δ, and it leaves the hold edge to its share. For the committed sizes, `opahold size --at 12 1.35` predicts a tracking spur at 76.5 dB, 68.3 dB and 72.0 dB below the carrier at tt, ss_hot and ff_hot, with a Ron spread of 3.0%, 4.2% and 3.4%. The extracted cell reads 75.2 dB, 77.2 dB and 80.4 dB for its largest spur (section 5.3), and the spur at ss_hot is the third harmonic. The tracking share is therefore pessimistic by at least 9 dB at ss_hot, and the cell keeps its hand sizes. The hold-edge share binds the width from above, as section 4.3 found, so the wider engine switch would trade the one share against the other. The engine's prediction of SFDR is held against ngspice in the validation of release 1.
+The engine sizes against tracking distortion alone and takes the Ron deviation over the input as its δ, and it leaves the hold edge to its share. For the committed sizes, `opahold size --at 12 1.35` predicts a tracking spur at 76.5 dB, 68.3 dB and 72.0 dB below the carrier at tt, ss_hot and ff_hot, with a Ron spread of 3.0%, 4.2% and 3.4%. The extracted cell reads 75.2 dB, 77.2 dB and 80.4 dB for its largest spur (section 5.3), and in the sign-off run at commit 1447ec8 the spur at ss_hot was the third harmonic. The tracking share is therefore pessimistic by at least 9 dB at ss_hot, and the cell keeps its hand sizes. The hold-edge share binds the width from above, as section 4.3 found, so the wider engine switch would trade the one share against the other. The engine's prediction of SFDR is held against ngspice in the validation of release 1.
+
+The main job emits the cell at the engine's sizes and simulates its schematic at tt through CACE. In the run of `make` at commit 0e837c9 that cell read 67.7 dB for SFDR, below the 72 dB row, with the largest spur at the second harmonic, a mean Ron of 89.3 ohm and a Ron spread of 1.9%. Its tracking error is smaller than that of the committed cell, since both Ron and its spread are lower, so the loss comes from the hold edge of the wider switch, which the engine leaves to its share. The engine's sizes thus miss a row that the hand sizes meet, and the cell keeps its hand sizes.
 
 ## 5 Simulated figures
 
@@ -164,18 +166,17 @@ The wells raise the figure at tt and ff_hot, since the CB well's junction adds t
 
 ### 5.3 Sign-off figures
 
-The table below gives the figures of the committed cell from `signoff run signoff/bootstrap_switch.toml --only drc,lvs,pex,spec,rebuilt,faults -v` at commit 1447ec8, on the netlist extracted from the layout with the wells added. The stress hazards are printed by the sfdr bench for the record and gate nothing.
+The table below gives the figures of the committed cell from `signoff run signoff/bootstrap_switch.toml` at commit 19dbc11, on the netlist extracted from the layout with the wells added. The sfdr, ron and settle benches are the signoff forms of the emitted testbenches.
 
-| Figure                        | tt      | ss_hot  | ff_hot  | Row             |
-|-------------------------------|--------:|--------:|--------:|-----------------|
-| `sfdr.sfdr_db`                | 75.19   | 77.19   | 80.39   | at least 72 dB  |
-| largest spur                  | HD2     | HD3     | HD3     |                 |
-| `sfdr.ms_vgd_max_v`           | 3.10 V  | 2.92 V  | 3.12 V  |                 |
-| `sfdr.mp_vsd_max_v`           | 3.50 V  | 3.18 V  | 3.50 V  |                 |
+| Figure                   | tt      | ss_hot  | ff_hot  | Row             |
+|--------------------------|--------:|--------:|--------:|-----------------|
+| `sfdr.sfdr_db`           | 75.19   | 77.20   | 80.37   | at least 72 dB  |
+| `ron.ron_spread_pct`     | 3.33    | 3.59    | 4.44    | at most 10 %    |
+| `settle.settle_ns`       | 5.80    | 10.02   | 7.58    | at most 20 ns   |
 
-Over 20 fixed-seed mismatch samples at tt the sfdr bench read 75.09 dB to 75.26 dB, against the 72 dB of the sfdr_mc row. The cell measures 6172 um2 against 15000 um2. One run of the sfdr bench on the extracted cell at tt took 37 s of wall time on one core at commit f73134c, extraction and wells included, in `taskset -c 7 signoff sim signoff/bootstrap_switch.toml sfdr --corner tt --samples 0`.
+Over 20 fixed-seed mismatch samples at tt the sfdr bench read 75.08 dB to 75.24 dB, against the 72 dB of the sfdr_mc row, and the ron bench read 3.30% to 3.39%, against the 10% of the ron_spread_mc row. The mean Ron at tt is 172.6 ohm. The cell measures 6172 um2 against 15000 um2. One run of the sfdr bench on the extracted cell at tt took 43 s of wall time on two cores at commit 19dbc11, extraction and wells included, in `taskset -c 0,1 signoff sim signoff/bootstrap_switch.toml sfdr --corner tt --samples 0`.
 
-The sfdr row catches a bootstrap capacitor that is too small. The planted fault `cboot_quarter_sfdr` cuts CBOOT to 15 um by 15 um in a copy of the project. In the fault run of the same command the extracted copy with its wells read 64.4 dB at tt, 59.0 dB at ss_hot and 56.6 dB at ff_hot, and the row failed as it must.
+The sfdr and ron_spread rows catch a bootstrap capacitor that is too small. The planted faults `cboot_quarter_sfdr` and `cboot_quarter_ron` cut CBOOT to 15 um by 15 um in a copy of the project. In the fault runs of the same command the extracted copy with its wells read 65.89 dB, 59.76 dB and 58.43 dB for SFDR and 15.80%, 16.94% and 20.45% for the Ron spread at tt, ss_hot and ff_hot, and both rows failed as they must.
 
 ### 5.4 Voltage stress
 
