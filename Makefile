@@ -30,12 +30,24 @@ all: venv lut size
 # Python environment
 # ----------------------------------------------------------------------------
 
-venv: $(VENV)/.installed
+# CACE imports matplotlib's Tk backend, and Debian's python3.11 lacks
+# tkinter. CACE therefore runs in a second environment on the system's
+# python3, with the package installed there too for its user scripts.
+CACE_PYTHON := /usr/bin/python3
+CACE_VENV   := .venv-cace
+
+venv: $(VENV)/.installed $(CACE_VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	@command -v $(PYTHON) >/dev/null || { echo "$(PYTHON) is not on PATH; the venv is built with Python 3.11" >&2; exit 1; }
 	$(PYTHON) -m venv --clear $(VENV)
 	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+$(CACE_VENV)/.installed: pyproject.toml
+	@$(CACE_PYTHON) -c "import tkinter" 2>/dev/null || { echo "$(CACE_PYTHON) has no tkinter, which CACE needs; install python3-tk" >&2; exit 1; }
+	$(CACE_PYTHON) -m venv --clear $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install --quiet -e ".[cace]"
 	touch $@
 
 test: venv
@@ -128,4 +140,4 @@ signoff: venv
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
-	rm -rf build $(VENV) *.egg-info .pytest_cache
+	rm -rf build $(VENV) $(CACE_VENV) *.egg-info .pytest_cache

@@ -12,7 +12,6 @@ import re
 import shutil
 import statistics
 import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -35,6 +34,11 @@ COMMAND       = "opahold sim"
 CACE_PATH    = "cace"
 PLAIN_PATH   = "ngspice"
 CACE_MODULE  = "cace"
+
+# CACE imports matplotlib's Tk backend, and Debian's python3.11 has no
+# tkinter, so CACE runs in an environment of its own on the system Python.
+CACE_VENV            = ".venv-cace"
+CACE_PYTHON_VARIABLE = "OPAHOLD_CACE_PYTHON"
 CACE_LOG     = "cace.log"
 
 PASS         = "pass"
@@ -46,6 +50,11 @@ NO_LIMIT     = "no limit"
 # plain path.
 CACE_MISSED  = 2
 CACE_STATUS  = ("Pass", "Fail")
+
+# Units and prefixes as CACE scales them, so that the plain path gives the
+# user scripts' results in the datasheet's units without CACE.
+BASE_UNITS   = ("", "V", "A", "s", "F", "ohm", "Hz", "W", "dB")
+PREFIXES     = {"G": 1e9, "M": 1e6, "k": 1e3, "%": 1e-2, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 BOUNDS       = ("minimum", "typical", "maximum")
 VALUE_COLUMN = {"minimum": 4, "typical": 6, "maximum": 8}
 
@@ -202,10 +211,20 @@ def run_copy(datasheet, conditions, folder):
     return path
 
 
+def cace_python(variables):
+    """The interpreter of CACE's own environment, or None with the reason it is missing."""
+    named = variables.get(CACE_PYTHON_VARIABLE)
+    python = Path(named) if named else testbench.PROJECT / CACE_VENV / "bin" / "python"
+    if not python.exists():
+        return None, f"no CACE environment: {python} does not exist, and make venv builds it"
+    return str(python), None
+
+
 def run_cace(datasheet, conditions, folder, variables):
     """Runs CACE on a copy of the datasheet; returns its exit code and run folder."""
-    if importlib.util.find_spec(CACE_MODULE) is None:
-        return None, None, f"the {CACE_MODULE} package is not installed"
+    python, missing = cace_python(variables)
+    if python is None:
+        return None, None, missing
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     folder = folder.resolve()
@@ -214,7 +233,7 @@ def run_cace(datasheet, conditions, folder, variables):
     # One parameter at a time, since CACE netlists each testbench in the
     # parameter's own thread and xschem runs started together can cut a
     # netlist short.
-    command = [sys.executable, "-m", CACE_MODULE, str(copy), "-s", "schematic", "-j", "1",
+    command = [python, "-m", CACE_MODULE, str(copy), "-s", "schematic", "-j", "1",
                "--no-plot", "--no-progress-bar", "--parallel-parameters", "1",
                "--run-path", str(folder / "runs")]
     done = subprocess.run(command, cwd=folder, env=variables | {"COLUMNS": "200"},
@@ -398,11 +417,13 @@ def reduced(values, bound, name):
 
 
 def in_unit(value, unit):
-    try:
-        from cace.common.spiceunits import spice_unit_unconvert
-    except ImportError:
-        raise SimError("the cace package is not installed, and its unit table scales the results") from None
-    return float(spice_unit_unconvert((unit, value))) if unit else value
+    """A value in its base unit, as the user scripts give it, turned into the datasheet's unit."""
+    if unit in BASE_UNITS:
+        return value
+    prefix, base = unit[:1], unit[1:]
+    if prefix in PREFIXES and base in BASE_UNITS and base != "dB":
+        return value / PREFIXES[prefix]
+    raise SimError(f"the unit {unit!r} is none that the plain path converts")
 
 
 def run_plain(datasheet, figures, conditions, folder, variables):

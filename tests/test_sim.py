@@ -250,3 +250,15 @@ def test_garbled_held_values_are_not_drawn(tmp_path, text, words):
     with pytest.raises(sim.SimError, match=words):
         sim.draw(raw_folder(tmp_path, text), tmp_path, "tt")
     assert not (tmp_path / sim.SPECTRUM_PLOT).exists()
+
+
+@pytest.mark.parametrize("value, unit, expected", [(5.4e-9, "ns", 5.4), (0.0257, "%", 2.57), (0.2, "mV", 200.0),
+                                                   (72.0, "dB", 72.0), (169.9, "ohm", 169.9), (3.3, "", 3.3)])
+def test_units_of_the_plain_path_by_hand(value, unit, expected):
+    assert sim.in_unit(value, unit) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("unit", ["mdB", "furlong", "xV"])
+def test_unknown_unit_of_the_plain_path_fails(unit):
+    with pytest.raises(sim.SimError, match="none that the plain path converts"):
+        sim.in_unit(1.0, unit)

@@ -17,9 +17,10 @@ The project needs the tools in the table below on PATH.
 | Magic and netgen | extraction and LVS |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, models and rule decks |
 | `pdftotext` (Debian's poppler-utils) | the kit's process specification |
+| tkinter for the system's `python3` (Debian's python3-tk) | CACE, which imports matplotlib's Tk backend |
 | `signoff` | sign-off of the block |
 
-Two commands cover normal work. `make` runs the main job on the embedded default, the specification in `blocks/bootstrap_switch/spec.toml`. It builds the lookup tables, sizes the switch, emits the cell's views at those sizes into `build/main/views` and runs their testbenches through `opahold sim` at the typical corner (section 11). The report, the datasheet page and the plots of Ron against VIN and of the SFDR spectrum are written to `build/main/sim`. `make test` runs the tests. Both create the Python environment in `.venv` on first use, with CACE installed from PyPI.
+Two commands cover normal work. `make` runs the main job on the embedded default, the specification in `blocks/bootstrap_switch/spec.toml`. It builds the lookup tables, sizes the switch, emits the cell's views at those sizes into `build/main/views` and runs their testbenches through `opahold sim` at the typical corner (section 11). The report, the datasheet page and the plots of Ron against VIN and of the SFDR spectrum are written to `build/main/sim`. `make test` runs the tests. Both create the Python environments on first use, `.venv` on Python 3.11 for the package and `.venv-cace` on the system's `python3` for CACE (section 11.3).
 
 ## 3 Blocks
 
@@ -143,7 +144,7 @@ For a bench under signoff, `opahold netlist TESTBENCH OUTPUT` netlists a testben
 
 ### 11.3 CACE 2.13.0 on this kit
 
-CACE runs the testbenches here with ngspice 45 and the kit's xschemrc and `.spiceinit`. It behaves in the ways in the table below, which the command works around.
+CACE runs the testbenches here with ngspice 45 and the kit's xschemrc and `.spiceinit`. It imports matplotlib's Tk backend on start, and Debian's python3.11 has no tkinter, so `make venv` installs CACE with the package into `.venv-cace` on the system's `python3`, and `opahold sim` starts it from there or from the interpreter that `OPAHOLD_CACE_PYTHON` names. Where that environment is missing, every figure falls back and the report says why. The plain path needs no CACE, and converts the results of the user scripts to the datasheet's units by CACE's rules for the prefixes. CACE behaves in the further ways in the table below, which the command works around.
 
 | Behaviour | Handling |
 | --- | --- |
