@@ -8,11 +8,12 @@ import sys
 import time
 from pathlib import Path
 
-from opahold import audit, bench, emit, kit, lut, sfdr, sim, size, spice, stress, testbench, validate, wells
+from opahold import audit, bench, emit, kit, lut, power_up, sfdr, sim, size, spice, stress, testbench, validate, wells
 
 ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, spice.SpiceError, kit.KitError,
                stress.StressError, lut.LutError, audit.AuditError, size.SizeError,
-               validate.ValidateError, emit.EmitError, sim.SimError, testbench.TestbenchError)
+               validate.ValidateError, emit.EmitError, sim.SimError, testbench.TestbenchError,
+               power_up.PowerUpError)
 WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
 
 
@@ -40,6 +41,14 @@ def _stress(arguments):
     result = stress.run_bench(arguments.deck, arguments.wells)
     print(result.lines())
     print(result.notes())
+
+
+def _power_up(arguments):
+    margins, sample = power_up.run_bench(arguments.deck, arguments.wells)
+    print(margins.lines())
+    print(sample.lines())
+    print(margins.notes())
+    print(sample.notes())
 
 
 def _lut(arguments):
@@ -120,6 +129,11 @@ def parser():
     check.add_argument("deck", metavar="DECK", help="ngspice deck with a title line, instantiating the cell once")
     check.add_argument("--wells", default=WELLS_TABLE, help=table_help)
     check.set_defaults(action=_stress)
+
+    start = commands.add_parser("power-up", help="first sample and junctions of the power-up bench under signoff")
+    start.add_argument("deck", metavar="DECK", help="ngspice deck with a title line, instantiating the cell once")
+    start.add_argument("--wells", default=WELLS_TABLE, help=table_help)
+    start.set_defaults(action=_power_up)
 
     sizing = commands.add_parser("size", help="size the switch from the specification and the tables")
     sizing.add_argument("spec", metavar="SPEC", nargs="?", default="blocks/bootstrap_switch/spec.toml",

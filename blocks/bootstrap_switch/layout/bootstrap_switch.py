@@ -295,10 +295,11 @@ def substrate_group(x0, names):
 
 
 def isolated_group(x0, box, net, place):
-    """An isolbox from the table, its p-well tied to net, its n-ring on VDD."""
+    """An isolbox from the table, its p-well tied to net, its n-ring to the table's ring net."""
     device = devices[box]
-    if device["pins"] != [net, "VDD", "VSS"]:
-        raise LayoutError(f"{box} is not an isolbox of {net} on VDD")
+    well, ring_net, substrate = device["pins"]
+    if well != net or substrate != "VSS":
+        raise LayoutError(f"{box} is not an isolbox of {net} in VSS")
     ring = ISOLBOX_RING
     inner_x = x0 + ring
     inner_y = ROW_Y - ISOLBOX_INSET
@@ -310,9 +311,9 @@ def isolated_group(x0, box, net, place):
     place(inner_x, inner_x + inner_w)
 
     x = inner_x + inner_w - 0.6
-    while not clear(x, "VDD"):
+    while not clear(x, ring_net):
         x = snap(x - 0.05)
-    stub(x, inner_y - 0.54, "VDD")
+    stub(x, inner_y - 0.54, ring_net)
 
     rect("ThickGateOx", inner_x + 0.2, inner_y + 0.2, inner_x + inner_w - 0.2, inner_y + inner_h - 0.2)
     grow(x0 + device["l"], inner_y + inner_h + ring)
