@@ -24,9 +24,9 @@ let vdd_over_nw    = vecmax((v(vdd) - v(xdut.nw)) * settled + floor)
 let ct_over_nw     = vecmax((v(xdut.ct) - v(xdut.nw)) * settled + floor)
 * p+ of MP over its n-well on CT
 let g_over_ct      = vecmax((v(xdut.g) - v(xdut.ct)) * settled + floor)
-* isolated p-wells over their rings on VDD
-let bw_over_ring   = vecmax((v(xdut.bw) - v(vdd)) * settled + floor)
-let cb_over_ring   = vecmax((v(xdut.cb) - v(vdd)) * settled + floor)
+* isolated p-wells over their rings on CT
+let bw_over_ring   = vecmax((v(xdut.bw) - v(xdut.ct)) * settled + floor)
+let cb_over_ring   = vecmax((v(xdut.cb) - v(xdut.ct)) * settled + floor)
 * p-well BW over the n+ of MS and MBT
 let bw_over_vin    = vecmax((v(xdut.bw) - v(vin)) * settled + floor)
 let bw_over_vout   = vecmax((v(xdut.bw) - v(vout)) * settled + floor)
