@@ -20,7 +20,9 @@ FOLDER      = Path("build/validate")
 COMMAND     = "opahold validate --write doc/validation.md"
 
 TOLERANCE   = 0.25
-OPTIONS     = "reltol=1e-4 method=gear"
+# The 1 pS of rshunt from every node to ground lets the operating point
+# converge in the kit's isolbox of the CB well, whose ring is on CT.
+OPTIONS     = "reltol=1e-4 method=gear rshunt=1e12"
 
 # ---- Clock -----------------------------------------------------------------
 # The first two periods only charge Cboot, so that each measured track phase
