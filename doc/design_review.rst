@@ -72,8 +72,8 @@ The ten findings of the Design review of the architecture, section 1, stand as f
    * - R10
      - A PMOS charger with its n-well on CT forward-biases at the hold edge and at power-up.
      - medium
-     - The charger MCH has its n-well on NW, which MWA and MWB hold at the higher of VDD and CT.
-     - ``bootstrap_switch:spec:power_up`` and ``bootstrap_switch:spec:stress`` in pending.
+     - The charger MCH has its n-well on NW, which MWA and MWB hold at the higher of VDD and CT. The power_up bench judges every junction from t = 0 while VDD ramps under VIN at 3.2 V.
+     - The power_up and junction_bias_power_up rows in every sign-off run, both missed (1.019 mV and -1034.5 mV at tt) and listed in pending. The worst junction at power-up is the CB well over the n+ of X, not the charger.
 
 3 Cases of the second review
 ----------------------------
@@ -87,7 +87,7 @@ Three further cases were raised by reading the plan and the specification. Each 
    The droop row allows 0.19 mV on the held node while VIN moves by 3.1 V, a coupling of 6.1e-5, which is 84 dB and stricter than the 78 dB feedthrough goal. On 2 pF it leaves 0.12 fF in all between VIN and VOUT, which the schematic does not show. The layout keeps VIN and VOUT wiring on opposite sides of MS and runs a VSS shield over each gate finger of MS between its source and drain strips. The netlist that Magic extracts holds 0.008 fF from VIN to VOUT, so the case is fixed in the layout. The droop bench is not built yet, and the budget of 0.12 fF is written into the droop row of ``signoff/pending``.
 
 3.3 Power-up with a bootstrap that has not started
-   With VIN at zero or at 0.1 V, a bootstrap that charged Cboot to only half of VDD still passes the power-up row, because MS conducts well at the bottom of the range. The bench must apply VIN = 3.2 V before the first track edge, check that VOUT is still far from VIN at that edge, and judge the first tracked sample. The hold step of MS is an offset of about 16 mV by hand (a channel charge of 12 um × 0.6 um × 4.7 fF/um2 × 1.9 V, half of it on 2 pF), far above 0.19 mV. The first sample is therefore compared with a later sample at the same input, not with VIN itself. The power-up bench is not built yet, and the rule is written into the power_up row of ``signoff/pending``. The junctions are judged from t = 0 in the junction_bias_power_up row (finding R12).
+   With VIN at zero or at 0.1 V, a bootstrap that charged Cboot to only half of VDD still passes the power-up row, because MS conducts well at the bottom of the range. The bench must apply VIN = 3.2 V before the first track edge, check that VOUT is still far from VIN at that edge, and judge the first tracked sample. The hold step of MS is an offset of about 16 mV by hand (a channel charge of 12 um × 0.6 um × 4.7 fF/um2 × 1.9 V, half of it on 2 pF), far above 0.19 mV. The first sample is therefore compared with a later sample at the same input, not with VIN itself. The power_up bench holds VIN at 3.2 V from t = 0 and fails a run in which VOUT stands within 1 V of VIN at the first track edge. On the extracted cell VOUT stood 3.19 V from VIN there, and the first held value after the ramp lay 1.019 mV from the one ten periods later at tt, since its boost was charged while VDD still ramped. The row is missed and listed in ``signoff/pending``, and the block's datasheet note gives the analysis in section 5.8. The junctions are judged from t = 0 in the junction_bias_power_up row (finding R12).
 
 4 Review of the first cell's changes
 ------------------------------------
@@ -111,8 +111,8 @@ The second part of the Design review of the architecture, section 3, read the ch
    * - R12
      - A power-up row that leaves out the first 100 ns misses the charging of Cboot, when a charger n-well on CT forward-biases.
      - high
-     - Not built yet. The locked row judges the junctions from t = 0.
-     - ``bootstrap_switch:spec:junction_bias_power_up`` and ``opahold:switch:fault_junction`` in pending.
+     - The power_up bench takes the junction margin over the whole run from t = 0, and a test holds that an excursion at 20 ns counts. Its first run stopped in the isolbox at 407.6 ns while both p-wells stood up to 0.95 V over their rings on VDD, so the rings moved to CT, where neither p-well can stand above its ring.
+     - The junction_bias_power_up row in every sign-off run, missed at -1034.5 mV at tt and listed in pending. The planted fault with the charger's n-well on CT is listed in pending as ``opahold:switch:fault_junction``, since it cannot turn the missed row into a failure.
    * - R13
      - Only the sfdr row would have seen the wells, though the load on CB moves SFDR by several dB.
      - medium
@@ -162,8 +162,8 @@ One reader who had no part in attempt 5 of the stress mending (the datasheet not
    * - S3
      - At power-up, with VIN at 3.2 V while VDD ramps, both p-wells stand up to 1.14 V over their rings whenever the cell tracks. Holding CLK low until VDD is good keeps them at or below 0.08 V.
      - high
-     - Not built. The cell needs to force hold until VDD is good.
-     - ``bootstrap_switch:spec:junction_bias_power_up`` in pending.
+     - The isolation rings moved from VDD to CT, which is VDD in hold and VIN plus the boost in track. A schematic run of the power_up bench then showed the p-wells at most 20 mV over their rings. The cell does not force hold until VDD is good.
+     - The junction_bias_power_up row, still missed at -1034.5 mV at tt on the CB well over the n+ of X, and listed in pending.
    * - S4
      - The delay inverters still exceed the rating at tt and ff_hot, up to 3.65 V, and the drain of MD2N is 0.35 V forward.
      - medium
@@ -192,6 +192,6 @@ One reader who had no part in attempt 5 of the stress mending (the datasheet not
    * - S9
      - The kit's isolbox stops ngspice with a time step too small once a p-well is about 0.35 V forward at 27 C, or 0.26 V at 125 C, so no power-up run finished.
      - low
-     - The power-up bench is not built. Its runs will need a way through this stop.
-     - ``bootstrap_switch:spec:junction_bias_power_up`` in pending.
+     - With the rings on CT no p-well stands forward over its ring, and every power_up run on the extracted cell finished, at the locked corners and at six crossings. The operating point at tt then needed 1 pS from every node to ground (``rshunt``) in every simulation.
+     - The power_up and junction_bias_power_up rows, measured in every sign-off run.
 

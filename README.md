@@ -75,6 +75,8 @@ An excursion counts when it lasts 50 ps or longer. The command prints the figure
 
 An nmos whose bulk is neither the substrate nor the p-well of an isolbox, a device shorter than the gate length at which its model is rated, a device of the kit that has no rating, a netlist or waveform line that cannot be read and a net without a voltage each stop the command with the reason.
 
+`opahold power-up DECK` runs the power-up bench in the same way and prints the four figures above over the whole run from t = 0, followed by `first_sample_error_mv` and `first_track_gap_v`. The clock edges are the crossings of CLK through half of VDD, counted once VDD has reached 0.1 V, and each held value is VOUT 1 ns before the track edge that ends its hold. The first sample is the held value of the first hold that starts after VDD has settled within 1 mV of its last value, and its error is its distance from the held value ten periods later. The command stops with the reason when VOUT stands within 1 V of VIN at the first track edge, when VDD does not settle, when fewer than eleven holds follow, when VIN differs between the two held values by more than 1 mV, and when the waveform is missing, garbled or lacks a port.
+
 ## 8 Lookup tables
 
 `make lut` runs `opahold lut`, which sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at the corners tt, ss, ff, sf and fs and at -40 C, 27 C and 125 C, and writes the tables below to `build/lut/`. The 30 runs share two workers, and the command prints its wall time as `lut_build_s`. Each device is 10 um wide, and every figure is given per um of width. The gate lengths run from the rated minimum, 0.6 um for the nmos and 0.5 um for the pmos, to 2 um.

@@ -26,9 +26,9 @@ The table gives the gate-voltage loss in V at each corner.
 
 | Corner | Predicted | Simulated | Ratio | Verdict |
 |---|---|---|---|---|
-| tt (tt devices, 27 C, 3.3 V, MIM typ) | 0.384 | 0.431 | 0.891 | pass |
-| ss_hot (ss devices, 125 C, 3 V, MIM wcs) | 0.355 | 0.347 | 1.024 | pass |
-| ff_hot (ff devices, 125 C, 3.3 V, MIM wcs) | 0.393 | 0.436 | 0.901 | pass |
+| tt (tt devices, 27 C, 3.3 V, MIM typ) | 0.384 | 0.424 | 0.908 | pass |
+| ss_hot (ss devices, 125 C, 3 V, MIM wcs) | 0.355 | 0.344 | 1.030 | pass |
+| ff_hot (ff devices, 125 C, 3.3 V, MIM wcs) | 0.393 | 0.425 | 0.924 | pass |
 
 ### 3.2 Mean Ron
 
@@ -36,9 +36,9 @@ The table gives the mean Ron in ohm at each corner.
 
 | Corner | Predicted | Simulated | Ratio | Verdict |
 |---|---|---|---|---|
-| tt (tt devices, 27 C, 3.3 V, MIM typ) | 166.6 | 169.9 | 0.980 | pass |
-| ss_hot (ss devices, 125 C, 3 V, MIM wcs) | 273.4 | 275.6 | 0.992 | pass |
-| ff_hot (ff devices, 125 C, 3.3 V, MIM wcs) | 218.9 | 223.8 | 0.978 | pass |
+| tt (tt devices, 27 C, 3.3 V, MIM typ) | 166.6 | 169.7 | 0.982 | pass |
+| ss_hot (ss devices, 125 C, 3 V, MIM wcs) | 273.4 | 275.5 | 0.992 | pass |
+| ff_hot (ff devices, 125 C, 3.3 V, MIM wcs) | 218.9 | 223.3 | 0.980 | pass |
 
 ### 3.3 Ron spread
 
@@ -46,9 +46,9 @@ The table gives the Ron spread in % at each corner.
 
 | Corner | Predicted | Simulated | Ratio | Verdict |
 |---|---|---|---|---|
-| tt (tt devices, 27 C, 3.3 V, MIM typ) | 2.97 | 2.57 | 1.153 | pass |
-| ss_hot (ss devices, 125 C, 3 V, MIM wcs) | 4.22 | 2.73 | 1.546 | miss |
-| ff_hot (ff devices, 125 C, 3.3 V, MIM wcs) | 3.44 | 3.42 | 1.005 | pass |
+| tt (tt devices, 27 C, 3.3 V, MIM typ) | 2.97 | 3.22 | 0.921 | pass |
+| ss_hot (ss devices, 125 C, 3 V, MIM wcs) | 4.22 | 3.57 | 1.182 | pass |
+| ff_hot (ff devices, 125 C, 3.3 V, MIM wcs) | 3.44 | 3.94 | 0.872 | pass |
 
 ### 3.4 Settling time
 
@@ -56,9 +56,9 @@ The table gives the settling time in ns at each corner.
 
 | Corner | Predicted | Simulated | Ratio | Verdict |
 |---|---|---|---|---|
-| tt (tt devices, 27 C, 3.3 V, MIM typ) | 5.33 | 5.54 | 0.961 | pass |
-| ss_hot (ss devices, 125 C, 3 V, MIM wcs) | 8.08 | 9.57 | 0.845 | pass |
-| ff_hot (ff devices, 125 C, 3.3 V, MIM wcs) | 6.83 | 7.30 | 0.936 | pass |
+| tt (tt devices, 27 C, 3.3 V, MIM typ) | 5.33 | 5.52 | 0.965 | pass |
+| ss_hot (ss devices, 125 C, 3 V, MIM wcs) | 8.08 | 9.52 | 0.849 | pass |
+| ff_hot (ff devices, 125 C, 3.3 V, MIM wcs) | 6.83 | 7.27 | 0.940 | pass |
 
 ### 3.5 Tracking spur
 
@@ -66,25 +66,23 @@ The table gives the largest spur over the carrier in amplitude at each corner.
 
 | Corner | Predicted | Simulated | Ratio | Verdict |
 |---|---|---|---|---|
-| tt (tt devices, 27 C, 3.3 V, MIM typ) | 0.000151 | 0.000208 | 0.723 | miss |
-| ss_hot (ss devices, 125 C, 3 V, MIM wcs) | 0.000386 | 0.000120 | 3.230 | miss |
-| ff_hot (ff devices, 125 C, 3.3 V, MIM wcs) | 0.000252 | 0.000141 | 1.786 | miss |
+| tt (tt devices, 27 C, 3.3 V, MIM typ) | 0.000151 | 0.000226 | 0.665 | miss |
+| ss_hot (ss devices, 125 C, 3 V, MIM wcs) | 0.000386 | 0.000190 | 2.029 | miss |
+| ff_hot (ff devices, 125 C, 3.3 V, MIM wcs) | 0.000252 | 0.000217 | 1.159 | pass |
 
 In SFDR terms the same spurs read as follows.
 
 | Corner | Predicted SFDR (dB) | Simulated SFDR (dB) | Difference (dB) |
 |---|---|---|---|
-| tt | 76.4 | 73.6 | +2.8 |
-| ss_hot | 68.3 | 78.4 | -10.2 |
-| ff_hot | 72.0 | 77.0 | -5.0 |
+| tt | 76.4 | 72.9 | +3.5 |
+| ss_hot | 68.3 | 74.4 | -6.1 |
+| ff_hot | 72.0 | 73.3 | -1.3 |
 
 ## 4 Summary
 
-Of 15 comparisons, 11 pass and 4 miss. The misses are listed below.
+Of 15 comparisons, 13 pass and 2 miss. The misses are listed below.
 
-- Tracking spur at tt, predicted at 0.72 times the simulated value
-- Ron spread at ss_hot, predicted at 1.55 times the simulated value
-- Tracking spur at ss_hot, predicted at 3.23 times the simulated value
-- Tracking spur at ff_hot, predicted at 1.79 times the simulated value
+- Tracking spur at tt, predicted at 0.66 times the simulated value
+- Tracking spur at ss_hot, predicted at 2.03 times the simulated value
 
 The simulated held values also carry the error of the hold edge, which the tracking prediction leaves out, so a simulated spur above the predicted one does not by itself show an error of the engine.

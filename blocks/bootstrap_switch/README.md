@@ -32,7 +32,7 @@ The bulk BW of MS is switched. In track MBT, gated by G, ties it to VIN, so the 
 
 ### 3.2 Voltage stress
 
-G and CT reach VIN plus VDD, about 6 V. Each device that touches them is placed so that, in steady track and in steady hold, no terminal pair spans more than the boost voltage. Section 5.4 gives the transients where this does not yet hold. MB, MX, MK, MR and MC sit in an isolated p-well on CB. MS and MBT sit in an isolated p-well on BW. Both isolation rings are on VDD. MP has its n-well on CT. The charger MCH has its n-well on NW, which the pair MWA and MWB holds at the higher of VDD and CT. MWA is gated by G, so that in hold it ties NW to VDD. A selector gated by CT left NW floating at about 3.7 V through the hold, 3.7 V from the gate of MCH.
+G and CT reach VIN plus VDD, about 6 V. Each device that touches them is placed so that, in steady track and in steady hold, no terminal pair spans more than the boost voltage. Section 5.4 gives the transients where this does not yet hold. MB, MX, MK, MR and MC sit in an isolated p-well on CB. MS and MBT sit in an isolated p-well on BW. Both isolation rings are on CT, which is VDD in hold and VIN plus the boost in track, so that neither p-well stands above its ring, also while VDD ramps up under a high input (section 5.8). MP has its n-well on CT. The charger MCH has its n-well on NW, which the pair MWA and MWB holds at the higher of VDD and CT. MWA is gated by G, so that in hold it ties NW to VDD. A selector gated by CT left NW floating at about 3.7 V through the hold, 3.7 V from the gate of MCH.
 
 MR is the stress-limiting device. Its gate is X, which equals the input in track, and its source N1 is held on CB in track by the weak keeper MC. MR therefore sees only the boost voltage between G and N1 in track, and MN and MNL see no more than the input. A short across MR would put G on the drains of MN and MNL. At the hold edge MR still sees up to 3.65 V, one of the two worst pairs of the cell (section 5.4).
 
@@ -166,17 +166,19 @@ The wells raise the figure at tt and ff_hot, since the CB well's junction adds t
 
 ### 5.3 Sign-off figures
 
-The table below gives the figures of the committed cell from `signoff run signoff/bootstrap_switch.toml` at commit 19dbc11, on the netlist extracted from the layout with the wells added. The sfdr, ron and settle benches are the signoff forms of the emitted testbenches.
+The table below gives the figures of the committed cell from `signoff run signoff/bootstrap_switch.toml` at commit 53947f0, on the netlist extracted from the layout with the wells added. The sfdr, ron and settle benches are the signoff forms of the emitted testbenches.
 
 | Figure                   | tt      | ss_hot  | ff_hot  | Row             |
 |--------------------------|--------:|--------:|--------:|-----------------|
-| `sfdr.sfdr_db`           | 75.19   | 77.20   | 80.37   | at least 72 dB  |
-| `ron.ron_spread_pct`     | 3.33    | 3.59    | 4.44    | at most 10 %    |
-| `settle.settle_ns`       | 5.80    | 10.02   | 7.58    | at most 20 ns   |
+| `sfdr.sfdr_db`           | 73.71   | 74.49   | 73.79   | at least 72 dB  |
+| `ron.ron_spread_pct`     | 3.91    | 4.38    | 4.87    | at most 10 %    |
+| `settle.settle_ns`       | 5.79    | 9.97    | 7.55    | at most 20 ns   |
 
-Over 20 fixed-seed mismatch samples at tt the sfdr bench read 75.08 dB to 75.24 dB, against the 72 dB of the sfdr_mc row, and the ron bench read 3.30% to 3.39%, against the 10% of the ron_spread_mc row. The mean Ron at tt is 172.6 ohm. The cell measures 6172 um2 against 15000 um2. One run of the sfdr bench on the extracted cell at tt took 43 s of wall time on two cores at commit 19dbc11, extraction and wells included, in `taskset -c 0,1 signoff sim signoff/bootstrap_switch.toml sfdr --corner tt --samples 0`.
+Over 20 fixed-seed mismatch samples at tt the sfdr bench read 73.64 dB to 73.77 dB, against the 72 dB of the sfdr_mc row, and the ron bench read 3.89% to 3.97%, against the 10% of the ron_spread_mc row. The mean Ron at tt is 172.0 ohm. The cell measures 6172 um2 against 15000 um2. One run of the sfdr bench on the extracted cell at tt took 43 s of wall time on two cores at commit 19dbc11, extraction and wells included, in `taskset -c 0,1 signoff sim signoff/bootstrap_switch.toml sfdr --corner tt --samples 0`.
 
-The sfdr and ron_spread rows catch a bootstrap capacitor that is too small. The planted faults `cboot_quarter_sfdr` and `cboot_quarter_ron` cut CBOOT to 15 um by 15 um in a copy of the project. In the fault runs of the same command the extracted copy with its wells read 65.89 dB, 59.76 dB and 58.43 dB for SFDR and 15.80%, 16.94% and 20.45% for the Ron spread at tt, ss_hot and ff_hot, and both rows failed as they must.
+Before the isolation rings moved from VDD to CT for the power-up bench (section 5.8), the same run at commit 19dbc11 read 75.19 dB, 77.20 dB and 80.37 dB for SFDR and 3.33%, 3.59% and 4.44% for the Ron spread. The likely cause is the junction of each ring to the substrate, which now loads CT, whose voltage follows the input. The row keeps 1.7 dB of margin at tt.
+
+The sfdr and ron_spread rows catch a bootstrap capacitor that is too small. The planted faults `cboot_quarter_sfdr` and `cboot_quarter_ron` cut CBOOT to 15 um by 15 um in a copy of the project. In the fault runs of the sign-off run at commit 53947f0 the extracted copy with its wells read 67.47 dB, 60.52 dB and 62.06 dB for SFDR and 11.69%, 12.74% and 14.24% for the Ron spread at tt, ss_hot and ff_hot, and both rows failed as they must.
 
 ### 5.4 Voltage stress
 
@@ -253,6 +255,43 @@ The stress bench was run once outside CI at four crossings of the locked corners
 | ff  | bcs |        3.3 |             -40 |      -306.2 |               -934.9 | MD2, CKE to CKD           |
 | tt  | typ |        3.3 |             -40 |      -315.7 |               -964.2 | MD2, CKE to CKD           |
 
+### 5.8 Power-up
+
+The power_up bench starts from every node at zero. VDD ramps to the corner's supply in 1 us, VIN stands at 3.2 V, and CLK swings between VSS and VDD from t = 0, so its high level follows the ramp. `opahold power-up` runs the bench on the extracted cell with its wells and prints the figures in the table below. It takes the junction margin as the stress check does, over the whole run. It takes each held value as VOUT 1 ns before the track edge that ends the hold, and it fails when VOUT stands within 1 V of VIN at the first track edge, since such a run could not show the start of the bootstrap.
+
+| Figure                  | Meaning                                                                                  |
+|-------------------------|------------------------------------------------------------------------------------------|
+| `first_sample_error_mv` | the first held value of a hold that starts after VDD has settled within 1 mV, against the held value ten periods later |
+| `junction_margin_mv`    | 300 mV less the largest forward bias of any junction from t = 0, excursions of 50 ps or longer |
+| `first_track_gap_v`     | VIN less VOUT at the first track edge                                                    |
+| `margin_mv`             | the stress margin of section 5.4 over the same run, which gates nothing here             |
+
+With both rings on VDD no run of the bench finished. At tt on the cell of commit 19dbc11 ngspice stopped at 407.6 ns with a time step too small in the isolbox, while BW and CB stood 0.75 V and 0.95 V over their rings. Each p-well follows VIN in track, and VIN at 3.2 V stood above the supply during the ramp. The rings therefore moved to CT, which is VDD in hold and VIN plus the boost in track, so that neither p-well stands over its ring. A schematic run of the same bench showed the p-wells at most 20 mV forward with the rings on CT. With the rings there, the operating point at tt no longer converged in the isolbox of the CB well, and every simulation now carries `rshunt=1e12`, which puts 1 pS from every node to ground.
+
+The table below gives the figures of the sign-off run of section 5.3. One run at tt took 48 s of wall time on one core at commit 708298f, in `taskset -c 5 signoff sim signoff/bootstrap_switch.toml power_up --corner tt --samples 0`. VOUT stood 3.19 V from VIN at the first track edge at every corner.
+
+| Figure                  | tt      | ss_hot  | ff_hot  | Row             |
+|-------------------------|--------:|--------:|--------:|-----------------|
+| `first_sample_error_mv` | 1.019   | 0.835   | 0.966   | at most 0.19 mV |
+| `junction_margin_mv`    | -1034.5 | -971.6  | -1039.6 | at least 0 mV   |
+
+Both rows are missed. The first hold after the ramp starts at 1000.1 ns, but CBOOT was charged for it in the hold that ended at 950 ns, when VDD stood at 3.135 V. At tt the gate of MS stood 2.578 V over VIN at the end of that track phase, against 2.710 V from the next period on, and the hold step of MS follows the gate overdrive by about 8 mV per volt (12 um times 0.6 um times 4.7 fF/um2, half of the charge on 2 pF). The 0.13 V of missing boost gives the 1.0 mV of the figure. The held value of the next hold, from 1100 ns, already equals that of the hold ten periods later to the microvolt, so the bootstrap starts within one period once VDD has settled. Meeting the row would need a hold step that does not follow the boost, which the cell has no means for.
+
+The worst junction is the CB well over the n+ of X, the drains of MK and MX, 1.34 V forward at tt at the hold edge at 0.4 us. There MXP lifts X to VDD, still about 1.3 V, while CB stands at VIN until G has fallen. At a supply above VIN this junction stays reverse-biased. In a schematic run at tt, MX of 4 um by 0.6 um in place of 1 um by 2 um cut the forward bias to 0.87 V. That change was not taken, since it falls short of the row, and a stronger MX would work against MXP at every hold edge, which was not simulated. Both rows stay in `signoff/pending` with these figures.
+
+The bench was also run once outside CI at crossings of the locked corners, on the extracted netlist of the tt run above, with a header written for each crossing and `opahold power-up` called directly with the signoff variables set by hand. Every run finished, and the table below gives the results. Each crossing misses both rows, as the locked corners do.
+
+| MOS | MIM and resistor | Supply (V) | Temperature (C) | `first_sample_error_mv` | `junction_margin_mv` | Worst junction        |
+|-----|------------------|-----------:|----------------:|------------------------:|---------------------:|-----------------------|
+| ss  | wcs              |        3.0 |             -40 |                   0.850 |              -1070.7 | CB over N1 at 0.8 us  |
+| ss  | bcs              |        3.0 |             125 |                   0.956 |               -956.4 | CB over X at 0.5 us   |
+| ff  | wcs              |        3.0 |             125 |                   0.878 |              -1023.1 | CB over X at 0.5 us   |
+| ff  | wcs              |        3.3 |             125 |                   0.966 |              -1039.6 | CB over X at 0.4 us   |
+| ff  | bcs              |        3.3 |             -40 |                   1.120 |              -1093.3 | CB over X at 0.4 us   |
+| tt  | typ              |        3.3 |             -40 |                   1.014 |              -1082.5 | CB over N1 at 0.7 us  |
+
+The planted fault that puts the n-well of the charger MCH on CT (`tests/faults/charger_well_on_ct.patch`) cannot turn a met row into a failed one while both junction rows are missed, so it is not entered as a fault. On a patched copy the power_up bench read -1039.0 mV at ff_hot, with the same worst junction.
+
 ## 6 Layout
 
 The layout is drawn by `layout/bootstrap_switch.py` from the kit's SG13_dev PCells and written to `build/gds/bootstrap_switch.gds`. It reads every width, length and finger count from `devices.toml`. The devices stand in one row above a channel of Metal3 buses, one for each net, and each terminal drops to its bus on a Metal2 stub. CBOOT and CBL sit at the right end over the channel. One guard ring of substrate ties encloses the whole cell, and every port and inner net is labelled on its bus.
@@ -261,18 +300,18 @@ VOUT leaves MS straight upwards on Metal2, away from every other net, and a Meta
 
 Magic extracts each isolated p-well as a net of its own, which its LVS compares through the bulk of every device in the well, but it extracts no isolbox. The isolbox instances therefore carry `lvs_ignore` in the netlist that Magic's LVS and the benches read, and `make klayout-lvs` checks them with the kit's KLayout LVS deck instead. The step writes a second netlist in which each isolbox is a diode line. The installed deck does not join the buried layer to its n-well ring, so the step moves the ring terminal of each isolbox onto a net of its own before the deck compares. `rules/lvs_isolbox.py` then reads the deck's database and takes as the ring's net the one net whose shapes reach the ring's region only from inside it, which is the tie of the ring. The step fails unless the deck matches, each isolbox of the schematic is drawn once, and its p-well, ring and substrate lie on the nets that the schematic gives. It writes the drawn area and perimeter of each isolbox to `build/klayout_lvs/isolboxes.toml` for the wells step.
 
-The table below gives the isolboxes that `make klayout-lvs` found in the layout at commit 21c49b1.
+The table below gives the isolboxes that `make klayout-lvs` found in the layout at commit 708298f.
 
 | Isolbox | p-well | Ring | Substrate | Area (um2) | Perimeter (um) |
 |---------|--------|------|-----------|-----------:|---------------:|
-| DIS     | BW     | VDD  | VSS       |        224 |             60 |
-| DIB     | CB     | VDD  | VSS       |        320 |             72 |
+| DIS     | BW     | CT   | VSS       |        224 |             60 |
+| DIB     | CB     | CT   | VSS       |        320 |             72 |
 
 The planted fault `ring_tie_cut` removes the Metal2 stub that ties the ring of DIS to the VDD bus, in the layout only. In the fault run of section 5.3 the deck still matched, since each ring terminal stands on a net of its own, and `make klayout-lvs` stopped with "ring of DIS is tied to no net, the design gives VDD".
 
 ## 7 Open items
 
-The stress and junction_bias rows are missed at every corner (sections 5.4 to 5.7), and at tt and ff_hot the stress row is out of reach for any clock inverter at the rated supply (section 5.6). At ss_hot it is left to a further change of the topology, first of the gate pull-down at the hold edge, where MN pulls N1 down while G is still high. The junctions bench below is the characterisation that the stress check now replaces in the junction_bias row. Its table was taken on the cell before the attempts of section 5.5.
+The stress and junction_bias rows are missed at every corner (sections 5.4 to 5.7), and at tt and ff_hot the stress row is out of reach for any clock inverter at the rated supply (section 5.6). In the sign-off run of section 5.3, with the rings on CT, the stress row read -339.7 mV, -261.0 mV and -350.7 mV and the junction_bias row -872.0 mV, -800.5 mV and -784.9 mV at tt, ss_hot and ff_hot, the latter led by the CB well over the n+ of N1 at the hold edge. The power_up and junction_bias_power_up rows are missed as section 5.8 gives. At ss_hot it is left to a further change of the topology, first of the gate pull-down at the hold edge, where MN pulls N1 down while G is still high. The junctions bench below is the characterisation that the stress check now replaces in the junction_bias row. Its table was taken on the cell before the attempts of section 5.5.
 
 The junctions bench clocks the extracted cell, with its wells, with a full-scale sine and prints the largest forward bias of each well junction, read from node voltages after the first two periods. No row reads it yet, so `signoff run` does not run it. The table below gives the junctions that are forward-biased by more than 0.1 V at some corner, each figure from `signoff sim signoff/bootstrap_switch.toml junctions --samples 0` at commit f73134c.
 
@@ -289,6 +328,6 @@ The junctions bench clocks the extracted cell, with its wells, with a full-scale
 
 The p-well BW stood up to 0.29 V above VOUT at ss_hot before the wells were simulated, and stays within 0.05 V of it with them.
 
-The selector leaves NW floating while CT and VDD are within a threshold of each other. The rings are forward-biased only when VIN at 3.2 V stands above a supply of 3.0 V. The n+ of N1 is worst at the hold edge, where MN pulls N1 down while MB still holds CB near the input. The n+ of G, the drain of MR, is worst at the track edge, where G undershoots VSS as described above. The junction_bias row, which judges these junctions in the stress bench, is listed in `signoff/pending` with the figure of N1.
+The selector leaves NW floating while CT and VDD are within a threshold of each other. The rings were forward-biased only when VIN at 3.2 V stood above a supply of 3.0 V, and they have sat on CT since commit 708298f. The n+ of N1 is worst at the hold edge, where MN pulls N1 down while MB still holds CB near the input. The n+ of G, the drain of MR, is worst at the track edge, where G undershoots VSS as described above. The junction_bias row, which judges these junctions in the stress bench, is listed in `signoff/pending` with the figure of N1.
 
 signoff 1.6c refuses the kit's isolbox in the schematic netlist, so signoff's own LVS does not judge the isolboxes. Until it can, `make klayout-lvs` stands in for it, and the pending row `opahold:switch:isolbox_lvs` keeps the item open.
