@@ -108,7 +108,7 @@ Linear interpolation is close in strong inversion, but it misses in two places, 
 
 ## 10 Validation
 
-`make validate` runs `opahold validate --write doc/validation.md`. It holds the predictions of `opahold size` for the committed sizes against ngspice transients of the emitted cell schematic with its wells at tt, ss_hot and ff_hot, and writes the table of `doc/validation.md`. A prediction within 25% of the simulated figure passes. In the run that wrote the document at commit 257326c, the on-resistance, its spread, the settling time and the gate-voltage loss passed at every corner but the Ron spread at ss_hot, and the tracking spur missed at every corner. The document gives each figure with its ratio.
+`make validate` runs `opahold validate --write doc/validation.md`. It holds the predictions of `opahold size` for the committed sizes against ngspice transients of the emitted cell schematic with its wells at tt, ss_hot and ff_hot, and writes the table of `doc/validation.md`. A prediction within 25% of the simulated figure passes. In the run at commit 53947f0 that wrote the document, on the cell with its isolation rings on CT, the on-resistance, its spread, the settling time and the gate-voltage loss passed at every corner, and the tracking spur passed at ff_hot and missed at tt and ss_hot. The document gives each figure with its ratio.
 
 ## 11 Testbenches and their two paths
 
