@@ -64,8 +64,8 @@ The device table `devices.toml` is the single source of sizes. `opahold emit` re
 | MD1N, MD2N | hv n | 1 |    1.0 |       1 | VSS  | bulk release delay                    |
 | CBOOT  | MIM  |     30 |     30 |         |      | bootstrap capacitor, 1.35 pF          |
 | CBL    | MIM  |     16 |     16 |         |      | fixed load on CB, 0.38 pF             |
-| DIS    | isolbox |   14 |     16 |         | VSS  | p-well BW of MS and MBT, ring on VDD  |
-| DIB    | isolbox |   16 |     20 |         | VSS  | p-well CB of MB, MX, MK, MR and MC, ring on VDD |
+| DIS    | isolbox |   14 |     16 |         | VSS  | p-well BW of MS and MBT, ring on CT   |
+| DIB    | isolbox |   16 |     20 |         | VSS  | p-well CB of MB, MX, MK, MR and MC, ring on CT |
 
 ## 4 First sizing
 
