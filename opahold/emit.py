@@ -16,7 +16,7 @@ BLOCK       = Path("blocks/bootstrap_switch")
 DEVICES     = BLOCK / "devices.toml"
 SIZED_VIEWS = Path("build/main/views")
 TEMPLATES   = Path(__file__).resolve().parent / "templates"
-PROJECT     = Path(__file__).resolve().parents[1]
+PROJECT     = testbench.PROJECT
 COMMAND     = "opahold emit"
 
 # ---- Placement on the sheet ------------------------------------------------
@@ -203,20 +203,14 @@ def environment():
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
-def shown(path):
-    """A path as the generated line gives it, from the project's root where it lies inside."""
-    path = Path(path).resolve()
-    return (path.relative_to(PROJECT) if path.is_relative_to(PROJECT) else path).as_posix()
-
-
 def context(table=DEVICES, sizes=None):
     cell, ports, devices = read_table(table)
-    source = shown(table)
+    source = testbench.shown(table)
     remake = COMMAND
     if sizes is not None:
         devices = apply_sizes(devices, read_sizes(sizes), kit.geometry())
-        source = f"{source} and {shown(sizes)}"
-        remake = f"{COMMAND} --sizes {shown(sizes)}"
+        source = f"{source} and {testbench.shown(sizes)}"
+        remake = f"{COMMAND} --sizes {testbench.shown(sizes)}"
     port_lines, instances = sheet(ports, devices)
     try:
         benches = testbench.context()
