@@ -110,7 +110,7 @@ The gate pull-down must be fast and equal for all inputs, since a hold edge whos
 
 The engine sizes against tracking distortion alone and takes the Ron deviation over the input as its δ, and it leaves the hold edge to its share. For the committed sizes, `opahold size --at 12 1.35` predicts a tracking spur at 76.5 dB, 68.3 dB and 72.0 dB below the carrier at tt, ss_hot and ff_hot, with a Ron spread of 3.0%, 4.2% and 3.4%. The extracted cell reads 75.2 dB, 77.2 dB and 80.4 dB for its largest spur (section 5.3), and in the sign-off run at commit 1447ec8 the spur at ss_hot was the third harmonic. The tracking share is therefore pessimistic by at least 9 dB at ss_hot, and the cell keeps its hand sizes. The hold-edge share binds the width from above, as section 4.3 found, so the wider engine switch would trade the one share against the other. The engine's prediction of SFDR is held against ngspice in the validation of release 1.
 
-The main job emits the cell at the engine's sizes and simulates its schematic at tt through CACE. In the run of `make` at commit 0e837c9 that cell read 67.7 dB for SFDR, below the 72 dB row, with the largest spur at the second harmonic, a mean Ron of 89.3 ohm and a Ron spread of 1.9%. Its tracking error is smaller than that of the committed cell, since both Ron and its spread are lower, so the loss comes from the hold edge of the wider switch, which the engine leaves to its share. The engine's sizes thus miss a row that the hand sizes meet, and the cell keeps its hand sizes.
+The main job emits the cell at the engine's sizes and simulates its schematic at tt through CACE. In the CI run of `make` at commit ae561fd, through CACE, that cell read 67.8 dB for SFDR, below the 72 dB row, with the largest spur at the second harmonic, a mean Ron of 89.3 ohm and a Ron spread of 2.2%. Its tracking error is smaller than that of the committed cell, since both Ron and its spread are lower, so the loss comes from the hold edge of the wider switch, which the engine leaves to its share. The engine's sizes thus miss a row that the hand sizes meet, and the cell keeps its hand sizes.
 
 ## 5 Simulated figures
 
