@@ -6,7 +6,12 @@ PYTHON    := python3.11
 VENV      := .venv
 CONFIG    := signoff/bootstrap_switch.toml
 PDK_ROOT  ?= $(error PDK_ROOT is not set)
-KLAYOUT    = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+KLAYOUT    = TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+
+# The kit's PCell library writes a preprocessed module under a fixed name in
+# the temporary folder and deletes it once loaded, so layouts drawn at once in
+# copies of the project race for that file. Each copy keeps its own folder.
+KLAYOUT_TMP := $(CURDIR)/build/klayout_tmp
 
 # The bench commands run python3, so the venv comes first.
 SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
@@ -75,7 +80,7 @@ netlist: views
 	done
 
 layout:
-	mkdir -p build/gds
+	mkdir -p build/gds $(KLAYOUT_TMP)
 	$(KLAYOUT) -zz -r blocks/bootstrap_switch/layout/bootstrap_switch.py
 
 # ----------------------------------------------------------------------------
