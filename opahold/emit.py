@@ -5,12 +5,11 @@
 import dataclasses
 import math
 import os
-import tomllib
 from pathlib import Path
 
 import jinja2
 
-from opahold import kit, testbench
+from opahold import kit, size, testbench
 
 BLOCK       = Path("blocks/bootstrap_switch")
 DEVICES     = BLOCK / "devices.toml"
@@ -85,12 +84,7 @@ VIEWS = ([View("cell.sch.j2", "xschem/bootstrap_switch.sch"),
 # ============================================================================
 
 def read_toml(path, what):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise EmitError(f"{path}: no such file ({what})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise EmitError(f"{path}: cannot be read as TOML ({error})") from None
+    return size.read_toml(path, what, EmitError)
 
 
 def read_table(path=DEVICES):

@@ -50,13 +50,14 @@ class Spec:
 # Specification
 # ============================================================================
 
-def read_toml(path, what):
+def read_toml(path, what, error=SizeError):
+    """A TOML file as a dict; a missing or garbled file raises error with the file named."""
     try:
         return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise SizeError(f"{path}: no such file ({what})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{path}: {error}") from None
+        raise error(f"{path}: no such file ({what})") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: cannot be read as TOML ({problem})") from None
 
 
 def typed(table, keys, section, path):

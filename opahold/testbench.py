@@ -7,7 +7,6 @@ import math
 import os
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -450,12 +449,7 @@ def netlist(schematic, output, symbol, variables=None, text=None):
 # ============================================================================
 
 def read_limits(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise TestbenchError(f"{path}: no such file (the locked specification)") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TestbenchError(f"{path}: {error}") from None
+    return size.read_toml(path, "the locked specification", TestbenchError)
 
 
 def limits(table, source):
