@@ -93,7 +93,7 @@ def _netlist(arguments):
 
 
 def _figures(arguments):
-    columns = testbench.read_columns(arguments.table, testbench.table_names(arguments.bench))
+    columns = testbench.read_table(arguments.table, arguments.bench)
     vdd = float(os.environ.get("SIGNOFF_VDD", arguments.vdd))
     found = testbench.figures(arguments.bench, columns, vdd, testbench.SIGNOFF)
     if arguments.bench == "ron":

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from opahold import bench, sfdr, stress, wells
+from opahold import bench, sfdr, stress, waveform, wells
 
 PORTS          = ("VDD", "CLK", "VIN", "VOUT")
 GUARD_S        = sfdr.GUARD_S
@@ -143,8 +143,8 @@ def port_columns(folder, deck_text, cell, deck):
 def sample_of_waveform(path, names):
     """The first sample from a waveform table, with the column of each port named."""
     try:
-        time, columns = stress.read_waveform(path)
-    except stress.StressError as error:
+        time, columns = waveform.read(path)
+    except waveform.WaveformError as error:
         raise PowerUpError(str(error)) from None
     absent = [names[port] for port in PORTS if names[port] not in columns]
     if absent:

@@ -4,14 +4,15 @@
 
 import dataclasses
 import math
-from pathlib import Path
 
 import numpy as np
+
+from opahold import waveform
 
 GUARD_S          = 1e-9
 SAMPLES          = 64
 CYCLES           = 31
-WRDATA_COLUMNS   = 4
+VECTORS          = ("v(vout)", "v(clk)")
 
 # A clock swing under 1 uV is taken as flat, since numerical noise on a
 # constant node would otherwise yield edges.
@@ -81,49 +82,6 @@ def sfdr(values, cycles=CYCLES):
 
 
 # ----------------------------------------------------------------------------
-# ngspice wrdata table
-# ----------------------------------------------------------------------------
-
-def read_wrdata(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SfdrError(f"{path} does not exist") from None
-    except OSError as error:
-        raise SfdrError(f"{path} cannot be read: {error.strerror}") from None
-    if not text.strip():
-        raise SfdrError(f"{path} is empty")
-
-    rows = []
-    for number, line in enumerate(text.rstrip().split("\n"), start=1):
-        fields = line.split()
-        if len(fields) != WRDATA_COLUMNS:
-            raise SfdrError(f"{path}:{number} has {len(fields)} columns, not the {WRDATA_COLUMNS} "
-                            "of time, v(vout), time, v(clk)")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise SfdrError(f"{path}:{number} is not numeric: {line.strip()[:80]}") from None
-
-    table = np.array(rows)
-    bad = np.flatnonzero(~np.all(np.isfinite(table), axis=1))
-    if bad.size:
-        raise SfdrError(f"{path}:{bad[0] + 1} holds a NaN or an infinity")
-    time, vout, clock_time, clock = table.T
-    if not np.array_equal(time, clock_time):
-        row = np.flatnonzero(time != clock_time)[0] + 1
-        raise SfdrError(f"{path}:{row} has two different times, so the vectors are not of one analysis")
-
-    # Equal neighbours are allowed, as eight digits can round two close time
-    # points to one value.
-    backwards = np.flatnonzero(np.diff(time) < 0)
-    if backwards.size:
-        raise SfdrError(f"{path}:{backwards[0] + 2} steps back in time, so it holds more than one analysis")
-    return time, vout, clock
-
-
-# ----------------------------------------------------------------------------
 # Held values
 # ----------------------------------------------------------------------------
 
@@ -147,7 +105,11 @@ def held_values(time, vout, clock, guard=GUARD_S):
 
 
 def sfdr_of_file(path, samples=SAMPLES, cycles=CYCLES, guard=GUARD_S):
-    time, vout, clock = read_wrdata(path)
+    try:
+        time, columns = waveform.read_paired(path, VECTORS)
+    except waveform.WaveformError as error:
+        raise SfdrError(str(error)) from None
+    vout, clock = (columns[vector] for vector in VECTORS)
     values = held_values(time, vout, clock, guard)
     if values.size < samples:
         raise SfdrError(f"{path} has {values.size} held values, fewer than the {samples} asked for")

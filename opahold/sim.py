@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from opahold import plots, sfdr, spice, testbench
+from opahold import plots, sfdr, spice, testbench, waveform
 
 DATASHEET     = Path("blocks/bootstrap_switch/cace/bootstrap_switch.yaml")
 FOLDER        = Path("build/sim")
@@ -387,8 +387,8 @@ def read_results(datasheet, parameter, folder, conditions):
     """Named results of one run, as CACE forms them from the table and the user script."""
     names = [name if name is not None else f"unnamed_{index}" for index, name in enumerate(parameter.variables)]
     try:
-        columns = testbench.read_columns(data_file(folder, parameter.template), names)
-    except testbench.TestbenchError as error:
+        columns = waveform.read_named(data_file(folder, parameter.template), names)
+    except waveform.WaveformError as error:
         raise SimError(str(error)) from None
     results = {name: list(columns[name]) for name in parameter.variables if name is not None}
     if parameter.script:
@@ -504,14 +504,14 @@ def raw_tables(figures, datasheet, cace_run, plain_runs, conditions, folder):
 
     try:
         if "ron" in sources:
-            columns = testbench.read_columns(sources["ron"], testbench.table_names("ron"))
+            columns = testbench.read_table(sources["ron"], "ron")
             spec = testbench.read_spec()
             rons, _ = testbench.track(columns, spec, float(conditions["vdd"]))
             lines = ["vin_v,ron_ohm"] + [f"{level:.6g},{ron:.6g}" for level, ron in zip(testbench.levels(spec), rons)]
             (folder / RON_TABLE).write_text("\n".join(lines) + "\n")
             written.append(RON_TABLE)
         if "sfdr" in sources:
-            columns = testbench.read_columns(sources["sfdr"], testbench.table_names("sfdr"))
+            columns = testbench.read_table(sources["sfdr"], "sfdr")
             values = testbench.held(columns)[-testbench.CACE_SAMPLES:]
             lines = ["sample,vout_v"] + [f"{index},{value:.9g}" for index, value in enumerate(values)]
             (folder / HELD_TABLE).write_text("\n".join(lines) + "\n")

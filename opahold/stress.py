@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from opahold import bench, kit, spice, wells
+from opahold import bench, kit, spice, waveform, wells
 from opahold.klayout_lvs import Isolbox
 
 FILTER_S            = 50e-12
@@ -168,61 +168,6 @@ def devices(text, cell, source="netlist"):
 
 def isolboxes(text, cell, source="netlist"):
     return cell_elements(text, cell, source)[1]
-
-
-# ----------------------------------------------------------------------------
-# Waveform table
-# ----------------------------------------------------------------------------
-
-def read_waveform(path):
-    """Time and node voltages of an ngspice wrdata table with one time column."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise StressError(f"{path} does not exist") from None
-    except OSError as error:
-        raise StressError(f"{path} cannot be read: {error.strerror}") from None
-    if not text.strip():
-        raise StressError(f"{path} is empty")
-
-    lines = text.rstrip().split("\n")
-    names = lines[0].split()
-    if not names or names[0].lower() != "time":
-        raise StressError(f"{path}:1 is no header starting with time; write it with wr_vecnames and wr_singlescale")
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise StressError(f"{path}:1 names {', '.join(repeated)} more than once")
-    if len(lines) < 3:
-        raise StressError(f"{path} holds {len(lines) - 1} rows, fewer than 2")
-
-    rows = [line.split() for line in lines[1:]]
-    for number, fields in enumerate(rows, start=2):
-        if len(fields) != len(names):
-            raise StressError(f"{path}:{number} has {len(fields)} columns, not the {len(names)} of the header")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        for number, fields in enumerate(rows, start=2):
-            try:
-                [float(field) for field in fields]
-            except ValueError:
-                raise StressError(f"{path}:{number} is not numeric: {lines[number - 1].strip()[:80]}") from None
-        raise
-    bad = np.flatnonzero(~np.all(np.isfinite(table), axis=1))
-    if bad.size:
-        raise StressError(f"{path}:{bad[0] + 2} holds a NaN or an infinity")
-
-    # An exactly repeated time is kept with both of its rows, as a step at
-    # that instant. ngspice prints nine digits, so two points closer than that
-    # at a breakpoint can share a time and still differ, and both values must
-    # stay in the peak.
-    backwards = np.flatnonzero(np.diff(table[:, 0]) < 0)
-    if backwards.size:
-        raise StressError(f"{path}:{backwards[0] + 3} steps back in time, so it holds more than one analysis")
-
-    columns = np.ascontiguousarray(table.T)
-    return columns[0], {name: columns[index] for index, name in enumerate(names[1:], start=1)}
 
 
 # ----------------------------------------------------------------------------
@@ -686,7 +631,10 @@ def run_bench(deck, table_path, variables=None, root="."):
     except spice.SpiceError as error:
         raise StressError(f"{deck}: {error}") from None
 
-    time, columns = read_waveform(folder / WAVEFORM)
+    try:
+        time, columns = waveform.read(folder / WAVEFORM)
+    except waveform.WaveformError as error:
+        raise StressError(str(error)) from None
 
     def voltage_of(net):
         name = names.get(net)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from opahold import equations, kit, sfdr, size, validate
+from opahold import equations, kit, sfdr, size, validate, waveform
 
 CELL        = "bootstrap_switch"
 PROJECT     = Path(__file__).resolve().parents[1]
@@ -218,52 +218,12 @@ def context(spec_path=SPEC, density_ff_per_um2=None):
 # Result tables
 # ============================================================================
 
-def read_columns(path, names):
-    """Columns of an ngspice wrdata table written with wr_singlescale, named in order."""
-    path = Path(path)
+def read_table(path, name):
+    """Columns of the result table of a bench, named as its testbench writes them."""
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise TestbenchError(f"{path} does not exist") from None
-    except OSError as error:
-        raise TestbenchError(f"{path} cannot be read: {error.strerror}") from None
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if len(rows) < 2:
-        raise TestbenchError(f"{path} holds {len(rows)} rows, fewer than 2")
-    for number, fields in enumerate(rows, start=1):
-        if len(fields) != len(names):
-            raise TestbenchError(f"{path}:{number} has {len(fields)} columns, not the {len(names)} of "
-                                 f"{', '.join(names)}")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        number = next(index for index, fields in enumerate(rows, start=1) if not all(map(numeric, fields)))
-        raise TestbenchError(f"{path}:{number} is not numeric: {' '.join(rows[number - 1])[:80]}") from None
-    return checked_columns(dict(zip(names, table.T)), path)
-
-
-def numeric(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
-def checked_columns(columns, source):
-    columns = {name: np.asarray(values, dtype=float) for name, values in columns.items()}
-    for name, values in columns.items():
-        if values.size < 2:
-            raise TestbenchError(f"{source}: the column {name} holds {values.size} values, fewer than 2")
-        if not np.all(np.isfinite(values)):
-            raise TestbenchError(f"{source}: the column {name} holds a NaN or an infinity")
-    if "time" not in columns:
-        raise TestbenchError(f"{source}: no time column")
-    backwards = np.flatnonzero(np.diff(columns["time"]) < 0)
-    if backwards.size:
-        raise TestbenchError(f"{source}: time steps back at row {backwards[0] + 2}, so the table holds "
-                             "more than one analysis")
-    return columns
+        return waveform.read_named(path, table_names(name))
+    except waveform.WaveformError as error:
+        raise TestbenchError(str(error)) from None
 
 
 def table_names(name):
@@ -337,7 +297,10 @@ def settle_figures(columns, spec):
 def figures(name, columns, vdd_v, flavour=CACE, spec=None):
     """Figures of one run of a bench, each in the unit its name gives."""
     spec = read_spec() if spec is None else spec
-    columns = checked_columns(columns, f"the {name} bench")
+    try:
+        columns = waveform.checked(columns, f"the {name} bench")
+    except waveform.WaveformError as error:
+        raise TestbenchError(str(error)) from None
     if name == "sfdr":
         return sfdr_figures(columns, samples(flavour))
     if name == "settle":

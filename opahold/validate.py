@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from opahold import equations, kit, lut, sfdr, size, spice, stress, wells
+from opahold import equations, kit, lut, sfdr, size, spice, waveform, wells
 
 CELL        = "bootstrap_switch"
 SPEC        = Path("blocks/bootstrap_switch/spec.toml")
@@ -190,8 +190,8 @@ def sfdr_deck(corner, netlist, spec):
 
 def read_table(path):
     try:
-        time, columns = stress.read_waveform(path)
-    except stress.StressError as error:
+        time, columns = waveform.read(path)
+    except waveform.WaveformError as error:
         raise ValidateError(str(error)) from None
     return {"time": time} | columns
 

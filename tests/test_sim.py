@@ -209,13 +209,6 @@ def test_ron_spread_goes_to_cace_as_a_fraction():
     assert testbench.BY_KEY["ron_spread_pct"].scale == 1e-2
 
 
-def test_table_with_a_word_fails(tmp_path):
-    table = tmp_path / "tb_settle_0.data"
-    table.write_text(" 0.0 0.1 0.0\n 1e-9 abc 3.3\n")
-    with pytest.raises(testbench.TestbenchError, match=":2 is not numeric"):
-        testbench.read_columns(table, testbench.table_names("settle"))
-
-
 def test_sfdr_record_length_follows_the_form():
     spec = testbench.read_spec()
     assert testbench.sine(spec, testbench.CACE_SAMPLES).split()[2] == "1210937.5"

@@ -11,9 +11,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from opahold import kit, spice, stress
+from opahold import kit, spice, stress, waveform
 from opahold.kit import DeviceRating
-from opahold.stress import Device, Isolbox, StressError, devices, isolboxes, margins, read_waveform
+from opahold.stress import Device, Isolbox, StressError, devices, isolboxes, margins
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "stress"
@@ -136,32 +136,6 @@ def test_garbled_netlist_fails(change, message):
     text = (CASES / "cell.spice").read_text().replace(*change, 1)
     with pytest.raises(StressError, match=message):
         devices(text, CELL, source="cell.spice")
-
-
-# ----------------------------------------------------------------------------
-# Waveform table
-# ----------------------------------------------------------------------------
-
-def test_repeated_time_keeps_both_rows():
-    time, voltages = read_waveform(CASES / "wave.txt")
-    assert list(voltages) == ["v(g)", "v(vin)"]
-    assert time.tolist() == [0.0, 1e-10, 1e-10, 2e-10]
-    assert voltages["v(g)"].tolist() == [1.0, 3.0, 3.5, 3.5]
-
-
-@pytest.mark.parametrize("name, message", [
-    ("none.txt",      "none.txt does not exist"),
-    ("empty.txt",     "empty.txt is empty"),
-    ("ragged.txt",    "ragged.txt:3 has 2 columns, not the 3"),
-    ("nan.txt",       "nan.txt:3 holds a NaN"),
-    ("word.txt",      "word.txt:3 is not numeric"),
-    ("backwards.txt", "backwards.txt:4 steps back in time"),
-    ("no_time.txt",   "no_time.txt:1 is no header starting with time"),
-    ("one_row.txt",   "one_row.txt holds 1 rows, fewer than 2"),
-])
-def test_bad_waveform_fails(name, message):
-    with pytest.raises(StressError, match=message):
-        read_waveform(CASES / name)
 
 
 # ----------------------------------------------------------------------------
@@ -431,7 +405,7 @@ def test_divider_by_hand(tmp_path):
                          env=os.environ | {"PDK": KIT, "SPICE_USERINIT_DIR": str(tmp_path)}, timeout=120)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
 
-    time, waves = read_waveform(tmp_path / "divider.txt")
+    time, waves = waveform.read(tmp_path / "divider.txt")
     voltages = {"vss": np.zeros(time.size)} | {net: waves[f"v({net})"] for net in ("n2", "n4", "n6", "n7")}
     cell_devices = devices(deck.read_text(), "divider_cell", source=deck.name)
     result = margins(cell_devices, [], time, voltages.__getitem__, RATINGS, "vss")
