@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 from opahold import wells
+from opahold.netlist import Isolbox
 
 CELL         = "bootstrap_switch"
 RING_SUFFIX  = "_RING"
@@ -43,20 +44,6 @@ MATCH        = "INFO : Congratulations! Netlists match."
 
 class KlayoutLvsError(Exception):
     pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Isolbox:
-    name:      str
-    well:      str
-    ring:      str
-    substrate: str
-
-    @property
-    def deck_name(self):
-        # The kit's SPICE reader takes the D of a D line as the element letter
-        # and names the device by the rest, so DIS becomes IS in the database.
-        return self.name[1:]
 
 
 @dataclasses.dataclass(frozen=True)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from opahold import bench, sfdr, stress, waveform, wells
+from opahold import bench, netlist, sfdr, stress, waveform, wells
 
 PORTS          = ("VDD", "CLK", "VIN", "VOUT")
 GUARD_S        = sfdr.GUARD_S
@@ -128,8 +128,8 @@ def first_sample(time, vout, clock, supply, vin):
 
 def port_columns(folder, deck_text, cell, deck):
     """The waveform column of each port the figure reads, from the cell's instance in the deck."""
-    ports = stress.cell_ports((Path(folder) / stress.CELL_NETLIST).read_text(), cell)
-    _, _, nodes = stress.cell_instance(deck_text, cell, deck)
+    ports = netlist.cell_ports((Path(folder) / stress.CELL_NETLIST).read_text(), cell)
+    _, _, nodes = netlist.cell_instance(deck_text, cell, deck)
     by_port = {port.upper(): node for port, node in zip(ports, nodes)}
     missing = [port for port in PORTS if port not in by_port]
     if missing:
@@ -159,6 +159,6 @@ def run_bench(deck, table_path, variables=None, root="."):
         folder, _, _ = bench.environment(variables)
         cell = wells.read_table(table_path, root).cell
         names = port_columns(folder, Path(deck).read_text(), cell, deck)
-    except (stress.StressError, bench.BenchError, wells.WellsError) as error:
+    except (stress.StressError, bench.BenchError, wells.WellsError, netlist.NetlistError) as error:
         raise PowerUpError(str(error)) from None
     return margins, sample_of_waveform(folder / stress.WAVEFORM, names)

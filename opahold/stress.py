@@ -10,8 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from opahold import bench, kit, spice, waveform, wells
-from opahold.klayout_lvs import Isolbox
+from opahold import bench, kit, netlist, spice, waveform, wells
 
 FILTER_S            = 50e-12
 FORWARD_LIMIT_V     = 0.3
@@ -20,27 +19,12 @@ BLOCK               = 32768
 
 NMOS                = "sg13_hv_nmos"
 PMOS                = "sg13_hv_pmos"
-ISOLBOX             = "isolbox"
-POLARITY            = {NMOS: "n", PMOS: "p", "sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-NODE_COUNT          = {"c": 2, "r": 2, "d": 2, "l": 2, "q": 3}
 CARD_KEYS           = ("VGS_MAX", "VGD_MAX", "VGB_MAX", "VDS_MAX", "VDB_MAX", "VSB_MAX")
 
 
 
 class StressError(Exception):
     pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Device:
-    name:      str
-    model:     str
-    drain:     str
-    gate:      str
-    source:    str
-    bulk:      str
-    width_um:  float
-    length_um: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -96,78 +80,6 @@ class StressResult:
                           self.soa_card_worst.note("filtered", "against the model card's"),
                           self.junction_worst.note("filtered", "forward, against", label="worst junction")]
                          + [item.note("filtered", label="over, worst pair") for item in self.over])
-
-
-# ----------------------------------------------------------------------------
-# Netlist
-# ----------------------------------------------------------------------------
-
-def mos_device(name, nodes, model, parameters, where):
-    if len(nodes) != 4:
-        raise StressError(f"{where}: the MOS {name} has {len(nodes)} nodes, not drain, gate, source and bulk")
-    sizes = {}
-    for key in ("w", "l"):
-        if key not in parameters:
-            raise StressError(f"{where}: the MOS {name} has no {key}=")
-        try:
-            sizes[key] = kit.spice_number(parameters[key]) * 1e6
-        except ValueError:
-            raise StressError(f"{where}: {key}={parameters[key]} of {name} is not a number") from None
-    drain, gate, source, bulk = nodes
-    return Device(name, model, drain, gate, source, bulk, width_um=sizes["w"], length_um=sizes["l"])
-
-
-def cell_elements(text, cell, source="netlist"):
-    """MOS devices and isolboxes of the flat .subckt cell."""
-    lines = wells.logical_lines(text)
-    try:
-        start, end = wells.cell_span(lines, cell, source)
-    except wells.WellsError as error:
-        raise StressError(str(error)) from None
-
-    transistors, boxes, names = [], [], set()
-    for number, line in lines[start + 1:end]:
-        line = line.strip()
-        if not line or line.startswith(("*", ".")):
-            continue
-        where = f"{source} line {number}"
-        tokens = re.sub(r"\s*=\s*", "=", line).split()
-        name = tokens[0]
-        if name.lower() in names:
-            raise StressError(f"{where}: a second element named {name}")
-        names.add(name.lower())
-        letter = name[0].lower()
-
-        if letter in "xm":
-            plain = [token for token in tokens[1:] if "=" not in token]
-            if len(plain) < 2:
-                raise StressError(f"{where}: an instance without nodes: {line[:80]}")
-            nodes, model = plain[:-1], plain[-1].lower()
-            parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
-            parameters = {key.lower(): value for key, value in parameters.items()}
-            if letter == "m" or model in POLARITY:
-                transistors.append(mos_device(name, nodes, model, parameters, where))
-            elif model == ISOLBOX:
-                if len(nodes) != 3:
-                    raise StressError(f"{where}: the isolbox {name} has {len(nodes)} nodes, "
-                                      "not p-well, n-ring and substrate")
-                boxes.append(Isolbox(name, *nodes))
-            continue
-
-        count = NODE_COUNT.get(letter)
-        if count is None:
-            raise StressError(f"{where}: not an element the stress check reads: {line[:80]}")
-        if len(tokens) < count + 2:
-            raise StressError(f"{where}: too few nodes for a {letter.upper()} element: {line[:80]}")
-    return transistors, boxes
-
-
-def devices(text, cell, source="netlist"):
-    return cell_elements(text, cell, source)[0]
-
-
-def isolboxes(text, cell, source="netlist"):
-    return cell_elements(text, cell, source)[1]
 
 
 # ----------------------------------------------------------------------------
@@ -294,7 +206,7 @@ def check_devices(devices, isolboxes, ratings):
         if rating is None:
             problems.append(f"{device.name} is a {device.model}, which has no rating")
             continue
-        if device.model not in POLARITY:
+        if device.model not in netlist.POLARITY:
             problems.append(f"{device.name} is a {device.model}, which is neither an nmos nor a pmos of the kit")
         if device.length_um < rating.min_length_um - LENGTH_TOLERANCE_UM:
             problems.append(f"{device.name} has L = {device.length_um:g} um, shorter than the "
@@ -321,7 +233,7 @@ def device_pairs(device, rating, substrate):
              pair("VGD", gate, drain,  True, oxide),
              pair("VGB", gate, bulk,   True, oxide),
              pair("VDS", drain, source, True, rating.drain_source_v)]
-    if POLARITY[device.model] == "n":
+    if netlist.POLARITY[device.model] == "n":
         rated += [pair("VDB", drain, bulk,  False, junction),
                   pair("VSB", source, bulk, False, junction)]
     else:
@@ -350,7 +262,7 @@ def well_pairs(isolbox, ratings):
 def junction_pairs(device, substrate):
     """Forward sense of each junction of a MOS device."""
     drain, source, bulk = device.drain, device.source, device.bulk
-    if POLARITY[device.model] == "n":
+    if netlist.POLARITY[device.model] == "n":
         return [Pair(device.name, "bulk-drain",  bulk, drain,  False, FORWARD_LIMIT_V),
                 Pair(device.name, "bulk-source", bulk, source, False, FORWARD_LIMIT_V)]
     return [Pair(device.name, "drain-bulk",      drain, bulk,      False, FORWARD_LIMIT_V),
@@ -367,7 +279,7 @@ def check_wells(devices, isolboxes, substrate):
     """Each nmos sits in the substrate or in an isolbox's p-well."""
     wells = {box.well.lower() for box in isolboxes}
     loose = [f"{device.name} (bulk {device.bulk})" for device in devices
-             if POLARITY.get(device.model) == "n" and device.bulk.lower() != substrate.lower()
+             if netlist.POLARITY.get(device.model) == "n" and device.bulk.lower() != substrate.lower()
              and device.bulk.lower() not in wells]
     if loose:
         raise StressError(f"nmos bulk in no isolbox and not on the substrate {substrate}: {', '.join(loose)}")
@@ -541,31 +453,6 @@ CELL_NETLIST = "cell_wells.spice"
 GROUND       = "0"
 
 
-def plain_nodes(tokens):
-    return [token for token in tokens if "=" not in token]
-
-
-def cell_ports(text, cell):
-    lines = wells.logical_lines(text)
-    start, _ = wells.cell_span(lines, cell)
-    return plain_nodes(lines[start][1].split()[2:])
-
-
-def cell_instance(deck_text, cell, deck):
-    """Name and nodes of the one instance of the cell in the deck."""
-    found = []
-    for number, line in wells.logical_lines(deck_text):
-        tokens = line.split()
-        if not tokens or tokens[0][0].lower() != "x":
-            continue
-        nodes = plain_nodes(tokens[1:])
-        if nodes and nodes[-1].lower() == cell.lower():
-            found.append((number, tokens[0], nodes[:-1]))
-    if len(found) != 1:
-        raise StressError(f"{deck} holds {len(found)} instances of {cell}, not one")
-    return found[0]
-
-
 def vector_names(nets, ports, instance, nodes, deck):
     """The ngspice vector of each cell net, or None for a net on ground."""
     if len(nodes) != len(ports):
@@ -602,7 +489,7 @@ def with_control(text, vectors, deck):
 def run_bench(deck, table_path, variables=None, root="."):
     variables = dict(os.environ if variables is None else variables)
     try:
-        folder, header, netlist = bench.environment(variables)
+        folder, header, extracted = bench.environment(variables)
     except bench.BenchError as error:
         raise StressError(str(error)) from None
     try:
@@ -610,11 +497,14 @@ def run_bench(deck, table_path, variables=None, root="."):
     except FileNotFoundError:
         raise StressError(f"the deck {deck} does not exist") from None
 
-    table = wells.write_wells(netlist, table_path, folder / CELL_NETLIST, root)
+    table = wells.write_wells(extracted, table_path, folder / CELL_NETLIST, root)
     cell_text = (folder / CELL_NETLIST).read_text()
-    mos, boxes = cell_elements(cell_text, table.cell, CELL_NETLIST)
-    ports = cell_ports(cell_text, table.cell)
-    _, instance, nodes = cell_instance(deck_text, table.cell, deck)
+    try:
+        mos, boxes = netlist.cell_elements(cell_text, table.cell, CELL_NETLIST)
+        ports = netlist.cell_ports(cell_text, table.cell)
+        _, instance, nodes = netlist.cell_instance(deck_text, table.cell, deck)
+    except netlist.NetlistError as error:
+        raise StressError(str(error)) from None
 
     nets = sorted({net for item in mos for net in (item.drain, item.gate, item.source, item.bulk)}
                   | {net for box in boxes for net in (box.well, box.ring, box.substrate)})

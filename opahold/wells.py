@@ -8,14 +8,13 @@ import math
 import tomllib
 from pathlib import Path
 
-MODEL          = "isolbox"
+from opahold import netlist
+
 PREFIX         = "Xwell_"
 
 # The deck gives area and perimeter to 1 pm and 1 am2, so a drawn rectangle
 # comes back within this of a square-root solution.
 SIDE_TOLERANCE = 1e-3
-
-NODE_COUNT = {"c": 2, "r": 2, "d": 2, "l": 2, "m": 4, "q": 3}
 
 
 class WellsError(Exception):
@@ -96,65 +95,18 @@ def read_table(path, root="."):
 # Netlist
 # ----------------------------------------------------------------------------
 
-def logical_lines(text):
-    """Netlist lines with continuations joined, each with its first line number."""
-    lines = []
-    for number, line in enumerate(text.split("\n"), start=1):
-        if line.startswith("+") and lines:
-            lines[-1][1] += " " + line[1:]
-        else:
-            lines.append([number, line])
-    return lines
-
-
-def element_nodes(line, number):
-    tokens = line.split()
-    letter = tokens[0][0].lower()
-    if letter == "x":
-        plain = [token for token in tokens[1:] if "=" not in token]
-        if len(plain) < 2:
-            raise WellsError(f"netlist line {number} is an instance without nodes: {line.strip()[:80]}")
-        return plain[:-1]
-    count = NODE_COUNT.get(letter)
-    if count is None or len(tokens) < count + 2:
-        raise WellsError(f"netlist line {number} is not an element the wells step reads: {line.strip()[:80]}")
-    return tokens[1:count + 1]
-
-
-def cell_span(lines, cell, source="the netlist"):
-    start = end = None
-    for index, (number, line) in enumerate(lines):
-        tokens = line.split()
-        if not tokens:
-            continue
-        keyword = tokens[0].lower()
-        if start is None and keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
-            start = index
-        elif start is not None and keyword in (".ends", ".subckt"):
-            end = index if keyword == ".ends" else None
-            break
-    if start is None:
-        raise WellsError(f"{source} holds no .subckt {cell}")
-    if end is None:
-        raise WellsError(f"the .subckt {cell} of {source} has no .ends")
-    return start, end
-
-
 def add_wells(text, table):
-    lines = logical_lines(text)
-    start, end = cell_span(lines, table.cell)
+    lines = netlist.logical_lines(text)
+    try:
+        start, end = netlist.cell_span(lines, table.cell)
+        members = list(netlist.elements(lines, start, end))
+    except netlist.NetlistError as error:
+        raise WellsError(str(error)) from None
 
-    nodes, names = {}, set()
-    for node in lines[start][1].split()[2:]:
-        if "=" not in node:
-            nodes.setdefault(node.lower(), node)
-    for number, line in lines[start + 1:end]:
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*") or stripped.startswith("."):
-            continue
-        names.add(stripped.split()[0].lower())
-        for node in element_nodes(stripped, number):
-            nodes.setdefault(node.lower(), node)
+    nodes = {}
+    for node in netlist.subckt_ports(lines[start][1]) + [node for member in members for node in member.nodes]:
+        nodes.setdefault(node.lower(), node)
+    names = {member.name.lower() for member in members}
 
     # The kit's isolbox takes the p-well, the n-ring and the substrate in
     # that order.
@@ -170,7 +122,7 @@ def add_wells(text, table):
         if instance.lower() in names:
             raise WellsError(f"the netlist already has an instance {instance}")
         length, width = isolbox.sides()
-        added.append(f"{instance} {' '.join(terminals)} {MODEL} l={length:.3f}u w={width:.3f}u")
+        added.append(f"{instance} {' '.join(terminals)} {netlist.ISOLBOX} l={length:.3f}u w={width:.3f}u")
 
     end_line = lines[end][0]
     raw = text.split("\n")

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from opahold import power_up, stress
+from opahold import netlist, power_up, stress
 from opahold.kit import DeviceRating
 from opahold.power_up import PowerUpError, first_sample
 
@@ -168,8 +168,8 @@ def test_larger_forward_bias_counts_from_the_start(early_v, late_v):
     bulk = np.where((time >= 1500e-9) & (time < 1501e-9), late_v, bulk)
     nets = {"D": np.zeros_like(time), "G": np.zeros_like(time), "S": np.zeros_like(time), "B": bulk,
             "VSS": np.zeros_like(time)}
-    device = stress.Device("MX", "sg13_hv_nmos", "D", "G", "S", "B", 1.0, 0.6)
-    well = stress.Isolbox("Xwell_B", "B", "RING", "VSS")
+    device = netlist.Device("MX", "sg13_hv_nmos", "D", "G", "S", "B", 1.0, 0.6)
+    well = netlist.Isolbox("Xwell_B", "B", "RING", "VSS")
     nets["RING"] = np.full(time.size, 3.3)
     result = stress.margins([device], [well], time, nets.__getitem__,
                             {"sg13_hv_nmos": rating("sg13_hv_nmos", 0.6), "sg13_hv_pmos": rating("sg13_hv_pmos", 0.5)},

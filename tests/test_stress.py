@@ -11,9 +11,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from opahold import kit, spice, stress, waveform
+from opahold import netlist, spice, stress, waveform
 from opahold.kit import DeviceRating
-from opahold.stress import Device, Isolbox, StressError, devices, isolboxes, margins
+from opahold.netlist import Device, Isolbox
+from opahold.stress import StressError, margins
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "stress"
@@ -80,62 +81,6 @@ def check(cell_devices, nets, wells=None, ratings=RATINGS):
     time, voltages = grid({"VSS": 0.0} | nets)
     wells = own_wells(cell_devices, "VSS") if wells is None else list(wells)
     return margins(cell_devices, wells, time, voltages.__getitem__, ratings, "VSS")
-
-
-# ----------------------------------------------------------------------------
-# Netlist
-# ----------------------------------------------------------------------------
-
-def test_cell_devices_in_pin_order():
-    found = devices((CASES / "cell.spice").read_text(), CELL)
-    assert [device.name for device in found] == ["X0", "X1", "X2"]
-    assert found[1] == Device("X1", "sg13_hv_pmos", "g", "x", "ct", "ct", pytest.approx(2.0), pytest.approx(0.5))
-    assert (found[0].drain, found[0].gate, found[0].source, found[0].bulk) == ("VSS", "ckb", "n1", "VSS")
-
-
-def test_length_on_a_continuation_line():
-    switch = devices((CASES / "cell.spice").read_text(), CELL)[2]
-    assert switch.width_um == pytest.approx(12.0)
-    assert switch.length_um == pytest.approx(0.6)
-
-
-def test_isolbox_pins():
-    assert isolboxes((CASES / "cell.spice").read_text(), CELL) == [Isolbox("Xwell_DIB", "cb", "VDD", "VSS")]
-
-
-def test_m_line_is_a_device():
-    text = ".SUBCKT cell A B\nM5 A B A B sg13_hv_nmos W=2u L=0.6u\n.ENDS\n"
-    assert devices(text, "cell") == [Device("M5", "sg13_hv_nmos", "A", "B", "A", "B",
-                                            pytest.approx(2.0), pytest.approx(0.6))]
-
-
-@pytest.mark.parametrize("text, value", [
-    ("0.6u",   0.6e-6),
-    ("2.55p",  2.55e-12),
-    ("15f",    15e-15),
-    ("2n",     2e-9),
-    ("3M",     3e-3),
-    ("1meg",   1e6),
-    ("1.5k",   1.5e3),
-    ("7.5e-6", 7.5e-6),
-])
-def test_spice_numbers(text, value):
-    assert kit.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
-
-
-@pytest.mark.parametrize("change, message", [
-    (("w=7.5u", "w=7.5x"),                       "line 7: w=7.5x of X0 is not a number"),
-    (("X0 VSS ckb n1 VSS", "X0 VSS ckb n1"),     "line 7: the MOS X0 has 3 nodes"),
-    (("w=2u l=0.5u", "w=2u"),                    "line 8: the MOS X1 has no l="),
-    (("C0 CLK VDD 3.78975e-15", "C0 CLK"),       "line 14: too few nodes"),
-    (("Xwell_DIB cb VDD", "Xwell_DIB cb"),       "line 13: the isolbox Xwell_DIB has 2 nodes"),
-    ((".subckt bootstrap_switch", ".subckt xx"), "holds no .subckt bootstrap_switch"),
-    ((".ends bootstrap_switch", ""),             "has no .ends"),
-])
-def test_garbled_netlist_fails(change, message):
-    text = (CASES / "cell.spice").read_text().replace(*change, 1)
-    with pytest.raises(StressError, match=message):
-        devices(text, CELL, source="cell.spice")
 
 
 # ----------------------------------------------------------------------------
@@ -407,7 +352,7 @@ def test_divider_by_hand(tmp_path):
 
     time, waves = waveform.read(tmp_path / "divider.txt")
     voltages = {"vss": np.zeros(time.size)} | {net: waves[f"v({net})"] for net in ("n2", "n4", "n6", "n7")}
-    cell_devices = devices(deck.read_text(), "divider_cell", source=deck.name)
+    cell_devices, _ = netlist.cell_elements(deck.read_text(), "divider_cell", source=deck.name)
     result = margins(cell_devices, [], time, voltages.__getitem__, RATINGS, "vss")
     assert result.margin_mv == pytest.approx(3300 - 3500, abs=1.0)
     assert result.worst.device == "XN"
