@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from opahold import wells
+from opahold import netlist, wells
 from opahold.netlist import Isolbox
 
 CELL         = "bootstrap_switch"
@@ -79,31 +79,6 @@ def read_text(path, what):
 # Design netlist and compare schematic
 # ============================================================================
 
-def logical_lines(text):
-    """SPICE lines with their continuations joined, each with its line number."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        if raw.startswith("+") and lines:
-            lines[-1][1] += " " + raw[1:].strip()
-        else:
-            lines.append([number, raw])
-    return lines
-
-
-def cell_span(lines, cell, path):
-    start = None
-    for index, (_, text) in enumerate(lines):
-        tokens = text.split()
-        if start is None:
-            if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == cell.lower():
-                start = index
-        elif tokens and tokens[0].lower() == ".ends":
-            return start, index
-    if start is None:
-        raise KlayoutLvsError(f"{path}: no .subckt {cell}")
-    raise KlayoutLvsError(f"{path}: .subckt {cell} has no .ends")
-
-
 def isolbox_of(number, text, path):
     tokens = text.split()
     if not any(token.lower() == "isolbox" for token in tokens):
@@ -122,8 +97,11 @@ def isolbox_of(number, text, path):
 
 def design_isolboxes(text, path, cell=CELL):
     """The isolboxes of the cell, keyed by the index of their logical line."""
-    lines = logical_lines(text)
-    start, end = cell_span(lines, cell, path)
+    lines = netlist.logical_lines(text)
+    try:
+        start, end = netlist.cell_span(lines, cell, path)
+    except netlist.NetlistError as error:
+        raise KlayoutLvsError(f"{path}: {error.fault}") from None
     found = {}
     for index in range(start + 1, end):
         number, line = lines[index]

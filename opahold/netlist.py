@@ -13,7 +13,11 @@ NODE_COUNT = {"c": 2, "r": 2, "d": 2, "l": 2, "q": 3}
 
 
 class NetlistError(Exception):
-    pass
+    """A netlist that cannot be read. Its fault is the reason alone, for a caller that names the file itself."""
+
+    def __init__(self, message, fault=None):
+        super().__init__(message)
+        self.fault = message if fault is None else fault
 
 
 @dataclasses.dataclass(frozen=True)
@@ -93,9 +97,9 @@ def cell_span(lines, cell, source="the netlist"):
             end = index if keyword == ".ends" else None
             break
     if start is None:
-        raise NetlistError(f"{source} holds no .subckt {cell}")
+        raise NetlistError(f"{source} holds no .subckt {cell}", f"no .subckt {cell}")
     if end is None:
-        raise NetlistError(f"the .subckt {cell} of {source} has no .ends")
+        raise NetlistError(f"the .subckt {cell} of {source} has no .ends", f".subckt {cell} has no .ends")
     return start, end
 
 

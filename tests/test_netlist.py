@@ -94,8 +94,15 @@ def test_continuations_join_without_carriage_returns():
 
 def test_subckt_before_the_ends_leaves_the_cell_open():
     lines = logical_lines(".subckt cell A\n.subckt inner B\n.ends inner\n.ends cell\n")
-    with pytest.raises(NetlistError, match="the .subckt cell of deck.sp has no .ends"):
+    with pytest.raises(NetlistError, match="has no .ends") as error:
         cell_span(lines, "cell", "deck.sp")
+    assert error.value.fault == ".subckt cell has no .ends"
+
+
+def test_fault_of_a_missing_cell_names_no_file():
+    with pytest.raises(NetlistError) as error:
+        cell_span(logical_lines(".subckt other A\n.ends\n"), "cell", "deck.sp")
+    assert (str(error.value), error.value.fault) == ("deck.sp holds no .subckt cell", "no .subckt cell")
 
 
 # ----------------------------------------------------------------------------
