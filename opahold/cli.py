@@ -8,12 +8,13 @@ import sys
 import time
 from pathlib import Path
 
-from opahold import audit, bench, emit, kit, lut, power_up, sfdr, sim, size, spice, stress, testbench, validate, wells
+from opahold import (audit, bench, droop, emit, hold, kit, lut, power_up, ripple, sfdr, sim, size, spice, stress,
+                     testbench, validate, wells)
 
 ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, spice.SpiceError, kit.KitError,
                stress.StressError, lut.LutError, audit.AuditError, size.SizeError,
                validate.ValidateError, emit.EmitError, sim.SimError, testbench.TestbenchError,
-               power_up.PowerUpError)
+               power_up.PowerUpError, ripple.RippleError, droop.DroopError, hold.HoldError)
 WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
 
 
@@ -49,6 +50,24 @@ def _power_up(arguments):
     print(sample.lines())
     print(margins.notes())
     print(sample.notes())
+
+
+def _ripple(arguments):
+    result = ripple.run_bench(arguments.deck, arguments.wells)
+    print(result.lines())
+    print(result.notes())
+
+
+def _droop(arguments):
+    result = droop.run_bench(arguments.deck, arguments.wells)
+    print(result.lines())
+    print(result.notes())
+
+
+def _hold(arguments):
+    result = hold.run_bench(arguments.deck, arguments.feedthrough, arguments.wells)
+    print(result.lines())
+    print(result.notes())
 
 
 def _lut(arguments):
@@ -134,6 +153,22 @@ def parser():
     start.add_argument("deck", metavar="DECK", help="ngspice deck with a title line, instantiating the cell once")
     start.add_argument("--wells", default=WELLS_TABLE, help=table_help)
     start.set_defaults(action=_power_up)
+
+    supply = commands.add_parser("ripple", help="SFDR and stress with ripple on the supply, under signoff")
+    supply.add_argument("deck", metavar="DECK", help="ngspice deck with a title line, instantiating the cell once")
+    supply.add_argument("--wells", default=WELLS_TABLE, help=table_help)
+    supply.set_defaults(action=_ripple)
+
+    sag = commands.add_parser("droop", help="change of the held sample while the input ramps, under signoff")
+    sag.add_argument("deck", metavar="DECK", help="ngspice deck that writes droop_wave.txt")
+    sag.add_argument("--wells", default=WELLS_TABLE, help=table_help)
+    sag.set_defaults(action=_droop)
+
+    held = commands.add_parser("hold", help="hold step and feedthrough of the held sample, under signoff")
+    held.add_argument("deck", metavar="DECK", help="ngspice deck of the hold steps, which writes hold_wave.txt")
+    held.add_argument("feedthrough", metavar="FEEDTHROUGH", help="ngspice deck of the feedthrough, which writes feedthrough_wave.txt")
+    held.add_argument("--wells", default=WELLS_TABLE, help=table_help)
+    held.set_defaults(action=_hold)
 
     sizing = commands.add_parser("size", help="size the switch from the specification and the tables")
     sizing.add_argument("spec", metavar="SPEC", nargs="?", default="blocks/bootstrap_switch/spec.toml",

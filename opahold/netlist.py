@@ -202,3 +202,17 @@ def cell_instance(deck_text, cell, deck):
     if len(found) != 1:
         raise NetlistError(f"{deck} holds {len(found)} instances of {cell}, not one")
     return found[0]
+
+
+def port_vectors(cell_text, deck_text, cell, deck, ports, ground="0"):
+    """The ngspice vector of each named port, from the cell's one instance in the deck."""
+    names = cell_ports(cell_text, cell)
+    _, _, nodes = cell_instance(deck_text, cell, deck)
+    by_port = {port.upper(): node for port, node in zip(names, nodes)}
+    missing = [port for port in ports if port not in by_port]
+    if missing:
+        raise NetlistError(f"the cell {cell} has no port {', '.join(missing)}")
+    grounded = [port for port in ports if by_port[port] == ground]
+    if grounded:
+        raise NetlistError(f"{deck}: the port {grounded[0]} is on ground")
+    return {port: f"v({by_port[port].lower()})" for port in ports}

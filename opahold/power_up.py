@@ -52,21 +52,12 @@ class FirstSample:
 # Clock edges
 # ============================================================================
 
-def crossings(time, signal, upward):
-    """Interpolated times at which the signal crosses zero in the given sense."""
-    above = signal >= 0
-    starts = np.flatnonzero((~above[:-1] & above[1:]) if upward else (above[:-1] & ~above[1:]))
-    before, after = signal[starts], signal[starts + 1]
-    share = before / (before - after)
-    return time[starts] + share * (time[starts + 1] - time[starts])
-
-
 def clock_edges(time, clock, supply):
     """Track and hold edges: the clock crossing half the supply, once the supply reaches MIN_SUPPLY_V."""
     phase = clock - supply / 2
     edges = []
     for upward in (True, False):
-        moments = crossings(time, phase, upward)
+        moments = waveform.crossings(time, phase, upward)
         edges.append(moments[np.interp(moments, time, supply) >= MIN_SUPPLY_V])
     return edges
 
@@ -126,20 +117,6 @@ def first_sample(time, vout, clock, supply, vin):
 # Bench
 # ============================================================================
 
-def port_columns(folder, deck_text, cell, deck):
-    """The waveform column of each port the figure reads, from the cell's instance in the deck."""
-    ports = netlist.cell_ports((Path(folder) / stress.CELL_NETLIST).read_text(), cell)
-    _, _, nodes = netlist.cell_instance(deck_text, cell, deck)
-    by_port = {port.upper(): node for port, node in zip(ports, nodes)}
-    missing = [port for port in PORTS if port not in by_port]
-    if missing:
-        raise PowerUpError(f"the cell {cell} has no port {', '.join(missing)}")
-    grounded = [port for port in PORTS if by_port[port] == stress.GROUND]
-    if grounded:
-        raise PowerUpError(f"{deck}: the port {grounded[0]} is on ground")
-    return {port: f"v({by_port[port].lower()})" for port in PORTS}
-
-
 def sample_of_waveform(path, names):
     """The first sample from a waveform table, with the column of each port named."""
     try:
@@ -158,7 +135,8 @@ def run_bench(deck, table_path, variables=None, root="."):
         margins = stress.run_bench(deck, table_path, variables, root)
         folder, _, _ = bench.environment(variables)
         cell = wells.read_table(table_path, root).cell
-        names = port_columns(folder, Path(deck).read_text(), cell, deck)
+        cell_text = (folder / stress.CELL_NETLIST).read_text()
+        names = netlist.port_vectors(cell_text, Path(deck).read_text(), cell, deck, PORTS, stress.GROUND)
     except (stress.StressError, bench.BenchError, wells.WellsError, netlist.NetlistError) as error:
         raise PowerUpError(str(error)) from None
     return margins, sample_of_waveform(folder / stress.WAVEFORM, names)

@@ -14,10 +14,6 @@ SAMPLES          = 64
 CYCLES           = 31
 VECTORS          = ("v(vout)", "v(clk)")
 
-# A clock swing under 1 uV is taken as flat, since numerical noise on a
-# constant node would otherwise yield edges.
-FLAT_SWING_V     = 1e-6
-
 
 class SfdrError(Exception):
     pass
@@ -86,15 +82,10 @@ def sfdr(values, cycles=CYCLES):
 # ----------------------------------------------------------------------------
 
 def rising_edges(time, clock):
-    low, high = float(np.min(clock)), float(np.max(clock))
-    if high - low < FLAT_SWING_V:
-        raise SfdrError(f"the clock is flat, with a swing of {high - low:.3g} V")
-    middle = (low + high) / 2
-    above = clock >= middle
-    starts = np.flatnonzero(~above[:-1] & above[1:])
-    before, after = clock[starts], clock[starts + 1]
-    share = (middle - before) / (after - before)
-    return time[starts] + share * (time[starts + 1] - time[starts])
+    try:
+        return waveform.clock_edges(time, clock)[1]
+    except waveform.WaveformError as error:
+        raise SfdrError(str(error)) from None
 
 
 def held_values(time, vout, clock, guard=GUARD_S):

@@ -7,8 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-TIME     = "time"
-MIN_ROWS = 2
+TIME         = "time"
+MIN_ROWS     = 2
+
+# A clock swing under 1 uV is taken as flat, since numerical noise on a
+# constant node would otherwise yield edges.
+FLAT_SWING_V = 1e-6
 
 
 class WaveformError(Exception):
@@ -165,3 +169,24 @@ def checked(columns, source):
         raise WaveformError(f"{source}: time steps back at row {step + 1}, so the table holds "
                             "more than one analysis")
     return columns
+
+
+# ============================================================================
+# Edges
+# ============================================================================
+
+def crossings(time, signal, upward):
+    """Interpolated times at which the signal crosses zero in the given sense."""
+    above = signal >= 0
+    starts = np.flatnonzero((~above[:-1] & above[1:]) if upward else (above[:-1] & ~above[1:]))
+    before, after = signal[starts], signal[starts + 1]
+    return time[starts] + before / (before - after) * (time[starts + 1] - time[starts])
+
+
+def clock_edges(time, clock):
+    """Hold and track edges, where the clock crosses the middle of its swing."""
+    low, high = float(np.min(clock)), float(np.max(clock))
+    if high - low < FLAT_SWING_V:
+        raise WaveformError(f"the clock is flat, with a swing of {high - low:.3g} V")
+    phase = clock - (low + high) / 2
+    return crossings(time, phase, False), crossings(time, phase, True)

@@ -57,7 +57,21 @@ def signoff_folder(tmp_path):
         digest = hashlib.sha256(b"drawn cell").hexdigest()
         (tmp_path / "isolboxes.toml").write_text(Path(table).read_text().replace("SHA256", digest))
         variables = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                         SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+                         SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="3.3")
         assert variables.get("PDK_ROOT"), "PDK_ROOT is not set"
         return tmp_path, variables
     return set_out
+
+
+@pytest.fixture
+def wave_file(tmp_path):
+    """Writes columns to a table as ngspice writes it with wr_singlescale and wr_vecnames."""
+    def write(name, columns):
+        names = list(columns)
+        rows = [" ".join(names)]
+        rows += [" ".join(f"{columns[column][index]:.12e}" for column in names)
+                 for index in range(len(columns[names[0]]))]
+        path = tmp_path / name
+        path.write_text("\n".join(rows) + "\n")
+        return path
+    return write
