@@ -418,12 +418,17 @@ def well_junction_pairs(isolbox):
             Pair(isolbox.name, "substrate-ring", isolbox.substrate, isolbox.ring, False, FORWARD_LIMIT_V)]
 
 
+def whole_net(net):
+    """The net that a piece belongs to, since an extraction with wire resistance names pieces NET__*."""
+    return net.split("__", 1)[0].lower()
+
+
 def check_wells(devices, isolboxes, substrate):
     """Each nmos sits in the substrate or in an isolbox's p-well."""
-    wells = {box.well.lower() for box in isolboxes}
+    wells = {whole_net(box.well) for box in isolboxes}
     loose = [f"{device.name} (bulk {device.bulk})" for device in devices
-             if POLARITY.get(device.model) == "n" and device.bulk.lower() != substrate.lower()
-             and device.bulk.lower() not in wells]
+             if POLARITY.get(device.model) == "n" and whole_net(device.bulk) != whole_net(substrate)
+             and whole_net(device.bulk) not in wells]
     if loose:
         raise StressError(f"nmos bulk in no isolbox and not on the substrate {substrate}: {', '.join(loose)}")
 
@@ -671,8 +676,10 @@ def run_bench(deck, table_path, variables=None, root="."):
     ports = cell_ports(cell_text, table.cell)
     _, instance, nodes = cell_instance(deck_text, table.cell, deck)
 
+    # The ports go into the waveform too, for the power-up figure. With wire
+    # resistance the devices sit on pieces NET__* of the port nets, not on the ports.
     nets = sorted({net for item in mos for net in (item.drain, item.gate, item.source, item.bulk)}
-                  | {net for box in boxes for net in (box.well, box.ring, box.substrate)})
+                  | {net for box in boxes for net in (box.well, box.ring, box.substrate)} | set(ports))
     names = vector_names(nets, ports, instance, nodes, deck)
     grounded = [port for port, node in zip(ports, nodes) if node == GROUND]
     if len(grounded) != 1:

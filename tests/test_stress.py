@@ -343,6 +343,22 @@ def test_nmos_in_no_isolbox_fails():
         check([nmos("X1", "VSS", "VSS", "VSS", "bw")], {"bw": 0.0}, wells=[])
 
 
+def test_bulk_on_a_piece_of_its_well_or_the_substrate():
+    wells = [Isolbox("Xwell_DIS", "bw", "ct", "VSS")]
+    cell_devices = [nmos("X6", "VOUT", "g", "VIN", "bw__label11xt1"),
+                    nmos("X0", "VSS__label13xt23", "ckb", "n1", "VSS__label13xt22")]
+    nets = {net: 0.0 for net in ("VOUT", "g", "VIN", "bw", "bw__label11xt1", "ct", "VSS__label13xt23",
+                                 "ckb", "n1", "VSS__label13xt22")}
+    assert check(cell_devices, nets, wells=wells).junction_margin_mv == pytest.approx(300.0)
+
+
+def test_bulk_on_a_piece_of_another_net_fails():
+    wells = [Isolbox("Xwell_DIS", "bw", "ct", "VSS")]
+    with pytest.raises(StressError, match="substrate VSS: X3 \\(bulk cb__label10xt12\\)"):
+        check([nmos("X3", "VSS", "VSS", "VSS", "cb__label10xt12")], {"cb__label10xt12": 0.0, "bw": 0.0, "ct": 0.0},
+              wells=wells)
+
+
 # ----------------------------------------------------------------------------
 # Devices that cannot be checked
 # ----------------------------------------------------------------------------
@@ -482,6 +498,15 @@ def test_bench_gives_the_hand_junction_margin(signoff_run):
     result = bench_run(signoff_run)
     assert result.junction_margin_mv == pytest.approx(100.0, abs=0.5)
     assert (result.junction_worst.device, result.junction_worst.pair) == ("Xwell_DW", "well-ring")
+
+
+def test_bench_on_the_cell_with_wire_resistance(signoff_folder):
+    folder, variables = signoff_folder(HEADER, CASES / "tiny_cell_rc.spice", CASES / "tiny_cell.toml")
+    (folder / "bench.sp").write_text((CASES / "tiny_bench.sp").read_text())
+    result = stress.run_bench(folder / "bench.sp", folder / "isolboxes.toml", variables, folder)
+    assert (result.worst.device, result.margin_mv) == ("X0", pytest.approx(-200.0, abs=0.5))
+    [wrdata] = [line for line in (folder / "run" / "run.sp").read_text().splitlines() if line.startswith("wrdata")]
+    assert {"v(a)", "v(vdd)", "v(w)"} <= set(wrdata.split()[2:])
 
 
 def test_bench_with_two_instances_fails(signoff_run):
