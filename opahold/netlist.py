@@ -179,6 +179,11 @@ def cell_elements(text, cell, source="netlist"):
 # Ports and instance
 # ============================================================================
 
+def whole_net(net):
+    """The net that a piece belongs to, since an extraction with wire resistance names pieces NET__*."""
+    return net.split("__", 1)[0].lower()
+
+
 def subckt_ports(line):
     return plain_nodes(words(line)[2:])
 

@@ -277,10 +277,10 @@ def well_junction_pairs(isolbox):
 
 def check_wells(devices, isolboxes, substrate):
     """Each nmos sits in the substrate or in an isolbox's p-well."""
-    wells = {box.well.lower() for box in isolboxes}
+    wells = {netlist.whole_net(box.well) for box in isolboxes}
+    ground = netlist.whole_net(substrate)
     loose = [f"{device.name} (bulk {device.bulk})" for device in devices
-             if netlist.POLARITY.get(device.model) == "n" and device.bulk.lower() != substrate.lower()
-             and device.bulk.lower() not in wells]
+             if netlist.POLARITY.get(device.model) == "n" and netlist.whole_net(device.bulk) not in wells | {ground}]
     if loose:
         raise StressError(f"nmos bulk in no isolbox and not on the substrate {substrate}: {', '.join(loose)}")
 
@@ -506,8 +506,10 @@ def run_bench(deck, table_path, variables=None, root="."):
     except netlist.NetlistError as error:
         raise StressError(str(error)) from None
 
+    # The ports go into the waveform too, for the power-up figure. With wire
+    # resistance the devices sit on pieces NET__* of the port nets, not on the ports.
     nets = sorted({net for item in mos for net in (item.drain, item.gate, item.source, item.bulk)}
-                  | {net for box in boxes for net in (box.well, box.ring, box.substrate)})
+                  | {net for box in boxes for net in (box.well, box.ring, box.substrate)} | set(ports))
     names = vector_names(nets, ports, instance, nodes, deck)
     grounded = [port for port, node in zip(ports, nodes) if node == GROUND]
     if len(grounded) != 1:
