@@ -20,7 +20,7 @@ The project needs the tools in the table below on PATH.
 | tkinter for the system's `python3` (Debian's python3-tk) | CACE, which imports matplotlib's Tk backend |
 | `signoff` | sign-off of the block |
 
-Two commands cover normal work. `make` runs the main job on the embedded default, the specification in `blocks/bootstrap_switch/spec.toml`. It builds the lookup tables, sizes the switch, emits the cell's views at those sizes into `build/main/views` and runs their testbenches through `opahold sim` at the typical corner (section 11). The report, the datasheet page and the plots of Ron against VIN and of the SFDR spectrum are written to `build/main/sim`. `make test` runs the tests. Both create the Python environments on first use, `.venv` on Python 3.11 for the package and `.venv-cace` on the system's `python3` for CACE (section 11.3).
+Two commands cover normal work. `make` runs the main job on the embedded default, the specification in `blocks/bootstrap_switch/spec.toml`. It builds the lookup tables, sizes the switch, emits the cell's views at those sizes into `build/main/views` and runs their testbenches through `opahold sim` at the typical corner (section 12). The report, the datasheet page and the plots of Ron against VIN and of the SFDR spectrum are written to `build/main/sim`. `make test` runs the tests. Both create the Python environments on first use, `.venv` on Python 3.11 for the package and `.venv-cace` on the system's `python3` for CACE (section 12.3).
 
 ## 3 Blocks
 
@@ -77,7 +77,35 @@ An nmos whose bulk is neither the substrate nor the p-well of an isolbox, a devi
 
 `opahold power-up DECK` runs the power-up bench in the same way and prints the four figures above over the whole run from t = 0, followed by `first_sample_error_mv` and `first_track_gap_v`. The clock edges are the crossings of CLK through half of VDD, counted once VDD has reached 0.1 V, and each held value is VOUT 1 ns before the track edge that ends its hold. The first sample is the held value of the first hold that starts after VDD has settled within 1 mV of its last value, and its error is its distance from the held value ten periods later. The command stops with the reason when VOUT stands within 1 V of VIN at the first track edge, when VDD does not settle, when fewer than eleven holds follow, when VIN differs between the two held values by more than 1 mV, and when the waveform is missing, garbled or lacks a port.
 
-## 8 Lookup tables
+## 8 Ripple, droop and hold benches
+
+Three more commands run in signoff's command form on the cell with its wells, as `opahold bench` does. Each runs its deck or decks in folders of its own under the run folder, each in its own ngspice process with one thread, and prints the figures in the tables below. The ripple and hold commands run their decks side by side in a process pool with one worker for each core that the process may use, at most one for each deck.
+
+`opahold ripple DECK` runs the deck three times with the stress check of section 7, at one DC level of the supply. The level is the corner's supply moved inside the supply range of the locked corners by the 50 mV amplitude of the ripple, which gives 3.25 V at a corner of 3.3 V and 3.05 V at one of 3.0 V. The first run has no ripple and is the reference. The second has 50 mV at the sample rate, locked to the clock. The third has it three FFT bins above the sample rate, 10.46875 MHz, which makes 67 whole cycles in the record and lands in bin 3. The command sets the parameters `supply_v`, `ripple_v` and `ripple_hz` in a `.param` line under the deck's title, and takes the held values of the last 64 periods of each run by the rule of section 4.
+
+| Figure | Meaning |
+| --- | --- |
+| `drop_margin_db` | 3 dB less the SFDR lost from the reference to the locked run |
+| `drop_margin_async_db` | 3 dB less the SFDR lost from the reference to the async run |
+| `stress_margin_mv` | the smaller `margin_mv` of the stress check over the two runs with ripple |
+| `reference_sfdr_db`, `locked_sfdr_db`, `async_sfdr_db` | SFDR of each run |
+| `async_alias_dbc` | level of bin 3 of the async run, where its ripple lands, in dBc |
+| `supply_dc_v` | the DC level of the supply in all three runs |
+
+`opahold droop DECK` runs a deck that writes `v(vout)`, `v(vin)` and `v(clk)` to `droop_wave.txt`. It finds the one hold in which VIN moves by at least 99% of the input span, and prints `droop_mv`, the size of the change of VOUT from 8 ns after that hold edge to 1 ns before the next track edge. The hold step of the cell has settled by then.
+
+`opahold hold DECK FEEDTHROUGH` runs the hold-step deck at two supplies 100 mV apart inside the supply range, one of them the corner's, and the feedthrough deck at the corner's supply. The hold-step deck sets each of eight input levels from 0.1 V to 3.2 V and then mid-scale in the middle of a hold, after two periods that charge CBOOT, and writes `hold_wave.txt`. The step at a hold edge is VOUT 20 ns after it less VOUT 1 ns before it. The feedthrough deck tracks mid-scale once, keeps the clock low, applies the full-scale sine of the sfdr bench, and writes `feedthrough_wave.txt`. The command fits a sine at the input frequency, with offset and drift, to VIN and to VOUT over the last 15 input cycles.
+
+| Figure | Meaning |
+| --- | --- |
+| `feedthrough_rejection_db` | amplitude of the input over the amplitude it leaves on VOUT in hold, in dB |
+| `pedestal_spread_mv` | largest less smallest hold step over the eight levels |
+| `pedestal_mv` | hold step at mid-scale at the corner's supply |
+| `pedestal_per_volt_mv` | change of the mid-scale hold step per volt of supply, in mV/V, negative where the step grows more negative with the supply |
+
+Each command stops with the reason, and prints no figure, when a deck or a table is missing or garbled, when a table lacks a vector, when a run holds too few held values, when no hold or more than one sees the input ramp, when the input moves across a measured hold edge or stands at another level than the eight of the specification, when the clock tracks within the feedthrough window or the input is not the full-scale sine, and when ngspice fails.
+
+## 9 Lookup tables
 
 `make lut` runs `opahold lut`, which sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at the corners tt, ss, ff, sf and fs and at -40 C, 27 C and 125 C, and writes the tables below to `build/lut/`. The 30 runs share two workers, and the command prints its wall time as `lut_build_s`. Each device is 10 um wide, and every figure is given per um of width. The gate lengths run from the rated minimum, 0.6 um for the nmos and 0.5 um for the pmos, to 2 um.
 
@@ -98,7 +126,7 @@ Linear interpolation is close in strong inversion, but it misses in two places, 
 | drain current in weak inversion | VGS 0.525 V, VDS 1.6 V, VSB 0 V | +25.8% |
 | gds near the edge of saturation | VGS 1.0 V, VDS 0.3 V, VSB 0 V | +44.1% |
 
-## 9 Sizing and the reference audit
+## 10 Sizing and the reference audit
 
 `opahold/equations.py` holds the design equations as plain functions in SI units. They give the sampled kT/C noise and its budget, the two-phase bootstrap with the gate charge of the switch taken from the tables, tracking distortion and the split of the SFDR row into shares, settling, the charger current and the MIM area.
 
@@ -106,13 +134,13 @@ Linear interpolation is close in strong inversion, but it misses in two places, 
 
 `opahold audit --write doc/reference_audit.md` recomputes every printed figure of the reference notes that bears on the switch from `tests/fixtures/reference_figures.toml` and writes the audit. A figure within 5% of its recomputed value is consistent.
 
-## 10 Validation
+## 11 Validation
 
 `make validate` runs `opahold validate --write doc/validation.md`. It holds the predictions of `opahold size` for the committed sizes against ngspice transients of the emitted cell schematic with its wells at tt, ss_hot and ff_hot, and writes the table of `doc/validation.md`. A prediction within 25% of the simulated figure passes. In the run at commit 53947f0 that wrote the document, on the cell with its isolation rings on CT, the on-resistance, its spread, the settling time and the gate-voltage loss passed at every corner, and the tracking spur passed at ff_hot and missed at tt and ss_hot. The document gives each figure with its ratio.
 
-## 11 Testbenches and their two paths
+## 12 Testbenches and their two paths
 
-### 11.1 Testbenches
+### 12.1 Testbenches
 
 `opahold emit` renders four xschem testbenches of the cell and its CACE datasheet along with the cell's own views. Each testbench comes in two forms from one template. The CACE form lies in `blocks/bootstrap_switch/cace/templates/` and takes its conditions, models and result path from CACE. The signoff form lies in `blocks/bootstrap_switch/xschem/`, takes the supply from the `{vdd}` parameter and holds neither models nor the cell, since signoff supplies both. The stimulus, the timing and the analysis are those of the validation, so the testbenches and the validator give the same figures. The table below gives the testbenches.
 
@@ -127,7 +155,7 @@ The datasheet `blocks/bootstrap_switch/cace/bootstrap_switch.yaml` has one param
 
 The signoff forms of `tb_sfdr`, `tb_ron` and `tb_settle` are the decks of the sfdr, ron and settle benches in `signoff/bootstrap_switch.toml`, which run them through `opahold bench` on the extracted cell with its wells (section 5) and then through `opahold figures`. `make netlist` netlists all four signoff forms into `build/netlist/tb/`.
 
-### 11.2 Simulation
+### 12.2 Simulation
 
 `opahold sim [DATASHEET] [--corner tt] [--out build/sim]` runs CACE on a copy of the datasheet with the conditions of the corner, one job, one parameter at a time and no plots. A figure that CACE does not give runs in plain ngspice instead, on the same testbench with the conditions substituted by the command, netlisted with xschem and run with one thread and seed 1. A figure falls back when CACE exits with a code other than 0 or 2, when its summary lacks the figure or marks it neither pass nor fail, when the value cannot be read, and when CACE's mark disagrees with the limits. Exit code 2 is CACE's mark of a missed limit and is taken only if its summary shows that miss. The command writes the files in the table below.
 
@@ -144,7 +172,7 @@ A missing xschem or ngspice and a failure on the plain path stop the command wit
 
 For a bench under signoff, `opahold netlist TESTBENCH OUTPUT` netlists a testbench beside a copy of the cell's symbol marked primitive, so that the netlist holds the cell's instance alone. `opahold figures BENCH TABLE` prints the figures of a run of the signoff form as `name = number` lines.
 
-### 11.3 CACE 2.13.0 on this kit
+### 12.3 CACE 2.13.0 on this kit
 
 CACE runs the testbenches here with ngspice 45 and the kit's xschemrc and `.spiceinit`. It imports matplotlib's Tk backend on start, and Debian's python3.11 has no tkinter, so `make venv` installs CACE with the package into `.venv-cace` on the system's `python3`, and `opahold sim` starts it from there or from the interpreter that `OPAHOLD_CACE_PYTHON` names. Where that environment is missing, every figure falls back and the report says why. The plain path needs no CACE, and converts the results of the user scripts to the datasheet's units by CACE's rules for the prefixes. CACE behaves in the further ways in the table below, which the command works around.
 
@@ -157,6 +185,6 @@ CACE runs the testbenches here with ngspice 45 and the kit's xschemrc and `.spic
 | a quote in a code block ends the block's text in the netlist | the control lines hold no quotes |
 | parameters netlist their testbenches in parallel threads | one parameter runs at a time |
 
-## 12 Sign-off
+## 13 Sign-off
 
 `make signoff` runs `signoff run signoff/bootstrap_switch.toml`. Only a last line of SIGNOFF PASS from that command is signed off.
