@@ -73,7 +73,7 @@ An excursion counts when it lasts 50 ps or longer. The command prints the figure
 | `soa_card_margin_mv` | smallest margin to the model card's SOA thresholds, which gates nothing |
 | `junction_margin_mv` | 300 mV less the largest forward bias of any junction, excursions of 50 ps or longer |
 
-An nmos whose bulk is neither the substrate nor the p-well of an isolbox, a device shorter than the gate length at which its model is rated, a device of the kit that has no rating, a netlist or waveform line that cannot be read and a net without a voltage each stop the command with the reason.
+With wire resistance in the extraction each terminal sits on a piece NET__* of its net. The check takes a bulk on such a piece to lie in the well or substrate of NET, and it writes every port of the cell to the waveform for the power-up command. An nmos whose bulk is neither the substrate nor the p-well of an isolbox, a device shorter than the gate length at which its model is rated, a device of the kit that has no rating, a netlist or waveform line that cannot be read and a net without a voltage each stop the command with the reason.
 
 `opahold power-up DECK` runs the power-up bench in the same way and prints the four figures above over the whole run from t = 0, followed by `first_sample_error_mv` and `first_track_gap_v`. The clock edges are the crossings of CLK through half of VDD, counted once VDD has reached 0.1 V, and each held value is VOUT 1 ns before the track edge that ends its hold. The first sample is the held value of the first hold that starts after VDD has settled within 1 mV of its last value, and its error is its distance from the held value ten periods later. The command stops with the reason when VOUT stands within 1 V of VIN at the first track edge, when VDD does not settle, when fewer than eleven holds follow, when VIN differs between the two held values by more than 1 mV, and when the waveform is missing, garbled or lacks a port.
 

@@ -180,6 +180,8 @@ Before the isolation rings moved from VDD to CT for the power-up bench (section 
 
 The sfdr and ron_spread rows catch a bootstrap capacitor that is too small. The planted faults `cboot_quarter_sfdr` and `cboot_quarter_ron` cut CBOOT to 15 um by 15 um in a copy of the project. In the fault runs of the sign-off run at commit 53947f0 the extracted copy with its wells read 67.47 dB, 60.52 dB and 62.06 dB for SFDR and 11.69%, 12.74% and 14.24% for the Ron spread at tt, ss_hot and ff_hot, and both rows failed as they must.
 
+The ron_spread row also catches a switch whose bulk stays on VSS. The planted fault `bulk_to_ground` moves the gate of MBT to VSS and the gate of MBH to VDD in a copy of the project, so that MBT never conducts and MBH holds BW on VSS in track and in hold. The fault moves gate nets only, so every device keeps its place and its well, and the copy builds, passes the kit's KLayout LVS step and extracts with the layout script unchanged. The layout script refuses a table that puts the bulk pin of MS itself on VSS, since it draws MS in the p-well BW. In the fault run of `signoff run signoff/bootstrap_switch.toml --only faults -j 3` at commit 35c58d1, with wire resistance extracted (section 5.9), the copy read a Ron spread of 22.40%, 29.84% and 21.13% at tt, ss_hot and ff_hot, and the row failed as it must. Its mean Ron at tt was 240.7 ohm, and Ron rose steadily with the input, as the threshold of MS now follows the source over a bulk held at VSS.
+
 ### 5.4 Voltage stress
 
 The stress bench steps VIN between 0.1 V and 3.2 V in the middle of each hold for ten periods, so that every track edge finds VOUT 3.1 V away from VIN, and then runs the sine of the sfdr bench for 32 periods. `opahold stress` runs it on the extracted cell with its wells and holds every terminal pair of every device to the kit's ratings, 3.3 V on the gate oxide and from drain to source and 12 V on each junction in reverse. It also holds every junction to 300 mV of forward bias. The kit states the ratings at 27 C only, and every corner is held to them. The model cards carry lower SOA thresholds, 3.0 V and 1.6 V from drain or source to bulk, which the kit ships switched off and which an inverter at the rated supply already exceeds. Their margin is printed and gates nothing.
@@ -291,6 +293,48 @@ The bench was also run once outside CI at crossings of the locked corners, on th
 | tt  | typ              |        3.3 |             -40 |                   1.014 |              -1082.5 | CB over N1 at 0.7 us  |
 
 The planted fault that puts the n-well of the charger MCH on CT (`tests/faults/charger_well_on_ct.patch`) cannot turn a met row into a failed one while both junction rows are missed, so it is not entered as a fault. On a patched copy the power_up bench read -1039.0 mV at ff_hot, with the same worst junction.
+
+### 5.9 Wire resistance
+
+Since commit 9d570fb the sign-off extracts the cell with wire resistance as well as capacitance, through `parasitics = "rc"` on the cell in `signoff/bootstrap_switch.toml`. The extraction keeps the 200.0 fF of wiring capacitance and adds 247 resistors, and each device terminal then sits on a piece of its net that Magic names NET__*. The stress check now counts a bulk on a piece of a p-well or of the substrate as lying in it, and writes every port of the cell to its waveform, which the power-up figure reads (commit 5d4ccb2). Before that change the stress and power_up benches stopped at every corner in the run at commit 9d570fb.
+
+The table below sets each figure of the specification from two whole runs of `signoff run signoff/bootstrap_switch.toml -j 3`, the first with capacitance only on the tree of commit 3d0f272 and the second with resistance and capacitance at commit db4ad2f. The mismatch rows give the range over their 20 samples at tt.
+
+| Row                         | Corner | C only, `signoff run signoff/bootstrap_switch.toml -j 3` at 3d0f272 | R and C, `signoff run signoff/bootstrap_switch.toml -j 3` at db4ad2f | Limit           | Status, C only / R and C |
+|-----------------------------|--------|--------------------------------------------------------------------:|---------------------------------------------------------------------:|-----------------|--------------------------|
+| sfdr (dB)                   | tt     |                                                               73.71 |                                                                72.24 | at least 72 dB  | met / met                |
+|                             | ss_hot |                                                               74.49 |                                                                70.28 |                 | met / missed             |
+|                             | ff_hot |                                                               73.79 |                                                                71.17 |                 | met / missed             |
+| sfdr_mc (dB)                | tt     |                                                      73.64 to 73.77 |                                                       72.20 to 72.32 | at least 72 dB  | met / met                |
+| ron_spread (%)              | tt     |                                                                3.91 |                                                                 3.32 | at most 10 %    | met / met                |
+|                             | ss_hot |                                                                4.38 |                                                                 3.98 |                 | met / met                |
+|                             | ff_hot |                                                                4.87 |                                                                 4.27 |                 | met / met                |
+| ron_spread_mc (%)           | tt     |                                                        3.89 to 3.97 |                                                         3.30 to 3.36 | at most 10 %    | met / met                |
+| settling (ns)               | tt     |                                                                5.79 |                                                                 6.31 | at most 20 ns   | met / met                |
+|                             | ss_hot |                                                                9.97 |                                                                10.56 |                 | met / met                |
+|                             | ff_hot |                                                                7.55 |                                                                 8.14 |                 | met / met                |
+| stress (mV)                 | tt     |                                                              -339.7 |                                                               -374.2 | at least 0 mV   | missed / missed          |
+|                             | ss_hot |                                                              -261.0 |                                                               -451.0 |                 | missed / missed          |
+|                             | ff_hot |                                                              -350.7 |                                                               -441.2 |                 | missed / missed          |
+| junction_bias (mV)          | tt     |                                                              -872.0 |                                                               -683.0 | at least 0 mV   | missed / missed          |
+|                             | ss_hot |                                                              -800.5 |                                                               -622.1 |                 | missed / missed          |
+|                             | ff_hot |                                                              -784.9 |                                                               -586.2 |                 | missed / missed          |
+| junction_bias_power_up (mV) | tt     |                                                             -1034.5 |                                                               -835.8 | at least 0 mV   | missed / missed          |
+|                             | ss_hot |                                                              -971.6 |                                                               -740.3 |                 | missed / missed          |
+|                             | ff_hot |                                                             -1039.6 |                                                               -785.6 |                 | missed / missed          |
+| power_up (mV)               | tt     |                                                               1.019 |                                                                1.051 | at most 0.19 mV | missed / missed          |
+|                             | ss_hot |                                                               0.835 |                                                                0.856 |                 | missed / missed          |
+|                             | ff_hot |                                                               0.966 |                                                                0.994 |                 | missed / missed          |
+| area (um2)                  | all    |                                                                6172 |                                                                 6172 | at most 15000   | met / met                |
+| Verdict                     |        |                                                        SIGNOFF OPEN |                                                         SIGNOFF OPEN |                 |                          |
+
+The ripple, ripple_async, stress_ripple and droop rows have no bench yet and were measured in neither run. The stretch row sfdr_80 holds the sfdr figure to 80 dB and is missed in both.
+
+Only the sfdr row changes from met to missed, at ss_hot and ff_hot, and it stands in `signoff/pending` with these figures. Its largest spur is the second harmonic at every corner, the mark of the hold edge. The extraction puts 46 ohm of wire between the gates of MS and the drains of MR, 28 ohm on N1 between MR and MN and 12 ohm between the sources of MN and VSS, all in the path that pulls G down at the hold edge. It also puts 12.8 ohm between VIN and MS and 14.5 ohm between VOUT and MS, which accounts for the rise of the mean Ron at tt from 172.0 ohm to 199.2 ohm and for the lower Ron spread. No run has yet shown which of these resistances sets the loss. The mismatch row sfdr_mc keeps 0.2 dB of margin. With the sfdr row missed on the cell itself, the planted fault `cboot_quarter_sfdr` can no longer turn a pass into a fail, and it stands in `signoff/pending` too. The fault `cboot_quarter_ron` still catches the quarter CBOOT, with a Ron spread of 10.17% to 12.78% over the three corners.
+
+The run with capacitance only repeats the figures of sections 5.3, 5.8 and 7 to the last digit. With resistance, Magic names the pieces of each net in another order from one extraction to the next, while the elements and their values stay the same. Between two extractions of the same layout, in the run at db4ad2f and in the clean copy of the fault run of section 5.3 at 35c58d1, the stress figure at tt moved by 1.4 mV, the junction figure by 0.6 mV, the power-up error by 0.004 mV and the sfdr figure by 0.014 dB.
+
+The run with capacitance only took 11 min 38 s of wall time and the run with resistance and capacitance 22 min 9 s, both with `-j 3`, three simulations at a time, on a machine shared with other work. The spec group took 524 s and 992 s, and the planted faults 173 s and 335 s.
 
 ## 6 Layout
 
