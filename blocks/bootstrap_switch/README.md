@@ -166,7 +166,7 @@ The wells raise the figure at tt and ff_hot, since the CB well's junction adds t
 
 ### 5.3 Sign-off figures
 
-The table below gives the figures of the committed cell from `signoff run signoff/bootstrap_switch.toml` at commit 53947f0, on the netlist extracted from the layout with the wells added. The sfdr, ron and settle benches are the signoff forms of the emitted testbenches.
+The table below gives the figures of the committed cell from `signoff run signoff/bootstrap_switch.toml` at commit 53947f0, on the netlist extracted from the layout with capacitance only and the wells added. Section 5.9 gives the same rows with wire resistance, which the sign-off extracts since commit 9d570fb. The sfdr, ron and settle benches are the signoff forms of the emitted testbenches.
 
 | Figure                   | tt      | ss_hot  | ff_hot  | Row             |
 |--------------------------|--------:|--------:|--------:|-----------------|
@@ -328,13 +328,78 @@ The table below sets each figure of the specification from two whole runs of `si
 | area (um2)                  | all    |                                                                6172 |                                                                 6172 | at most 15000   | met / met                |
 | Verdict                     |        |                                                        SIGNOFF OPEN |                                                         SIGNOFF OPEN |                 |                          |
 
-The ripple, ripple_async, stress_ripple and droop rows have no bench yet and were measured in neither run. The stretch row sfdr_80 holds the sfdr figure to 80 dB and is missed in both.
+The ripple, ripple_async, stress_ripple and droop rows had no bench yet and were measured in neither run. Sections 5.10 to 5.12 give them with wire resistance. The stretch row sfdr_80 holds the sfdr figure to 80 dB and is missed in both.
 
-Only the sfdr row changes from met to missed, at ss_hot and ff_hot, and it stands in `signoff/pending` with these figures. Its largest spur is the second harmonic at every corner, the mark of the hold edge. The extraction puts 46 ohm of wire between the gates of MS and the drains of MR, 28 ohm on N1 between MR and MN and 12 ohm between the sources of MN and VSS, all in the path that pulls G down at the hold edge. It also puts 12.8 ohm between VIN and MS and 14.5 ohm between VOUT and MS, which accounts for the rise of the mean Ron at tt from 172.0 ohm to 199.2 ohm and for the lower Ron spread. No run has yet shown which of these resistances sets the loss. The mismatch row sfdr_mc keeps 0.2 dB of margin. With the sfdr row missed on the cell itself, the planted fault `cboot_quarter_sfdr` can no longer turn a pass into a fail, and it stands in `signoff/pending` too. The fault `cboot_quarter_ron` still catches the quarter CBOOT, with a Ron spread of 10.17% to 12.78% over the three corners.
+Only the sfdr row changes from met to missed, at ss_hot and ff_hot, and it stands in `signoff/pending` with these figures. Its largest spur is the second harmonic at every corner, the mark of the hold edge. The extraction puts 46 ohm of wire between the gates of MS and the drains of MR, 28 ohm on N1 between MR and MN and 12 ohm between the sources of MN and VSS, all in the path that pulls G down at the hold edge. It also puts 12.8 ohm between VIN and MS and 14.5 ohm between VOUT and MS, which accounts for the rise of the mean Ron at tt from 172.0 ohm to 199.2 ohm and for the lower Ron spread. A later set of runs, below, found that none of these sets the loss. The mismatch row sfdr_mc keeps 0.2 dB of margin. With the sfdr row missed on the cell itself, the planted fault `cboot_quarter_sfdr` can no longer turn a pass into a fail, and it stands in `signoff/pending` too. The fault `cboot_quarter_ron` still catches the quarter CBOOT, with a Ron spread of 10.17% to 12.78% over the three corners.
+
+The sfdr deck at ss_hot was run in ngspice with the header of the sign-off run at commit 9d570fb on its extracted netlist, once as extracted and once with the wire resistors of one group of nets set to 1 mohm. The table below gives the results.
+
+| Resistors set to 1 mohm                                        | `sfdr_db` at ss_hot |
+|----------------------------------------------------------------|--------------------:|
+| none                                                           |               70.28 |
+| the 30 of CB                                                   |               73.28 |
+| the 7 of BW                                                    |               70.18 |
+| the 87 of VSS                                                  |               70.72 |
+| the 25 of VDD                                                  |               70.25 |
+| the 98 of G, CT, X, N1, NW, VIN, VOUT and the clocks           |               70.68 |
+| those of CB, BW, VSS and VDD together                          |               73.89 |
+
+Only the resistors of CB bring the figure back. The largest of them lie in the p-well of the CB isolbox, which Magic's rules give 3 kohm a square, between the one tap of the well at its left edge and the bulks of the devices in it, 11.7 kohm to the bulk of the first finger of MB. MB joins CB to VIN in track, so the likely mechanism is a bulk of MB that lags CB and makes the boost depend on the input. A tap of the well's full height beside MB, in place of the tap of 4 um, read 70.29 dB at ss_hot in `signoff sim signoff/bootstrap_switch.toml sfdr --samples 0` on a copy of commit d32a3f9 with wire resistance, and the extraction gave the same 11.7 kohm. Taps between the fingers of MB, in a wider isolbox, are the change that this points to. They were not drawn, since the next cell redraws this part.
 
 The run with capacitance only repeats the figures of sections 5.3, 5.8 and 7 to the last digit. With resistance, Magic names the pieces of each net in another order from one extraction to the next, while the elements and their values stay the same. Between two extractions of the same layout, in the run at db4ad2f and in the clean copy of the fault run of section 5.3 at 35c58d1, the stress figure at tt moved by 1.4 mV, the junction figure by 0.6 mV, the power-up error by 0.004 mV and the sfdr figure by 0.014 dB.
 
 The run with capacitance only took 11 min 38 s of wall time and the run with resistance and capacitance 22 min 9 s, both with `-j 3`, three simulations at a time, on a machine shared with other work. The spec group took 524 s and 992 s, and the planted faults 173 s and 335 s.
+
+### 5.10 Supply ripple
+
+The ripple bench applies the stimulus of the sfdr bench three times at one DC level of the supply. The first run has no ripple and is the reference. The second adds 50 mV at 10 MHz, locked to the clock, and the third adds 50 mV at 10.46875 MHz, three FFT bins off, which makes 67 whole cycles in the record and lands in bin 3. The DC level is 3.25 V at tt and ff_hot and 3.05 V at ss_hot, so that VDD never leaves the supply range of 3.0 V to 3.3 V. The ripple peaks at the end of each hold phase, where CBOOT takes its charge, so the locked run gives the largest boost. `opahold ripple` runs the bench on the extracted cell with its wells and takes the stress check on both runs with ripple.
+
+The table below gives the figures of the sign-off run at commit c10b2d5.
+
+| Figure                       | tt      | ss_hot  | ff_hot  | Row           |
+|------------------------------|--------:|--------:|--------:|---------------|
+| `ripple.reference_sfdr_db`   | 72.22   | 70.54   | 71.00   |               |
+| `ripple.locked_sfdr_db`      | 72.24   | 71.03   | 71.27   |               |
+| `ripple.async_sfdr_db`       | 72.22   | 70.56   | 71.01   |               |
+| `ripple.async_alias_dbc`     | -74.32  | -75.20  | -74.56  |               |
+| `ripple.drop_margin_db`      | 3.03    | 3.48    | 3.27    | at least 0 dB |
+| `ripple.drop_margin_async_db`| 3.01    | 3.01    | 3.01    | at least 0 dB |
+| `ripple.stress_margin_mv`    | -432.9  | -532.6  | -501.2  | at least 0 mV |
+
+The ripple and ripple_async rows are met at every corner. Locked to the clock, the ripple aliases to DC and raises the SFDR a little, since the boost it adds is the same in every sample. Three bins off, it lands 74 dB to 75 dB below the carrier, 2 dB to 5 dB under the second harmonic of the hold edge, so the largest spur stays in bin 2 and the SFDR does not move. The spur that the Design review of the architecture estimated for a 40 um switch at -72 dBc lies at -74.3 dBc for the 12 um switch at tt.
+
+The stress_ripple row is missed. The worst pair in every ripple run is that of MC from G to N1 at the hold edge, 3.73 V at tt and 3.83 V at ss_hot, against 3.3 V. It is the mechanism of section 5.4, and the ripple adds 59 mV, 82 mV and 60 mV to the stress bench's own figures of the same run, -374.2 mV, -451.0 mV and -441.2 mV.
+
+The bench takes the time step of the sfdr bench, 0.1 ns. At tt, `signoff sim signoff/bootstrap_switch.toml ripple --corner tt --samples 0` at commit 27411c0 with the stress bench's step of 0.05 ns read a stress margin of -434.3 mV and drop margins of 3.049 dB and 3.013 dB, in 133 s of processor time a run. `opahold ripple` on the same header and netlist with the step of 0.1 ns read -432.9 mV, 3.028 dB and 3.007 dB, in 78 s a run.
+
+### 5.11 Droop
+
+The droop bench lets VOUT track 0.1 V until the hold edge at 200 ns, then ramps VIN to 3.2 V from 210 ns to 240 ns, within the same hold. `opahold droop` takes the change of VOUT from 8 ns after the hold edge to 1 ns before the next track edge. The table below gives the figures of the sign-off run at commit c10b2d5.
+
+| Figure          | tt     | ss_hot | ff_hot | Row             |
+|-----------------|-------:|-------:|-------:|-----------------|
+| `droop.droop_mv`| 0.0123 | 0.0099 | 0.0114 | at most 0.19 mV |
+
+The row is met at every corner with a margin of 15 times. The extracted netlist of that run holds 8.09 aF between the pieces of VIN and of VOUT, from the strips of MS under their shield. By hand, 3.1 V times 8.09 aF over the 2.0 pF of Cs at tt gives 12.5 uV, against the 12.3 uV that the bench read. At ss_hot and ff_hot Cs is 10% larger at the wcs corner, which gives 11.4 uV by hand against 9.9 uV and 11.4 uV, so the leakage of the off switch at 125 C moves the held value by 1.5 uV at most over the 41 ns.
+
+### 5.12 Hold step and feedthrough
+
+The hold bench sets each of the eight input levels from 0.1 V to 3.2 V and then mid-scale in the middle of a hold, and tracks each in the next track phase. `opahold hold` takes the hold step at each edge as VOUT 20 ns after it less VOUT 1 ns before it. It runs the bench at the corner's supply and at a supply 100 mV away inside the supply range, and takes the change of the mid-scale step per volt of supply. The feedthrough bench tracks mid-scale once and keeps the clock low while the full-scale sine of the sfdr bench runs for 16 cycles. The command fits a sine to VIN and to VOUT over the last 15 cycles. The table below gives the figures of the sign-off run at commit c10b2d5.
+
+| Figure                          | tt      | ss_hot  | ff_hot  | Row              |
+|---------------------------------|--------:|--------:|--------:|------------------|
+| `hold.feedthrough_rejection_db` | 107.85  | 108.57  | 108.66  | at least 78 dB, stretch |
+| `hold.pedestal_spread_mv`       | 4.52    | 4.54    | 3.89    | at most 0.38 mV, stretch |
+| `hold.pedestal_mv`              | -22.05  | -17.84  | -21.09  |                  |
+| `hold.pedestal_per_volt_mv`     | -6.66   | -5.93   | -6.35   |                  |
+
+The feedthrough row is met by 30 dB. The same 8.09 aF against the 2.0 pF of Cs gives 107.9 dB by hand at tt.
+
+The pedestal row is missed at every corner. The step grows from -19.5 mV at 0.1 V to -24.1 mV at 3.2 V at tt, monotonically over the eight levels, and the spread is 12 times the row. The gate voltage of MS in track falls with the input, as section 4.3 gives, so the channel charge would fall too. The step instead grows with the input, so it is likely set by the timing of the hold edge and by the bulk and junction charge that changes with the input, not by the channel charge alone. The stretch row gates nothing, and signoff prints its miss as a note.
+
+The hold step is held against the channel charge of MS at tt and 0.1 V. In track the gate stands 2.993 V over the source, in a run of the droop deck with the gate written, on the netlist extracted with capacitance only at commit 3d0f272. An ngspice operating point of the kit's model of MS, 12 um by 0.6 um in two fingers, gives a threshold of 0.656 V there, and the model card gives an oxide of 7.43 nm, 4.65 fF/um2, and an overlap of 0.054 um a side. The channel of 12 um by 0.492 um then holds 27.5 fF times 2.34 V, 64.2 fC. Half of it on 2.0 pF is 16.0 mV, and the overlap of 3.0 fF on the drain side, swept by the last 0.76 V of the gate's fall after MS has opened, adds 1.1 mV. The hand figure of -17.2 mV stands against the -19.5 mV that the bench read, a ratio of 0.88. The same model gives the change per volt of supply as half of 27.5 fF over 2 pF times the 0.89 of the supply step that reaches the gate through CBOOT, -6.1 mV/V, against -6.66 mV/V.
+
+The hold step per volt of supply is the figure that the power_up and ripple_async rows depend on. The power_up row allows 1.15 mV/V (Design review of the architecture, finding R15), and this cell, which has no charge that cancels the step, reads 5 to 6 times that.
 
 ## 6 Layout
 
@@ -355,7 +420,9 @@ The planted fault `ring_tie_cut` removes the Metal2 stub that ties the ring of D
 
 ## 7 Open items
 
-The stress and junction_bias rows are missed at every corner (sections 5.4 to 5.7), and at tt and ff_hot the stress row is out of reach for any clock inverter at the rated supply (section 5.6). In the sign-off run of section 5.3, with the rings on CT, the stress row read -339.7 mV, -261.0 mV and -350.7 mV and the junction_bias row -872.0 mV, -800.5 mV and -784.9 mV at tt, ss_hot and ff_hot, the latter led by the CB well over the n+ of N1 at the hold edge. The power_up and junction_bias_power_up rows are missed as section 5.8 gives. At ss_hot it is left to a further change of the topology, first of the gate pull-down at the hold edge, where MN pulls N1 down while G is still high. The junctions bench below is the characterisation that the stress check now replaces in the junction_bias row. Its table was taken on the cell before the attempts of section 5.5.
+With wire resistance the sfdr row is missed at ss_hot and ff_hot, by the resistance of the CB well (section 5.9), and with it the planted fault `cboot_quarter_sfdr` can catch nothing. The stress_ripple row is missed at every corner by the mechanisms of the stress row (section 5.10), and the stretch row pedestal by a factor of 10 to 12 (section 5.12). The ripple, ripple_async and droop rows and the stretch row feedthrough are met.
+
+The stress and junction_bias rows are missed at every corner (sections 5.4 to 5.7), and at tt and ff_hot the stress row is out of reach for any clock inverter at the rated supply (section 5.6). Section 5.9 gives both with wire resistance. In the sign-off run of section 5.3, with the rings on CT and capacitance only, the stress row read -339.7 mV, -261.0 mV and -350.7 mV and the junction_bias row -872.0 mV, -800.5 mV and -784.9 mV at tt, ss_hot and ff_hot, the latter led by the CB well over the n+ of N1 at the hold edge. The power_up and junction_bias_power_up rows are missed as section 5.8 gives. At ss_hot it is left to a further change of the topology, first of the gate pull-down at the hold edge, where MN pulls N1 down while G is still high. The junctions bench below is the characterisation that the stress check now replaces in the junction_bias row. Its table was taken on the cell before the attempts of section 5.5.
 
 The junctions bench clocks the extracted cell, with its wells, with a full-scale sine and prints the largest forward bias of each well junction, read from node voltages after the first two periods. No row reads it yet, so `signoff run` does not run it. The table below gives the junctions that are forward-biased by more than 0.1 V at some corner, each figure from `signoff sim signoff/bootstrap_switch.toml junctions --samples 0` at commit f73134c.
 
