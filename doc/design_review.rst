@@ -84,7 +84,7 @@ Three further cases were raised by reading the plan and the specification. Each 
    No row limits the forward bias of a well junction, and the junction from an isolated p-well to its isolation ring is not a MOS terminal pair, so the stress bench would not read it. A cell whose charger n-well sits on CT could pass every row while it injects into the substrate at each hold edge. The charger of this cell has its n-well on the selected well NW, so that exact case does not arise. The junctions bench, run on the extracted cell with its wells with ``signoff sim`` at the three corners, still finds NW up to 0.32 V below VDD while both selector devices are off, the isolation rings 0.2 V forward when VIN is 3.2 V at 3.0 V supply, the n+ of N1 inside the CB well up to 1.23 V forward at the hold edge, where MN pulls N1 down before CB has fallen, and the n+ of G up to 0.65 V forward at the track edge, where G undershoots VSS. The case is still open. The specification now holds it in the rows junction_bias and junction_bias_power_up, both listed in ``signoff/pending``.
 
 3.2 Input isolation for the droop row
-   The droop row allows 0.19 mV on the held node while VIN moves by 3.1 V, a coupling of 6.1e-5, which is 84 dB and stricter than the 78 dB feedthrough goal. On 2 pF it leaves 0.12 fF in all between VIN and VOUT, which the schematic does not show. The layout keeps VIN and VOUT wiring on opposite sides of MS and runs a VSS shield over each gate finger of MS between its source and drain strips. The netlist that Magic extracts holds 0.008 fF from VIN to VOUT, so the case is fixed in the layout. The droop bench reads 0.0123 mV at tt in the sign-off run at commit c10b2d5, where 3.1 V over the 8.09 aF of that extraction gives 12.5 uV by hand, and the row is met at the three corners.
+   The droop row allows 0.19 mV on the held node while VIN moves by 3.1 V, a coupling of 6.1e-5, which is 84 dB and stricter than the 78 dB feedthrough goal. On 2 pF it leaves 0.12 fF in all between VIN and VOUT, which the schematic does not show. The layout keeps VIN and VOUT wiring on opposite sides of MS and runs a VSS shield over each gate finger of MS between its source and drain strips. The netlist that Magic extracts holds 0.008 fF from VIN to VOUT, so the case is fixed in the layout. The droop bench reads 0.0123 mV at tt in the sign-off run at commit c10b2d5, where 3.1 V times the 8.09 aF of that extraction over 2.0 pF gives 12.5 uV by hand, and the row is met at the three corners.
 
 3.3 Power-up with a bootstrap that has not started
    With VIN at zero or at 0.1 V, a bootstrap that charged Cboot to only half of VDD still passes the power-up row, because MS conducts well at the bottom of the range. The bench must apply VIN = 3.2 V before the first track edge, check that VOUT is still far from VIN at that edge, and judge the first tracked sample. The hold step of MS is an offset of about 16 mV by hand (a channel charge of 12 um × 0.6 um × 4.7 fF/um2 × 1.9 V, half of it on 2 pF), far above 0.19 mV. The first sample is therefore compared with a later sample at the same input, not with VIN itself. The power_up bench holds VIN at 3.2 V from t = 0 and fails a run in which VOUT stands within 1 V of VIN at the first track edge. On the extracted cell VOUT stood 3.19 V from VIN there, and the first held value after the ramp lay 1.019 mV from the one ten periods later at tt, since its boost was charged while VDD still ramped. The row is missed and listed in ``signoff/pending``, and the block's datasheet note gives the analysis in section 5.8. The junctions are judged from t = 0 in the junction_bias_power_up row (finding R12).
