@@ -35,7 +35,11 @@ SIGNOFF_SAMPLES = sfdr.SAMPLES
 # 20 mV, so the bound sits well above that and well below the 3.1 V step.
 START_TOLERANCE_V = 0.1
 
+# ---- Time steps ------------------------------------------------------------
+# The sfdr bench takes the longest record, so it steps twice as far as the
+# ron bench. Its figure moved by 0.01 dB on the extracted cell.
 STEP_S        = 0.1e-9
+SFDR_STEP_S   = 0.2e-9
 SETTLE_STEP_S = 0.02e-9
 
 
@@ -126,7 +130,7 @@ def input_source(name, spec, flavour):
 
 def transient(name, spec, flavour):
     if name == "sfdr":
-        return validate.transient((samples(flavour) + validate.WARMUP) * validate.PERIOD_S, STEP_S)
+        return validate.transient((samples(flavour) + validate.WARMUP) * validate.PERIOD_S, SFDR_STEP_S)
     if name == "settle":
         return validate.transient((validate.WARMUP + 2) * validate.PERIOD_S, SETTLE_STEP_S)
     return validate.transient((validate.WARMUP + len(levels(spec))) * validate.PERIOD_S, STEP_S)

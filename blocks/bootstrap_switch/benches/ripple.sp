@@ -16,9 +16,8 @@ VIN   vin  0     sin(1.65 1.55 4.84375meg 0 0 90)
 * ---- Run -------------------------------------------------------------------
 * The first two periods charge CBOOT and the last 64 are the record. The
 * stress command adds the control block that runs this analysis and writes
-* the voltage of every net a device touches. The time step is that of the
-* sfdr bench. The 0.05 ns of the stress bench takes 1.7 times as long here
-* and moves the figures little.
-.tran 0.1n 6.6u 0 0.1n
+* the voltage of every net a device touches. The largest time step is that
+* of the sfdr bench. A finer one takes longer and moves the figures little.
+.tran 0.1n 6.6u 0 0.2n
 
 .end

@@ -53,6 +53,8 @@ The step stops with a non-zero exit, and prints no figure, when the table is mis
 
 Every ngspice run of the tool goes through one runner. Each run has a folder of its own with a copy of the kit's `.spiceinit` that sets one thread, and a deck that sets no seed gets seed 1. Runs that go together share a process pool with one worker for each core that the process may use. A run fails with the tail of its log when ngspice exits with an error, prints an error line, fails a measurement or prints no figure.
 
+The sign-off runs take the simulator options of `signoff/bootstrap_switch.toml`, which select ngspice's KLU solver. The sfdr testbench and the ripple bench step at most 0.2 ns, and the other benches at most 0.1 ns. On the extracted cell of commit 0a1b6ab at tt, `signoff sim signoff/bootstrap_switch.toml sfdr --corner tt --samples 0` read 72.244 dB in 143 s with the default solver and 0.1 ns, and 72.254 dB in 63 s with KLU and 0.2 ns, each on one core. On two cores the whole `.ci/run` of commit 0a1b6ab took 67 min 25 s, above the 60 minutes that CI may take, and its sign-off spent 51 min on the rows of the specification.
+
 ## 7 Stress check
 
 `opahold stress DECK` runs in signoff's command form like `opahold bench`. It reads every MOS device and isolbox of the cell, with its nets by pin position, from the netlist with the wells, and adds a control block to the deck that writes the voltage of each of those nets. The deck must instantiate the cell once, with one port on ground, which is taken as the substrate. The check holds each pair in the table below to its limit. The first three limits are the kit's ratings, read as in section 6.

@@ -370,7 +370,7 @@ The ripple and ripple_async rows are met at every corner. Locked to the clock, t
 
 The stress_ripple row is missed. The worst pair in every ripple run is that of MC from G to N1 at the hold edge, 3.73 V at tt and 3.83 V at ss_hot, against 3.3 V. It is the mechanism of section 5.4, and the ripple adds 59 mV, 82 mV and 60 mV to the stress bench's own figures of the same run, -374.2 mV, -451.0 mV and -441.2 mV.
 
-The bench takes the time step of the sfdr bench, 0.1 ns. At tt, `signoff sim signoff/bootstrap_switch.toml ripple --corner tt --samples 0` at commit 27411c0 with the stress bench's step of 0.05 ns read a stress margin of -434.3 mV and drop margins of 3.049 dB and 3.013 dB, in 133 s of processor time a run. `opahold ripple` on the same header and netlist with the step of 0.1 ns read -432.9 mV, 3.028 dB and 3.007 dB, in 78 s a run.
+The bench steps at most 0.2 ns, as the sfdr bench does, and solves with KLU (README, section 6). At tt on the extracted cell of commit 0a1b6ab, `signoff sim signoff/bootstrap_switch.toml ripple --corner tt --samples 0` read a stress margin of -435.5 mV and drop margins of 3.033 dB and 2.999 dB in 157 s on two cores for its three runs. The sign-off run at commit c10b2d5, with 0.1 ns and the default solver, read -432.9 mV, 3.028 dB and 3.007 dB, and a run at commit 27411c0 with 0.05 ns read -434.3 mV, 3.049 dB and 3.013 dB.
 
 ### 5.11 Droop
 
