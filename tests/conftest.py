@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# conftest.py    shared tables and planted-fault copies for the tests
+# conftest.py    shared tables, folders and fixtures of the tests
 # ----------------------------------------------------------------------------
 
 import hashlib
@@ -15,6 +15,18 @@ from opahold import lut
 
 ROOT   = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
+CASES  = ROOT / "tests" / "cases"
+
+# Header of the tt corner as signoff writes it, for the benches that run on
+# the stand-in cell.
+TT_HEADER = """* tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.option seed=1
+.temp 27
+.param vdd=3.3
+"""
 
 # Few bias points off the axes that sizing reads, so that the tables of the
 # three locked corners build in seconds.
@@ -64,6 +76,13 @@ def signoff_folder(tmp_path):
 
 
 @pytest.fixture
+def stand_in_bench(signoff_folder):
+    """The signoff folder of a bench on the stand-in cell at tt."""
+    return signoff_folder(TT_HEADER, CASES / "benches" / "stand_in_cell.spice",
+                          CASES / "benches" / "stand_in_cell.toml")
+
+
+@pytest.fixture
 def wave_file(tmp_path):
     """Writes columns to a table as ngspice writes it with wr_singlescale and wr_vecnames."""
     def write(name, columns):
@@ -75,3 +94,14 @@ def wave_file(tmp_path):
         path.write_text("\n".join(rows) + "\n")
         return path
     return write
+
+
+@pytest.fixture
+def garbled():
+    """Puts a letter into the first number of one line of a table."""
+    def garble(path, line):
+        lines = path.read_text().split("\n")
+        lines[line] = lines[line].replace("e", "x", 1)
+        path.write_text("\n".join(lines))
+        return path
+    return garble

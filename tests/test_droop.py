@@ -114,11 +114,8 @@ def test_table_without_the_input_fails(wave_file):
         droop.droop_of_table(wave_file("droop.txt", found), SPAN_V)
 
 
-def test_garbled_table_fails(wave_file):
-    path = wave_file("droop.txt", columns())
-    lines = path.read_text().split("\n")
-    lines[9] = lines[9].replace("e", "x", 1)
-    path.write_text("\n".join(lines))
+def test_garbled_table_fails(wave_file, garbled):
+    path = garbled(wave_file("droop.txt", columns()), 9)
     with pytest.raises(DroopError, match="not numeric"):
         droop.droop_of_table(path, SPAN_V)
 
@@ -142,28 +139,16 @@ def test_coupled_hold_gives_the_hand_droop(tmp_path):
 # Bench under signoff
 # ----------------------------------------------------------------------------
 
-HEADER = """* tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerDIO.lib dio_tt
-.option seed=1
-.temp 27
-.param vdd=3.3
-"""
-
-
-def test_bench_on_a_stand_in_cell(signoff_folder):
+def test_bench_on_a_stand_in_cell(stand_in_bench):
     # The stand-in couples VIN to VOUT through 0.01 fF, about 15 uV over the ramp.
-    folder, variables = signoff_folder(HEADER, CASES / "benches" / "stand_in_cell.spice",
-                                       CASES / "benches" / "stand_in_cell.toml")
+    folder, variables = stand_in_bench
     found = droop.run_bench(DECK, folder / "isolboxes.toml", variables, folder)
     assert 0.0 < found.droop_mv < 0.19
     assert found.ramp_v == pytest.approx(3.1)
 
 
-def test_bench_without_its_table_fails(signoff_folder):
-    folder, variables = signoff_folder(HEADER, CASES / "benches" / "stand_in_cell.spice",
-                                       CASES / "benches" / "stand_in_cell.toml")
+def test_bench_without_its_table_fails(stand_in_bench):
+    folder, variables = stand_in_bench
     deck = folder / "droop.sp"
     deck.write_text(DECK.read_text().replace("wrdata droop_wave.txt", "wrdata other_wave.txt"))
     with pytest.raises(DroopError, match="droop_wave.txt does not exist"):

@@ -177,11 +177,8 @@ def test_table_without_the_clock_fails(wave_file):
         hold.feedthrough_of_table(wave_file("feedthrough.txt", found), testbench.read_spec())
 
 
-def test_garbled_table_fails(wave_file):
-    path = wave_file("hold.txt", columns(clocked([-0.02] * 9)))
-    lines = path.read_text().split("\n")
-    lines[11] = lines[11].replace("e", "x", 1)
-    path.write_text("\n".join(lines))
+def test_garbled_table_fails(wave_file, garbled):
+    path = garbled(wave_file("hold.txt", columns(clocked([-0.02] * 9))), 11)
     with pytest.raises(HoldError, match="not numeric"):
         hold.pedestal_of_table(path, testbench.read_spec())
 
@@ -226,19 +223,8 @@ def test_coupled_hold_gives_the_hand_feedthrough(tmp_path):
 # Bench under signoff
 # ----------------------------------------------------------------------------
 
-HEADER = """* tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerDIO.lib dio_tt
-.option seed=1
-.temp 27
-.param vdd=3.3
-"""
-
-
-def test_bench_on_a_stand_in_cell(signoff_folder):
-    folder, variables = signoff_folder(HEADER, CASES / "benches" / "stand_in_cell.spice",
-                                       CASES / "benches" / "stand_in_cell.toml")
+def test_bench_on_a_stand_in_cell(stand_in_bench):
+    folder, variables = stand_in_bench
     found = hold.run_bench(BENCHES / "hold.sp", BENCHES / "feedthrough.sp", folder / "isolboxes.toml",
                            variables, folder)
     run = Path(variables["SIGNOFF_DIR"])
@@ -251,8 +237,7 @@ def test_bench_on_a_stand_in_cell(signoff_folder):
     assert found.feedthrough_db == pytest.approx(20 * math.log10(2e-12 / 0.01e-15), abs=3.0)
 
 
-def test_bench_with_a_missing_deck_fails(signoff_folder):
-    folder, variables = signoff_folder(HEADER, CASES / "benches" / "stand_in_cell.spice",
-                                       CASES / "benches" / "stand_in_cell.toml")
+def test_bench_with_a_missing_deck_fails(stand_in_bench):
+    folder, variables = stand_in_bench
     with pytest.raises(HoldError, match="none.sp does not exist"):
         hold.run_bench(BENCHES / "hold.sp", folder / "none.sp", folder / "isolboxes.toml", variables, folder)

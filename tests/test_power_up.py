@@ -126,11 +126,9 @@ def test_waveform_without_the_output_fails(tmp_path):
         power_up.sample_of_waveform(tmp_path / "wave.txt", NAMES)
 
 
-def test_garbled_waveform_fails(tmp_path):
+def test_garbled_waveform_fails(tmp_path, garbled):
     write_table(tmp_path / "wave.txt", list(NAMES.values()))
-    lines = (tmp_path / "wave.txt").read_text().split("\n")
-    lines[5] = lines[5].replace("e", "x", 1)
-    (tmp_path / "wave.txt").write_text("\n".join(lines))
+    garbled(tmp_path / "wave.txt", 5)
     with pytest.raises(PowerUpError, match="not numeric"):
         power_up.sample_of_waveform(tmp_path / "wave.txt", NAMES)
 

@@ -154,11 +154,8 @@ def test_table_without_the_output_fails(wave_file):
         ripple.spectrum_of_table(wave_file("wave.txt", columns), NAMES)
 
 
-def test_garbled_table_fails(wave_file):
-    path = wave_file("wave.txt", held_record())
-    lines = path.read_text().split("\n")
-    lines[7] = lines[7].replace("e", "x", 1)
-    path.write_text("\n".join(lines))
+def test_garbled_table_fails(wave_file, garbled):
+    path = garbled(wave_file("wave.txt", held_record()), 7)
     with pytest.raises(RippleError, match="not numeric"):
         ripple.spectrum_of_table(path, NAMES)
 
@@ -194,19 +191,8 @@ def test_known_spur_gives_the_hand_drop_margins(tmp_path):
 # Bench under signoff
 # ----------------------------------------------------------------------------
 
-HEADER = """* tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.lib cornerDIO.lib dio_tt
-.option seed=1
-.temp 27
-.param vdd=3.3
-"""
-
-
-def test_bench_runs_three_runs_on_a_stand_in_cell(signoff_folder):
-    folder, variables = signoff_folder(HEADER, CASES / "benches" / "stand_in_cell.spice",
-                                       CASES / "benches" / "stand_in_cell.toml")
+def test_bench_runs_three_runs_on_a_stand_in_cell(stand_in_bench):
+    folder, variables = stand_in_bench
     found = ripple.run_bench(DECK, folder / "isolboxes.toml", variables, folder)
     run = Path(variables["SIGNOFF_DIR"])
     for name in (REFERENCE, LOCKED, ASYNC):
@@ -218,8 +204,7 @@ def test_bench_runs_three_runs_on_a_stand_in_cell(signoff_folder):
     assert all(math.isfinite(value) for value in figures(found).values())
 
 
-def test_bench_with_a_garbled_supply_fails(signoff_folder):
-    folder, variables = signoff_folder(HEADER, CASES / "benches" / "stand_in_cell.spice",
-                                       CASES / "benches" / "stand_in_cell.toml")
+def test_bench_with_a_garbled_supply_fails(stand_in_bench):
+    folder, variables = stand_in_bench
     with pytest.raises(RippleError, match="SIGNOFF_VDD"):
         ripple.run_bench(DECK, folder / "isolboxes.toml", variables | {"SIGNOFF_VDD": "high"}, folder)
