@@ -188,10 +188,76 @@ One reader who had no part in attempt 5 of the stress mending (the datasheet not
      - The clock nodes overshoot the rails by 40 mV to 100 mV, which puts devices over the rating at a supply of 3.3 V.
      - low
      - None possible with a clock inverter at the rated supply. The datasheet note of the block, section 5.6, gives the overshoot against the input edge.
-     - ``bootstrap_switch:spec:stress`` in pending, as out of reach at tt and ff_hot.
+     - ``bootstrap_switch:spec:stress`` in pending. The note covers stages at the full supply only, and the candidate of section 6 runs every stage on an inner supply.
    * - S9
      - The kit's isolbox stops ngspice with a time step too small once a p-well is about 0.35 V forward at 27 C, or 0.26 V at 125 C, so no power-up run finished.
      - low
      - With the rings on CT no p-well stands forward over its ring, and every power_up run on the extracted cell finished, at the locked corners and at six crossings. The operating point at tt then needed 1 pS from every node to ground (``rshunt``) in every simulation.
      - The power_up and junction_bias_power_up rows, measured in every sign-off run.
 
+6 Review of the inner-supply candidate
+--------------------------------------
+
+One reader who had no part in it worked cases through candidate c28 of the cell on an inner supply (the datasheet note of the block, section 5.13). That reader got the specification, the rules of Opahold architecture, section 6.3, findings R15 to R19 of the Design review of the architecture, the schematic netlist with the isolboxes and a description of its operation. The cases were both clock edges with VIN at 0.1 V and 3.2 V and full-scale steps in hold, power-up from zero with VIN at 3.2 V, the clock stopped for 2 us in track and in hold, and 50 mV of ripple at 10 MHz, each at tt, ss_hot and ff_hot, in 24 ngspice runs of the schematic. The reader judged every pair of every device against 3.3 V, drain and source to bulk included, and every junction against 300 mV forward. The sfdr, ron, droop and hold benches, the extracted cell, mismatch and the cold and mixed corners were not run. The table below gives the findings. None is mended yet. Candidate c30, the one the datasheet note gives now, differs from c28 in MIS, MIK, MB, MBT and CBW, and it was not reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Proposed fix
+     - State
+   * - C1
+     - Power-up with VIN at 3.2 V. The p-well BW stands up to 0.97 V over VOUT at tt and 0.92 V at ss_hot and ff_hot, for 735 ns to 898 ns, since the input lifts BW through the ring on VIN and MBH holds nothing until VDDI is up.
+     - high
+     - The ring of DIS on CT, as that of DIB, which removed the junction in a probe run, or a pull-down of BW that does not need VDDI.
+     - Open, ``bootstrap_switch:spec:junction_bias_power_up``.
+   * - C2
+     - Power-up with VIN at 3.2 V. The latch forward-biases its own junctions while VDDI is low, the CB well 1.01 V over the n+ of X, X 0.70 V over the n-well CT and G 0.59 V over it at tt.
+     - high
+     - Keep the cell in hold with KX still until VDDI is good, and give G a path to VSS that works without VDDI.
+     - Open, ``bootstrap_switch:spec:junction_bias_power_up``.
+   * - C3
+     - Power-up with VIN at 3.2 V. VDDI reaches 95% of its level 300 ns to 600 ns after the ramp, and the first sample is off by 2.67 mV at tt and 6.57 mV at ff_hot. At ss_hot MS conducts 10 ns past the first hold edge and sees 3.328 V from G to BW.
+     - high
+     - A start-up path that lets VDDI follow VDD from the start of the ramp, the cell held in hold until VDDI is good, and the cancelling charge of finding R15.
+     - Open, ``bootstrap_switch:spec:power_up``.
+   * - C4
+     - A full-scale fall of VIN in hold pulls BW below VSS through the ring on VIN, and MS sees 3.369 V from VOUT to BW at ss_hot and 3.333 V at ff_hot.
+     - high
+     - The ring of DIS on CT (fix of C1), which brought the worst pair at ss_hot to 3.284 V in a probe run.
+     - Open. The stress bench steps VIN in 1 ns and reads 11.8 mV of margin at ss_hot on c28, so the reader's faster step is the harder case.
+   * - C5
+     - The drop of VDDI is 0.40 V to 0.48 V with the clock running and 0.19 V to 0.24 V with it stopped, and the first sample after a restart is off by 1.2 mV to 1.4 mV.
+     - medium
+     - A drop that does not depend on the load, from a follower on a reference or a bias current well above the charger's mean current, and the cancellation of C3.
+     - Partly taken in c30, whose MIS and MIK are four times as strong. Not rerun.
+   * - C6
+     - At the first step of the hold edge the charger MCH conducts from CT into VDDI and lifts it by up to 0.13 V, which leaves no margin on the rule of R19 at tt.
+     - medium
+     - A gate of the charger that falls only after CKD has pulled CB down.
+     - Open.
+   * - C7
+     - After a 2 us stop in track, X stands 0.370 V over the n-well CT at the first hold edge at ss_hot and 0.339 V at ff_hot.
+     - medium
+     - A kick that follows the stored boost, or MXC2 on during the kick, and the fix of C5.
+     - Open.
+   * - C8
+     - MCK stands at 3.300 V from its drain CLK to its bulk VSS whenever CLK is high.
+     - medium
+     - MCK in an isolated p-well on its source CKI with the ring on VDDI.
+     - Open. The stress check holds drain and source to bulk as junctions, against the 12 V reverse rating, so this pair does not set the stress figure.
+   * - C9
+     - MCR sees 3.286 V from CB to VSS at the hold edge with VIN at 3.2 V at tt, as CB lifts 86 mV over VIN.
+     - low
+     - Name MCR as the stress-limiting device, and enlarge CBL or join G to VIN if more margin is wanted.
+     - MCR is named in the candidate's table.
+   * - C10
+     - With VIN at 0.1 V the charger feeds VDDI into CT in track, and G rises by 0.25 V over a 2 us stop at ff_hot.
+     - low
+     - A charger gate driven to the higher of CT and VDDI in track, for example from NW.
+     - Open.
+
+The reader also found that the moment at which G falls to 0.5 V over VIN moves by 20 ps, 30 ps and 25 ps between VIN at 0.1 V and 3.2 V at the three corners, against the 53 ps of finding R17, and that G falls by 88 mV at tt in the first 40 ns of each track at VIN 0.1 V, as the slow inverter MA2 charges CA2 from CT.

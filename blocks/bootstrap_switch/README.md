@@ -401,6 +401,51 @@ The hold step is held against the channel charge of MS at tt and 0.1 V. In track
 
 The hold step per volt of supply is the figure that the power_up and ripple_async rows depend on. The power_up row allows 1.15 mV/V (Design review of the architecture, finding R15), and this cell, which has no charge that cancels the step, reads 5 to 6 times that.
 
+### 5.13 Cell on an inner supply
+
+Section 5.6 shows that a stage switching at a supply of 3.3 V overshoots its rails and puts a device past the rating. That holds for stages at the full supply only. Opahold architecture, section 6.3, sets the rules for a cell in which only an inner supply VDDI touches VDD. This section gives a schematic study of such a cell. The candidate is `study/inner_supply_c30.toml`, in the form of the device table. It is not drawn, and the drawn cell is still that of section 3.
+
+The devices MIS and MIK set VDDI. MIS, whose gate sits on the bias VL of MLP and MLN, feeds VDDI from VDD, and MIK draws a bias current from VDDI, so that VDDI stays below VDD also when the clock stops. CDEC, 50 um by 50 um, decouples it. CLK enters on the drain of MCK, whose gate is on VDDI, and MAP, MAN and the keeper MKP restore the level. Every other stage runs from VDDI. The gate G of MS is driven by a latch between CT and CB, in which MP and MJ drive G from the node X and MX and MXC drive X from G. KX, a clock on VDDI that is high in hold, kicks X through the MIM CKX. At the hold edge X rises, MP turns off and MJ joins G to CB, so MS opens with G at VIN. A few ns later CKD pulls CB to VSS through the relief device MCR and MCB, and G follows CB down. At the track edge CKD falls first, KX then kicks X down, and MP lifts G from CT. X must follow CB and CT when they jump by VIN, yet a strong follower would undo the kick, so MX2 and MXC2 follow strongly only for a few ns after each flip. Their gates PT and PH come from a small logic on CT and CB that takes G and a delayed copy of it. The ring of the BW well sits on VIN, which does not jump at the clock edges, and CBW loads BW. MWA and MWC, in series and gated by G and by the delayed copy, tie the charger's n-well NW to VDDI only once CT has fallen in hold.
+
+The figures come from `signoff sim signoff/bootstrap_switch.toml BENCH --schematic --samples 0 --corner CORNER` on the tree of commit 0a1b6ab, with the candidate's table in place of `devices.toml` and its views emitted and netlisted by `make netlist`. The wells step took the isolboxes at the sizes of the table, from a table written for these runs. A latch has two operating points, so each deck that starts from an operating point had `.ic v(xdut.x)=3 v(xdut.g)=0` added, which sets the hold state in which every bench starts. The power_up bench starts from zero and has no such line. The table below gives the figures of candidate c30.
+
+| Row                         |      tt | ss_hot |  ff_hot | Limit                    |
+|-----------------------------|--------:|-------:|--------:|--------------------------|
+| sfdr (dB)                   |   76.74 |  75.34 |   75.58 | at least 72 dB           |
+| ron_spread (%)              |    1.65 |   2.32 |    1.71 | at most 10 %             |
+| settling (ns)               |    6.68 |  12.23 |    8.95 | at most 20 ns            |
+| stress (mV)                 |     9.5 |   15.0 |    12.2 | at least 0 mV            |
+| junction_bias (mV)          |    70.9 |   98.8 |   101.6 | at least 0 mV            |
+| ripple (dB)                 |    3.15 |   3.10 |    3.24 | at least 0 dB            |
+| ripple_async (dB)           |    2.31 |   1.09 |    2.62 | at least 0 dB            |
+| stress_ripple (mV)          |    11.8 |   17.0 |    15.7 | at least 0 mV            |
+| droop (mV)                  |   0.075 |  0.105 |   0.110 | at most 0.19 mV          |
+| power_up (mV)               |   1.553 |  2.716 |   1.720 | at most 0.19 mV          |
+| junction_bias_power_up (mV) | -1041.9 | -989.5 | -1003.3 | at least 0 mV            |
+| feedthrough (dB)            |  117.96 | 114.11 |  116.69 | at least 78 dB, stretch  |
+| pedestal spread (mV)        |    7.12 |   6.49 |    6.39 | at most 0.38 mV, stretch |
+| pedestal per volt (mV/V)    |   -5.87 |  -5.44 |   -5.67 |                          |
+
+The stress, junction_bias and stress_ripple rows are met at the three corners on the schematic, and so are sfdr, ron_spread, settling, ripple, ripple_async and droop. The worst pair at every corner is MS from G to VIN in hold, with VIN at 3.2 V and G about 90 mV under VSS at the track edge, so the margin is thin. The worst junction is the drain of MCH at CT over the n-well NW at the hold edge, 0.23 V forward at ss_hot and 0.20 V at ff_hot, and at tt the drain of MD4P over VDDI at the first edge, 0.20 V. The power_up and junction_bias_power_up rows are missed. The worst junction at power-up is the BW well over VOUT, 1.3 V forward from t = 0, as VIN at 3.2 V lifts the well through its ring on VIN (review finding C1). VDDI follows the ramp of VDD late and reaches its level a few hundred ns after it, and the cell holds no charge that cancels the dependence of the hold step on the boost (Design review of the architecture, finding R15). The hold step per volt of supply is about that of the drawn cell.
+
+The candidate was reached in the steps that the table below gives. Each row changes the one above it, and its figures come from runs in the manner above. The tables of the earlier candidates were not kept. A dash marks a corner that was not run for that candidate.
+
+| Candidate | Change                                                                                   | Stress tt / ss_hot / ff_hot (mV) | Junction tt / ss_hot / ff_hot (mV) | SFDR tt / ss_hot / ff_hot (dB) |
+|----------:|------------------------------------------------------------------------------------------|---------------------------------:|-----------------------------------:|-------------------------------:|
+| c1        | VDDI, clock entry on MCK, two-step hold edge with G joined to CB, kick from KX on X      | -2026 / - / -                    | -1949 / - / -                      | 79.6 / - / -                   |
+| c6        | MJ of 1 um, kick capacitor of 14 um by 14 um, followers of X of 1 um to 2 um              | -351 / - / -                     | -673 / - / -                       | 63.3 / - / -                   |
+| c14       | separate trigger nodes with their own kicks, pulsed from VDDI                             | -274 / - / -                     | -578 / - / -                       | 55.4 / - / -                   |
+| c20       | kick on X at both edges, strong followers after each flip from PT and PH                  | -141 / - / -                     | -231 / - / -                       | 74.9 / - / -                   |
+| c22       | ring of DIS on VIN, MWA and MWC in series, larger drop of VDDI                            | -9.3 / -3.3 / -                  | -143 / -473 / -                    | 75.5 / - / -                   |
+| c25       | smaller MCR and MB, CB released after the kick                                            | 8.8 / 11.3 / 11.8                | -4.0 / -273 / -100                 | 73.6 / - / -                   |
+| c28       | CBW on BW, MBH of 8 um                                                                    | 9.0 / 11.8 / 12.1                | 68.6 / 85.4 / 96.5                 | 72.3 / 64.0 / 68.1             |
+| c29       | MIS and MIK four times as strong, MB of 6 um                                              | -221.0 / 14.4 / -156.5           | 71.0 / 98.7 / 101.4                | 75.7 / 72.6 / 73.7             |
+| c30       | MBT of 1.2 um, CBW of 10 um by 10 um                                                      | 9.5 / 15.0 / 12.2                | 70.9 / 98.8 / 101.6                | 76.7 / 75.3 / 75.6             |
+
+Candidates c1 to c7 kicked X directly and let X carry the kick capacitor. X must follow CB and CT when they jump by VIN, and followers strong enough for that undid the kick, so one edge or the other failed to flip the latch. Trigger nodes with kicks of their own, in c8 to c17, took the opposite kick at the other edge and lagged the jumps in turn. The followers switched on for a few ns after each flip resolved both. The sfdr row at ss_hot rose from 64.0 dB to 72.6 dB once VDDI was made stiffer and MB wider, and to 75.3 dB once BW followed VIN faster. An independent review of candidate c28 found ten faults (Design review of the bootstrapped switch, section 6). Four of them are high, three at power-up and one on a fast fall of VIN in hold, and none is mended yet.
+
+Candidate c30 is one candidate of the new topology, not yet a recorded attempt on a drawn cell. It still needs the cancellation of finding R15, a start of VDDI that follows the ramp, the mending of the review's findings, a layout with its isolboxes, the sign-off with wire resistance, the runs for findings R15 to R19, the crossings and the planted faults stress_short and junction. Its MIM capacitors alone take 4545 um2 of the 15000 um2 of the area row.
+
 ## 6 Layout
 
 The layout is drawn by `layout/bootstrap_switch.py` from the kit's SG13_dev PCells and written to `build/gds/bootstrap_switch.gds`. It reads every width, length and finger count from `devices.toml`. The devices stand in one row above a channel of Metal3 buses, one for each net, and each terminal drops to its bus on a Metal2 stub. CBOOT and CBL sit at the right end over the channel. One guard ring of substrate ties encloses the whole cell, and every port and inner net is labelled on its bus.
@@ -422,7 +467,7 @@ The planted fault `ring_tie_cut` removes the Metal2 stub that ties the ring of D
 
 With wire resistance the sfdr row is missed at ss_hot and ff_hot, by the resistance of the CB well (section 5.9), and with it the planted fault `cboot_quarter_sfdr` can catch nothing. The stress_ripple row is missed at every corner by the mechanisms of the stress row (section 5.10), and the stretch row pedestal by a factor of 10 to 12 (section 5.12). The ripple, ripple_async and droop rows and the stretch row feedthrough are met.
 
-The stress and junction_bias rows are missed at every corner (sections 5.4 to 5.7), and at tt and ff_hot the stress row is out of reach for any clock inverter at the rated supply (section 5.6). Section 5.9 gives both with wire resistance. In the sign-off run of section 5.3, with the rings on CT and capacitance only, the stress row read -339.7 mV, -261.0 mV and -350.7 mV and the junction_bias row -872.0 mV, -800.5 mV and -784.9 mV at tt, ss_hot and ff_hot, the latter led by the CB well over the n+ of N1 at the hold edge. The power_up and junction_bias_power_up rows are missed as section 5.8 gives. At ss_hot it is left to a further change of the topology, first of the gate pull-down at the hold edge, where MN pulls N1 down while G is still high. The junctions bench below is the characterisation that the stress check now replaces in the junction_bias row. Its table was taken on the cell before the attempts of section 5.5.
+The stress and junction_bias rows are missed at every corner (sections 5.4 to 5.7). At tt and ff_hot no clock inverter at the rated supply can meet the stress row (section 5.6), and the candidate on an inner supply of section 5.13 meets both rows on its schematic. Section 5.9 gives both with wire resistance. In the sign-off run of section 5.3, with the rings on CT and capacitance only, the stress row read -339.7 mV, -261.0 mV and -350.7 mV and the junction_bias row -872.0 mV, -800.5 mV and -784.9 mV at tt, ss_hot and ff_hot, the latter led by the CB well over the n+ of N1 at the hold edge. The power_up and junction_bias_power_up rows are missed as section 5.8 gives. The junctions bench below is the characterisation that the stress check now replaces in the junction_bias row. Its table was taken on the cell before the attempts of section 5.5.
 
 The junctions bench clocks the extracted cell, with its wells, with a full-scale sine and prints the largest forward bias of each well junction, read from node voltages after the first two periods. No row reads it yet, so `signoff run` does not run it. The table below gives the junctions that are forward-biased by more than 0.1 V at some corner, each figure from `signoff sim signoff/bootstrap_switch.toml junctions --samples 0` at commit f73134c.
 
