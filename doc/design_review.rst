@@ -198,7 +198,7 @@ One reader who had no part in attempt 5 of the stress mending (the datasheet not
 6 Review of the inner-supply candidate
 --------------------------------------
 
-One reader who had no part in it worked cases through candidate c28 of the cell on an inner supply (the datasheet note of the block, section 5.13). That reader got the specification, the rules of Opahold architecture, section 6.3, findings R15 to R19 of the Design review of the architecture, the schematic netlist with the isolboxes and a description of its operation. The cases were both clock edges with VIN at 0.1 V and 3.2 V and full-scale steps in hold, power-up from zero with VIN at 3.2 V, the clock stopped for 2 us in track and in hold, and 50 mV of ripple at 10 MHz, each at tt, ss_hot and ff_hot, in 24 ngspice runs of the schematic. The reader judged every pair of every device against 3.3 V, drain and source to bulk included, and every junction against 300 mV forward. The sfdr, ron, droop and hold benches, the extracted cell, mismatch and the cold and mixed corners were not run. The table below gives the findings. None is mended yet. Candidate c30, the one the datasheet note gives now, differs from c28 in MIS, MIK, MB, MBT and CBW, and it was not reviewed.
+One reader who had no part in it worked cases through candidate c28 of the cell on an inner supply (the datasheet note of the block, section 5.13). That reader got the specification, the rules of Opahold architecture, section 6.3, findings R15 to R19 of the Design review of the architecture, the schematic netlist with the isolboxes and a description of its operation. The cases were both clock edges with VIN at 0.1 V and 3.2 V and full-scale steps in hold, power-up from zero with VIN at 3.2 V, the clock stopped for 2 us in track and in hold, and 50 mV of ripple at 10 MHz, each at tt, ss_hot and ff_hot, in 24 ngspice runs of the schematic. The reader judged every pair of every device against 3.3 V, drain and source to bulk included, and every junction against 300 mV forward. The sfdr, ron, droop and hold benches, the extracted cell, mismatch and the cold and mixed corners were not run. The table below gives the findings. None is mended yet. Candidate c31, the one the datasheet note gives now, differs from c28 in MIS, MIK, MB, MBT and CBW and in the cancelling step of finding R15, and it was not reviewed.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,7 @@ One reader who had no part in it worked cases through candidate c28 of the cell 
      - Power-up with VIN at 3.2 V. VDDI reaches 95% of its level 300 ns to 600 ns after the ramp, and the first sample is off by 2.67 mV at tt and 6.57 mV at ff_hot. At ss_hot MS conducts 10 ns past the first hold edge and sees 3.328 V from G to BW.
      - high
      - A start-up path that lets VDDI follow VDD from the start of the ramp, the cell held in hold until VDDI is good, and the cancelling charge of finding R15.
-     - Open, ``bootstrap_switch:spec:power_up``.
+     - The cancelling step is in c31, whose first sample is within 45 uV at the three corners on the schematic. The start of VDDI and the hold until it is good are open, ``bootstrap_switch:spec:power_up``.
    * - C4
      - A full-scale fall of VIN in hold pulls BW below VSS through the ring on VIN, and MS sees 3.369 V from VOUT to BW at ss_hot and 3.333 V at ff_hot.
      - high
@@ -233,7 +233,7 @@ One reader who had no part in it worked cases through candidate c28 of the cell 
      - The drop of VDDI is 0.40 V to 0.48 V with the clock running and 0.19 V to 0.24 V with it stopped, and the first sample after a restart is off by 1.2 mV to 1.4 mV.
      - medium
      - A drop that does not depend on the load, from a follower on a reference or a bias current well above the charger's mean current, and the cancellation of C3.
-     - Partly taken in c30, whose MIS and MIK are four times as strong. Not rerun.
+     - Partly taken in c31, whose MIS and MIK are four times as strong. Not rerun.
    * - C6
      - At the first step of the hold edge the charger MCH conducts from CT into VDDI and lifts it by up to 0.13 V, which leaves no margin on the rule of R19 at tt.
      - medium

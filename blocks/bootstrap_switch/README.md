@@ -403,30 +403,30 @@ The hold step per volt of supply is the figure that the power_up and ripple_asyn
 
 ### 5.13 Cell on an inner supply
 
-Section 5.6 shows that a stage switching at a supply of 3.3 V overshoots its rails and puts a device past the rating. That holds for stages at the full supply only. Opahold architecture, section 6.3, sets the rules for a cell in which only an inner supply VDDI touches VDD. This section gives a schematic study of such a cell. The candidate is `study/inner_supply_c30.toml`, in the form of the device table. It is not drawn, and the drawn cell is still that of section 3.
+Section 5.6 shows that a stage switching at a supply of 3.3 V overshoots its rails and puts a device past the rating. That holds for stages at the full supply only. Opahold architecture, section 6.3, sets the rules for a cell in which only an inner supply VDDI touches VDD. This section gives a schematic study of such a cell. The candidate is `study/inner_supply_c31.toml`, in the form of the device table. It is not drawn, and the drawn cell is still that of section 3.
 
-The devices MIS and MIK set VDDI. MIS, whose gate sits on the bias VL of MLP and MLN, feeds VDDI from VDD, and MIK draws a bias current from VDDI, so that VDDI stays below VDD also when the clock stops. CDEC, 50 um by 50 um, decouples it. CLK enters on the drain of MCK, whose gate is on VDDI, and MAP, MAN and the keeper MKP restore the level. Every other stage runs from VDDI. The gate G of MS is driven by a latch between CT and CB, in which MP and MJ drive G from the node X and MX and MXC drive X from G. KX, a clock on VDDI that is high in hold, kicks X through the MIM CKX. At the hold edge X rises, MP turns off and MJ joins G to CB, so MS opens with G at VIN. A few ns later CKD pulls CB to VSS through the relief device MCR and MCB, and G follows CB down. At the track edge CKD falls first, KX then kicks X down, and MP lifts G from CT. X must follow CB and CT when they jump by VIN, yet a strong follower would undo the kick, so MX2 and MXC2 follow strongly only for a few ns after each flip. Their gates PT and PH come from a small logic on CT and CB that takes G and a delayed copy of it. The ring of the BW well sits on VIN, which does not jump at the clock edges, and CBW loads BW. MWA and MWC, in series and gated by G and by the delayed copy, tie the charger's n-well NW to VDDI only once CT has fallen in hold.
+The devices MIS and MIK set VDDI. MIS, whose gate sits on the bias VL of MLP and MLN, feeds VDDI from VDD, and MIK draws a bias current from VDDI, so that VDDI stays below VDD also when the clock stops. CDEC, 50 um by 50 um, decouples it. CLK enters on the drain of MCK, whose gate is on VDDI, and MAP, MAN and the keeper MKP restore the level. Every other stage runs from VDDI. The gate G of MS is driven by a latch between CT and CB, in which MP and MJ drive G from the node X and MX and MXC drive X from G. KX, a clock on VDDI that is high in hold, kicks X through the MIM CKX. At the hold edge X rises, MP turns off and MJ joins G to CB, so MS opens with G at VIN. A few ns later CKD pulls CB to VSS through the relief device MCR and MCB, and G follows CB down. At the track edge CKD falls first, KX then kicks X down, and MP lifts G from CT. X must follow CB and CT when they jump by VIN, yet a strong follower would undo the kick, so MX2 and MXC2 follow strongly only for a few ns after each flip. Their gates PT and PH come from a small logic on CT and CB that takes G and a delayed copy of it. The ring of the BW well sits on VIN, which does not jump at the clock edges, and CBW loads BW. MWA and MWC, in series and gated by G and by the delayed copy, tie the charger's n-well NW to VDDI only once CT has fallen in hold. CRQ, a MIM of 10 um by 10 um, takes VDDI through MRC in the same hold as CBOOT and is released at the track edge. A few ns after the next hold edge MRQ shares its charge onto R, the bottom plate of CRC, 3 um by 3 um, whose top plate is VOUT, and R then stays still through the hold. The step on VOUT thus follows the boost stored for that very sample and cancels the part of the hold step of MS that follows the boost (Design review of the architecture, finding R15). MRZ holds R at VSS in track.
 
-The figures come from `signoff sim signoff/bootstrap_switch.toml BENCH --schematic --samples 0 --corner CORNER` on the tree of commit 0a1b6ab, with the candidate's table in place of `devices.toml` and its views emitted and netlisted by `make netlist`. The wells step took the isolboxes at the sizes of the table, from a table written for these runs. A latch has two operating points, so each deck that starts from an operating point had `.ic v(xdut.x)=3 v(xdut.g)=0` added, which sets the hold state in which every bench starts. The power_up bench starts from zero and has no such line. The table below gives the figures of candidate c30.
+The figures come from `signoff sim signoff/bootstrap_switch.toml BENCH --schematic --samples 0 --corner CORNER` on the tree of commit 0a1b6ab, with the candidate's table in place of `devices.toml` and its views emitted and netlisted by `make netlist`. The wells step took the isolboxes at the sizes of the table, from a table written for these runs. A latch has two operating points, so each deck that starts from an operating point had `.ic v(xdut.x)=3 v(xdut.g)=0` added, which sets the hold state in which every bench starts. The power_up bench starts from zero and has no such line. The table below gives the figures of candidate c31.
 
-| Row                         |      tt | ss_hot |  ff_hot | Limit                    |
-|-----------------------------|--------:|-------:|--------:|--------------------------|
-| sfdr (dB)                   |   76.74 |  75.34 |   75.58 | at least 72 dB           |
-| ron_spread (%)              |    1.65 |   2.32 |    1.71 | at most 10 %             |
-| settling (ns)               |    6.68 |  12.23 |    8.95 | at most 20 ns            |
-| stress (mV)                 |     9.5 |   15.0 |    12.2 | at least 0 mV            |
-| junction_bias (mV)          |    70.9 |   98.8 |   101.6 | at least 0 mV            |
-| ripple (dB)                 |    3.15 |   3.10 |    3.24 | at least 0 dB            |
-| ripple_async (dB)           |    2.31 |   1.09 |    2.62 | at least 0 dB            |
-| stress_ripple (mV)          |    11.8 |   17.0 |    15.7 | at least 0 mV            |
-| droop (mV)                  |   0.075 |  0.105 |   0.110 | at most 0.19 mV          |
-| power_up (mV)               |   1.553 |  2.716 |   1.720 | at most 0.19 mV          |
-| junction_bias_power_up (mV) | -1041.9 | -989.5 | -1003.3 | at least 0 mV            |
-| feedthrough (dB)            |  117.96 | 114.11 |  116.69 | at least 78 dB, stretch  |
-| pedestal spread (mV)        |    7.12 |   6.49 |    6.39 | at most 0.38 mV, stretch |
-| pedestal per volt (mV/V)    |   -5.87 |  -5.44 |   -5.67 |                          |
+| Row                         |      tt |  ss_hot |  ff_hot | Limit                    |
+|-----------------------------|--------:|--------:|--------:|--------------------------|
+| sfdr (dB)                   |   76.72 |   75.07 |   75.47 | at least 72 dB           |
+| ron_spread (%)              |    1.64 |    2.34 |    1.70 | at most 10 %             |
+| settling (ns)               |    6.74 |   12.37 |    9.04 | at most 20 ns            |
+| stress (mV)                 |     9.8 |    15.1 |    12.6 | at least 0 mV            |
+| junction_bias (mV)          |    49.2 |    70.3 |    56.7 | at least 0 mV            |
+| ripple (dB)                 |    3.07 |    3.17 |    3.10 | at least 0 dB            |
+| ripple_async (dB)           |    2.40 |    1.41 |    2.77 | at least 0 dB            |
+| stress_ripple (mV)          |    12.0 |    17.4 |    16.1 | at least 0 mV            |
+| droop (mV)                  |   0.013 |   0.060 |   0.053 | at most 0.19 mV          |
+| power_up (mV)               |   0.045 |   0.038 |   0.017 | at most 0.19 mV          |
+| junction_bias_power_up (mV) | -1041.6 | -1001.0 | -1002.9 | at least 0 mV            |
+| feedthrough (dB)            |  117.93 |  114.04 |  116.64 | at least 78 dB, stretch  |
+| pedestal spread (mV)        |    7.15 |    6.61 |    6.46 | at most 0.38 mV, stretch |
+| pedestal per volt (mV/V)    |   0.001 |   0.482 |   0.193 |                          |
 
-The stress, junction_bias and stress_ripple rows are met at the three corners on the schematic, and so are sfdr, ron_spread, settling, ripple, ripple_async and droop. The worst pair at every corner is MS from G to VIN in hold, with VIN at 3.2 V and G about 90 mV under VSS at the track edge, so the margin is thin. The worst junction is the drain of MCH at CT over the n-well NW at the hold edge, 0.23 V forward at ss_hot and 0.20 V at ff_hot, and at tt the drain of MD4P over VDDI at the first edge, 0.20 V. The power_up and junction_bias_power_up rows are missed. The worst junction at power-up is the BW well over VOUT, 1.3 V forward from t = 0, as VIN at 3.2 V lifts the well through its ring on VIN (review finding C1). VDDI follows the ramp of VDD late and reaches its level a few hundred ns after it, and the cell holds no charge that cancels the dependence of the hold step on the boost (Design review of the architecture, finding R15). The hold step per volt of supply is about that of the drawn cell.
+The sfdr, ron_spread, settling, stress, junction_bias, ripple, ripple_async, stress_ripple, droop and power_up rows are met at the three corners on the schematic. The worst pair at every corner is MS from G to VIN in hold, with VIN at 3.2 V and G about 90 mV under VSS at the track edge, so the stress margin is thin. The worst junction is the drain of MQ2P at KQ over VDDI at the first clock edge, 0.25 V forward at tt. The cancelling step brings the hold step per volt of supply from -5.87, -5.44 and -5.67 mV/V on candidate c30 to the figures of the table, and the first sample after power-up to within 45 uV. The junction_bias_power_up row is missed, since the BW well stands 1.3 V over VOUT from t = 0, where VIN at 3.2 V lifts it through its ring on VIN (review finding C1). The stretch row pedestal is missed by the spread of the step over the input, 6.5 mV to 7.2 mV, which the cancellation does not touch. Locked ripple leaves the SFDR within 0.2 dB, and ripple three bins off costs up to 1.6 dB at ss_hot, where the alias lies 86 dB under the carrier.
 
 The candidate was reached in the steps that the table below gives. Each row changes the one above it, and its figures come from runs in the manner above. The tables of the earlier candidates were not kept. A dash marks a corner that was not run for that candidate.
 
@@ -441,10 +441,11 @@ The candidate was reached in the steps that the table below gives. Each row chan
 | c28       | CBW on BW, MBH of 8 um                                                                    | 9.0 / 11.8 / 12.1                | 68.6 / 85.4 / 96.5                 | 72.3 / 64.0 / 68.1             |
 | c29       | MIS and MIK four times as strong, MB of 6 um                                              | -221.0 / 14.4 / -156.5           | 71.0 / 98.7 / 101.4                | 75.7 / 72.6 / 73.7             |
 | c30       | MBT of 1.2 um, CBW of 10 um by 10 um                                                      | 9.5 / 15.0 / 12.2                | 70.9 / 98.8 / 101.6                | 76.7 / 75.3 / 75.6             |
+| c31       | boost replica CRQ and cancelling step on VOUT through CRC                                 | 9.8 / 15.1 / 12.6                | 49.2 / 70.3 / 56.7                 | 76.7 / 75.1 / 75.5             |
 
 Candidates c1 to c7 kicked X directly and let X carry the kick capacitor. X must follow CB and CT when they jump by VIN, and followers strong enough for that undid the kick, so one edge or the other failed to flip the latch. Trigger nodes with kicks of their own, in c8 to c17, took the opposite kick at the other edge and lagged the jumps in turn. The followers switched on for a few ns after each flip resolved both. The sfdr row at ss_hot rose from 64.0 dB to 72.6 dB once VDDI was made stiffer and MB wider, and to 75.3 dB once BW followed VIN faster. An independent review of candidate c28 found ten faults (Design review of the bootstrapped switch, section 6). Four of them are high, three at power-up and one on a fast fall of VIN in hold, and none is mended yet.
 
-Candidate c30 is one candidate of the new topology, not yet a recorded attempt on a drawn cell. It still needs the cancellation of finding R15, a start of VDDI that follows the ramp, the mending of the review's findings, a layout with its isolboxes, the sign-off with wire resistance, the runs for findings R15 to R19, the crossings and the planted faults stress_short and junction. Its MIM capacitors alone take 4545 um2 of the 15000 um2 of the area row.
+Candidate c31 is one candidate of the new topology, not yet a recorded attempt on a drawn cell. It still needs the mending of the review's findings, first those at power-up, a layout with its isolboxes, the sign-off with wire resistance, the runs for findings R15 to R19, the crossings and the planted faults stress_short and junction. Its MIM capacitors alone take 4690 um2 of the 15000 um2 of the area row.
 
 ## 6 Layout
 
