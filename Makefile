@@ -16,7 +16,7 @@ KLAYOUT_TMP := $(CURDIR)/build/klayout_tmp
 # The bench commands run python3, so the venv comes first.
 SIGNOFF   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff
 
-.PHONY: all venv test views netlist layout klayout-lvs lut size validate sim signoff clean
+.PHONY: all venv test views netlist layout klayout-lvs lut size validate sim study signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -136,6 +136,19 @@ CORNER ?= tt
 
 sim: venv
 	PDK_ROOT=$(PDK_ROOT) PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/opahold sim --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Schematic study of a candidate
+# ----------------------------------------------------------------------------
+
+# Each study builds and runs in a folder of its own under build/study, so
+# that studies can run at once. JOBS sets the simulations at once in one.
+CANDIDATE ?= $(error CANDIDATE is not set; give the candidate's device table)
+BENCH     ?= $(error BENCH is not set; give one or more benches of $(CONFIG))
+
+study: venv
+	PDK_ROOT=$(PDK_ROOT) PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/opahold study $(CANDIDATE) $(BENCH) \
+	    --corner $(CORNER) $(if $(JOBS),-j $(JOBS))
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -9,13 +9,13 @@ import time
 from pathlib import Path
 
 from opahold import (audit, bench, droop, emit, hold, kit, lut, power_up, ripple, sfdr, sim, size, spice, stress,
-                     testbench, validate, wells)
+                     study, testbench, validate, wells)
 
 ERRORS      = (sfdr.SfdrError, wells.WellsError, bench.BenchError, spice.SpiceError, kit.KitError,
                stress.StressError, lut.LutError, audit.AuditError, size.SizeError,
                validate.ValidateError, emit.EmitError, sim.SimError, testbench.TestbenchError,
-               power_up.PowerUpError, ripple.RippleError, droop.DroopError, hold.HoldError)
-WELLS_TABLE = "build/klayout_lvs/isolboxes.toml"
+               power_up.PowerUpError, ripple.RippleError, droop.DroopError, hold.HoldError, study.StudyError)
+WELLS_TABLE = wells.TABLE
 
 
 def _sfdr(arguments):
@@ -68,6 +68,12 @@ def _hold(arguments):
     result = hold.run_bench(arguments.deck, arguments.feedthrough, arguments.wells)
     print(result.lines())
     print(result.notes())
+
+
+def _study(arguments):
+    corners = [corner for corner in arguments.corner.split(",") if corner]
+    folder = study.run(arguments.candidate, arguments.benches, corners, arguments.out, cores=arguments.cores)
+    print(f"study: {folder}")
 
 
 def _lut(arguments):
@@ -206,6 +212,15 @@ def parser():
     bench_figures.add_argument("--vdd", type=float, default=3.3,
                                help="supply in V where SIGNOFF_VDD is not set (default %(default)s)")
     bench_figures.set_defaults(action=_figures)
+
+    trial = commands.add_parser("study", help="run benches on a candidate's schematic under signoff, in a folder of its own")
+    trial.add_argument("candidate", metavar="CANDIDATE", help="the candidate's device table")
+    trial.add_argument("benches", metavar="BENCH", nargs="+", help="bench of the sign-off configuration")
+    trial.add_argument("--corner", default="tt", help="corner or comma-separated corners (default %(default)s)")
+    trial.add_argument("--out", default=None,
+                       help=f"study folder (default {study.FOLDER}/CANDIDATE-BENCH-CORNER)")
+    trial.add_argument("-j", "--cores", type=int, default=None, help="simulations at once (default: signoff's)")
+    trial.set_defaults(action=_study)
 
     check_engine = commands.add_parser("validate", help="hold the engine's predictions against ngspice transients")
     check_engine.add_argument("--tables", default="build/lut", help="lookup tables from make lut (default %(default)s)")

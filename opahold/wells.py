@@ -11,6 +11,7 @@ from pathlib import Path
 from opahold import netlist
 
 PREFIX         = "Xwell_"
+TABLE          = "build/klayout_lvs/isolboxes.toml"
 
 # The deck gives area and perimeter to 1 pm and 1 am2, so a drawn rectangle
 # comes back within this of a square-root solution.
