@@ -218,6 +218,8 @@ def prepare(candidate, benches, corners, folder, root=PROJECT, variables=None):
     if cell != cell_name:
         raise StudyError(f"{candidate}: the cell is {cell}, and {CONFIG} signs off {cell_name}")
 
+    # The copy in the folder has the candidate's hash.
+    table_text = isolbox_table(cell, devices, candidate, DEVICES.as_posix())
     folder = fresh_folder(folder)
     root = Path(root)
 
@@ -253,7 +255,7 @@ def prepare(candidate, benches, corners, folder, root=PROJECT, variables=None):
     # Isolboxes, configuration and locked specification
     table = folder / wells.TABLE
     table.parent.mkdir(parents=True, exist_ok=True)
-    table.write_text(isolbox_table(cell, devices, devices_path, DEVICES.as_posix()))
+    table.write_text(table_text)
     wells.read_table(table, folder)
 
     (folder / CONFIG).parent.mkdir(parents=True, exist_ok=True)

@@ -119,12 +119,12 @@ def test_isolbox_table_follows_the_device_table(tmp_path):
 
 
 def test_device_table_without_isolbox_stops(tmp_path):
-    devices = tmp_path / "devices.toml"
-    shutil.copyfile(CASES / "two_wells.toml", devices)
-    cell, _, table, _ = study.read_candidate(devices)
-    plain = [device for device in table if device["model"] != "isolbox"]
+    plain = tmp_path / "plain.toml"
+    text = (CASES / "two_wells.toml").read_text()
+    plain.write_text(text[:text.index('name  = "DIS"')].removesuffix("[[device]]\n"))
     with pytest.raises(StudyError, match="holds no isolbox"):
-        study.isolbox_table(cell, plain, devices, "devices.toml")
+        study.prepare(plain, ["sfdr"], ["tt"], tmp_path / "study")
+    assert not (tmp_path / "study").exists()
 
 
 # ----------------------------------------------------------------------------

@@ -187,6 +187,27 @@ CACE runs the testbenches here with ngspice 45 and the kit's xschemrc and `.spic
 | a quote in a code block ends the block's text in the netlist | the control lines hold no quotes |
 | parameters netlist their testbenches in parallel threads | one parameter runs at a time |
 
-## 13 Sign-off
+## 13 Schematic studies
+
+A candidate cell is studied on its schematic before it is drawn. `make study CANDIDATE=FILE BENCH="BENCH ..." CORNER=NAME` runs `opahold study`, which sets out a project tree of its own in `build/study/CANDIDATE-BENCH-CORNER` and runs the benches there with `signoff sim signoff/bootstrap_switch.toml BENCH ... --schematic --samples 0 --corner NAME`. The candidate is a device table in the form of `blocks/bootstrap_switch/devices.toml`, and the candidates lie in `blocks/bootstrap_switch/study/`. The benches are those of the sign-off configuration. CORNER names one corner of the locked specification or several separated by commas, and JOBS sets the number of simulations at once.
+
+The study writes only the files in the table below, all inside its folder. `blocks/bootstrap_switch/devices.toml` and the main build folder stay as they are, and studies in separate folders can run at once. A second run of the same study clears its folder first, and a folder that no study wrote is never cleared.
+
+| File | Content |
+| --- | --- |
+| `devices.toml` | the candidate, as the device table |
+| `views/` | the cell's views emitted from it |
+| `build/netlist/bootstrap_switch.spice` | the cell without its isolboxes, netlisted as `make netlist` does |
+| `build/netlist/tb/` | the signoff forms of the testbenches |
+| `blocks/bootstrap_switch/benches/` | copies of the bench decks |
+| `build/klayout_lvs/isolboxes.toml` | the isolboxes at the sizes of the table for the wells step, with the hash of the device table in place of a layout's |
+| `signoff/bootstrap_switch.toml` | the cell without a layout, with the simulator options and benches of the sign-off, and a copy of the locked specification |
+| `study.log` | the command and all that signoff printed |
+
+A table `[initial]` in the candidate gives voltages of the cell's nodes, such as the state of a latch in hold. Each testbench and deck that starts from an operating point gets a line `.ic` that sets them on the cell's instance. A deck that starts from zero with `uic`, such as the power-up bench, gets none.
+
+The command stops with the reason, before it writes anything, when the candidate is missing or cannot be read, when `[initial]` names a net that the cell does not have or gives no number, when a bench or corner is not in the sign-off configuration, when the table holds no isolbox, and when the folder exists and no study wrote it. After the run it exits with 1 when signoff exits with an error, which signoff also does when a binding row is missed.
+
+## 14 Sign-off
 
 `make signoff` runs `signoff run signoff/bootstrap_switch.toml`. Only a last line of SIGNOFF PASS from that command is signed off.

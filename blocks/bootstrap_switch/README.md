@@ -346,7 +346,20 @@ The sfdr deck at ss_hot was run in ngspice with the header of the sign-off run a
 
 Only the resistors of CB bring the figure back. The largest of them lie in the p-well of the CB isolbox, which Magic's rules give 3 kohm a square, between the one tap of the well at its left edge and the bulks of the devices in it, 11.7 kohm to the bulk of the first finger of MB. MB joins CB to VIN in track, so the likely mechanism is a bulk of MB that lags CB and makes the boost depend on the input. A tap of the well's full height beside MB, in place of the tap of 4 um, read 70.29 dB at ss_hot in `signoff sim signoff/bootstrap_switch.toml sfdr --samples 0` on a copy of commit d32a3f9 with wire resistance, and the extraction gave the same 11.7 kohm. Taps between the fingers of MB, in a wider isolbox, are the change that this points to. They were not drawn, since the next cell redraws this part.
 
-The run with capacitance only repeats the figures of sections 5.3, 5.8 and 7 to the last digit. With resistance, Magic names the pieces of each net in another order from one extraction to the next, while the elements and their values stay the same. Between two extractions of the same layout, in the run at db4ad2f and in the clean copy of the fault run of section 5.3 at 35c58d1, the stress figure at tt moved by 1.4 mV, the junction figure by 0.6 mV, the power-up error by 0.004 mV and the sfdr figure by 0.014 dB.
+The run with capacitance only repeats the figures of sections 5.3, 5.8 and 7 to the last digit. The extraction with wire resistance does not repeat itself, even on one and the same GDS. The layout of commit 7bdbc56 was built once with `make layout` and copied into five copies of the tree. Each copy ran the four runs of the table below in turn, each with `signoff sim signoff/bootstrap_switch.toml BENCH --corner CORNER --samples 0 -j 1`, which extracts the cell anew in every run, and the five copies ran side by side. The 20 extractions gave two netlists, A in 12 runs and B in 8. Both hold the same 37 devices, 247 resistors and 281 capacitors with the same values, but 35 lines differ. In B, 12 device terminals, 12 resistors and 11 capacitors sit on other pieces of VIN, N1, VDD, CKB, CKE and G, so part of the wiring capacitance and of the device terminals hangs at other points of those nets' resistor trees. Each netlist gave the same figure in every run that had it. The table below gives the figure of each run with its netlist, and the spread, the largest figure less the smallest.
+
+| Row                         | Corner | Run 1          | Run 2          | Run 3          | Run 4          | Run 5          | Spread   |
+|-----------------------------|--------|---------------:|---------------:|---------------:|---------------:|---------------:|---------:|
+| sfdr (dB)                   | ss_hot |   70.291 (A)   |   70.288 (B)   |   70.291 (A)   |   70.291 (A)   |   70.288 (B)   |    0.003 |
+| stress (mV)                 | ss_hot |  -450.36 (A)   |  -449.53 (B)   |  -450.36 (A)   |  -450.36 (A)   |  -450.36 (A)   |     0.83 |
+| junction_bias (mV)          | ss_hot |  -621.57 (A)   |  -620.84 (B)   |  -621.57 (A)   |  -621.57 (A)   |  -621.57 (A)   |     0.73 |
+| power_up (mV)               | ss_hot |   0.8566 (B)   |   0.8591 (A)   |   0.8591 (A)   |   0.8591 (A)   |   0.8591 (A)   |   0.0025 |
+| junction_bias_power_up (mV) | ss_hot |   -740.3 (B)   |   -740.3 (A)   |   -740.3 (A)   |   -740.3 (A)   |   -740.3 (A)   |      0.0 |
+| sfdr (dB)                   | tt     |   72.285 (A)   |   72.244 (B)   |   72.285 (A)   |   72.285 (A)   |   72.244 (B)   |    0.041 |
+
+A run took 34 s to 40 s for sfdr, 63 s to 65 s for stress and 93 s to 100 s for power_up, extraction included, on one core each. The sign-off runs on layouts drawn anew spread wider. The CI runs at commits 729f5f3, 04307f9, d6dadb5 and 7bdbc56, whose layouts differ only in the time stamps of the GDS, read 70.243 dB and 70.279 dB for sfdr and -448.8 mV and -467.2 mV for stress at ss_hot, figures that neither A nor B gives, and 72.245 dB and 72.268 dB for sfdr at tt. The review of the benches also found three netlists in five runs of `signoff extract signoff/bootstrap_switch.toml bootstrap_switch` on one GDS of commit 7bdbc56. The spread of the table is therefore a lower bound. Over every run seen, the sfdr figure spans 0.048 dB at ss_hot (70.243 dB to 70.291 dB) and 0.041 dB at tt (72.244 dB to 72.285 dB), and the stress figure 18.4 mV at ss_hot (-448.8 mV to -467.2 mV).
+
+Every figure of the sign-off with wire resistance comes from one extraction and carries this spread. The measured spread stands in for the repeatability that signoff does not give, and the pending row `opahold:switch:rc_repeatability` states it. No met row has a margin smaller than the spread seen. The sfdr row at tt keeps at least 0.24 dB in the runs of the table, and the mismatch row sfdr_mc 0.20 dB at its lowest sample in the run at db4ad2f above, against 0.041 dB. The missed rows sfdr at ss_hot, stress, junction_bias, power_up and junction_bias_power_up miss by far more than their spread. Candidate c31 of section 5.13 keeps 9.8 mV of stress margin at tt on its schematic, less than the 18.4 mV by which the stress figure of the drawn cell moved between extractions, so a drawn c31 may meet its stress row in one extraction and miss it in the next.
 
 The run with capacitance only took 11 min 38 s of wall time and the run with resistance and capacitance 22 min 9 s, both with `-j 3`, three simulations at a time, on a machine shared with other work. The spec group took 524 s and 992 s, and the planted faults 173 s and 335 s.
 
@@ -407,28 +420,30 @@ Section 5.6 shows that a stage switching at a supply of 3.3 V overshoots its rai
 
 The devices MIS and MIK set VDDI. MIS, whose gate sits on the bias VL of MLP and MLN, feeds VDDI from VDD, and MIK draws a bias current from VDDI, so that VDDI stays below VDD also when the clock stops. CDEC, 50 um by 50 um, decouples it. CLK enters on the drain of MCK, whose gate is on VDDI, and MAP, MAN and the keeper MKP restore the level. Every other stage runs from VDDI. The gate G of MS is driven by a latch between CT and CB, in which MP and MJ drive G from the node X and MX and MXC drive X from G. KX, a clock on VDDI that is high in hold, kicks X through the MIM CKX. At the hold edge X rises, MP turns off and MJ joins G to CB, so MS opens with G at VIN. A few ns later CKD pulls CB to VSS through the relief device MCR and MCB, and G follows CB down. At the track edge CKD falls first, KX then kicks X down, and MP lifts G from CT. X must follow CB and CT when they jump by VIN, yet a strong follower would undo the kick, so MX2 and MXC2 follow strongly only for a few ns after each flip. Their gates PT and PH come from a small logic on CT and CB that takes G and a delayed copy of it. The ring of the BW well sits on VIN, which does not jump at the clock edges, and CBW loads BW. MWA and MWC, in series and gated by G and by the delayed copy, tie the charger's n-well NW to VDDI only once CT has fallen in hold. CRQ, a MIM of 10 um by 10 um, takes VDDI through MRC in the same hold as CBOOT and is released at the track edge. A few ns after the next hold edge MRQ shares its charge onto R, the bottom plate of CRC, 3 um by 3 um, whose top plate is VOUT, and R then stays still through the hold. The step on VOUT thus follows the boost stored for that very sample and cancels the part of the hold step of MS that follows the boost (Design review of the architecture, finding R15). MRZ holds R at VSS in track.
 
-The figures come from `signoff sim signoff/bootstrap_switch.toml BENCH --schematic --samples 0 --corner CORNER` on the tree of commit 0a1b6ab, with the candidate's table in place of `devices.toml` and its views emitted and netlisted by `make netlist`. The wells step took the isolboxes at the sizes of the table, from a table written for these runs. A latch has two operating points, so each deck that starts from an operating point had `.ic v(xdut.x)=3 v(xdut.g)=0` added, which sets the hold state in which every bench starts. The power_up bench starts from zero and has no such line. The table below gives the figures of candidate c31.
+The figures come from `make study CANDIDATE=blocks/bootstrap_switch/study/inner_supply_c31.toml BENCH="sfdr ron settle stress power_up ripple droop hold" CORNER=CORNER JOBS=1` (README, section 13) at commit 4a3382c, run from a clean clone at the three corners at once in about 5.4 minutes each. The study takes the isolboxes at the sizes of the table. A latch has two operating points, so the candidate's `[initial]` table sets X to 3 V and G to 0 V, the hold state in which every bench starts. The power_up bench starts from zero without it.
 
-| Row                         |      tt |  ss_hot |  ff_hot | Limit                    |
-|-----------------------------|--------:|--------:|--------:|--------------------------|
-| sfdr (dB)                   |   76.72 |   75.07 |   75.47 | at least 72 dB           |
-| ron_spread (%)              |    1.64 |    2.34 |    1.70 | at most 10 %             |
-| settling (ns)               |    6.74 |   12.37 |    9.04 | at most 20 ns            |
-| stress (mV)                 |     9.8 |    15.1 |    12.6 | at least 0 mV            |
-| junction_bias (mV)          |    49.2 |    70.3 |    56.7 | at least 0 mV            |
-| ripple (dB)                 |    3.07 |    3.17 |    3.10 | at least 0 dB            |
-| ripple_async (dB)           |    2.40 |    1.41 |    2.77 | at least 0 dB            |
-| stress_ripple (mV)          |    12.0 |    17.4 |    16.1 | at least 0 mV            |
-| droop (mV)                  |   0.013 |   0.060 |   0.053 | at most 0.19 mV          |
-| power_up (mV)               |   0.045 |   0.038 |   0.017 | at most 0.19 mV          |
-| junction_bias_power_up (mV) | -1041.6 | -1001.0 | -1002.9 | at least 0 mV            |
-| feedthrough (dB)            |  117.93 |  114.04 |  116.64 | at least 78 dB, stretch  |
-| pedestal spread (mV)        |    7.15 |    6.61 |    6.46 | at most 0.38 mV, stretch |
-| pedestal per volt (mV/V)    |   0.001 |   0.482 |   0.193 |                          |
+The first runs of the candidate were made at commit 0a1b6ab with scripts that were not committed, when every bench ran with ngspice's default solver and the sfdr and ripple benches stepped at 0.1 ns (section 5.10). Where a figure of those runs differs from the study's by more than its last printed digit, the table below gives it in brackets after the study's figure.
+
+| Row                         |              tt |          ss_hot |          ff_hot | Limit                    |
+|-----------------------------|----------------:|----------------:|----------------:|--------------------------|
+| sfdr (dB)                   |   76.69 (76.72) |   75.05 (75.07) |   75.42 (75.47) | at least 72 dB           |
+| ron_spread (%)              |            1.64 |            2.34 |            1.70 | at most 10 %             |
+| settling (ns)               |            6.74 |           12.37 |            9.04 | at most 20 ns            |
+| stress (mV)                 |             9.8 |            15.1 |            12.6 | at least 0 mV            |
+| junction_bias (mV)          |            49.2 |            70.3 |            56.7 | at least 0 mV            |
+| ripple (dB)                 |     3.14 (3.07) |     3.08 (3.17) |     3.13 (3.10) | at least 0 dB            |
+| ripple_async (dB)           |     2.46 (2.40) |     1.44 (1.41) |     2.82 (2.77) | at least 0 dB            |
+| stress_ripple (mV)          |            12.0 |            17.4 |     16.2 (16.1) | at least 0 mV            |
+| droop (mV)                  |           0.013 |           0.060 |           0.053 | at most 0.19 mV          |
+| power_up (mV)               |           0.045 |           0.038 |           0.017 | at most 0.19 mV          |
+| junction_bias_power_up (mV) |         -1041.6 |         -1001.0 |         -1002.9 | at least 0 mV            |
+| feedthrough (dB)            |          117.93 |          114.04 |          116.64 | at least 78 dB, stretch  |
+| pedestal spread (mV)        |            7.15 |            6.61 |            6.46 | at most 0.38 mV, stretch |
+| pedestal per volt (mV/V)    | -0.021 (0.001)  |           0.482 |   0.212 (0.193) |                          |
 
 The sfdr, ron_spread, settling, stress, junction_bias, ripple, ripple_async, stress_ripple, droop and power_up rows are met at the three corners on the schematic. The worst pair at every corner is MS from G to VIN in hold, with VIN at 3.2 V and G about 90 mV under VSS at the track edge, so the stress margin is thin. The worst junction is the drain of MQ2P at KQ over VDDI at the first clock edge, 0.25 V forward at tt. The cancelling step brings the hold step per volt of supply from -5.87, -5.44 and -5.67 mV/V on candidate c30 to the figures of the table, and the first sample after power-up to within 45 uV. The junction_bias_power_up row is missed, since the BW well stands 1.3 V over VOUT from t = 0, where VIN at 3.2 V lifts it through its ring on VIN (review finding C1). The stretch row pedestal is missed by the spread of the step over the input, 6.5 mV to 7.2 mV, which the cancellation does not touch. Locked ripple leaves the SFDR within 0.2 dB, and ripple three bins off costs up to 1.6 dB at ss_hot, where the alias lies 86 dB under the carrier.
 
-The candidate was reached in the steps that the table below gives. Each row changes the one above it, and its figures come from runs in the manner above. The tables of the earlier candidates were not kept. A dash marks a corner that was not run for that candidate.
+The candidate was reached in the steps that the table below gives. Each row changes the one above it, and its figures come from runs in the manner of the first runs of c31. The tables of the earlier candidates were not kept. A dash marks a corner that was not run for that candidate.
 
 | Candidate | Change                                                                                   | Stress tt / ss_hot / ff_hot (mV) | Junction tt / ss_hot / ff_hot (mV) | SFDR tt / ss_hot / ff_hot (dB) |
 |----------:|------------------------------------------------------------------------------------------|---------------------------------:|-----------------------------------:|-------------------------------:|
