@@ -82,6 +82,8 @@ def read_config(root=PROJECT):
 
 
 def check_choice(benches, corners, known_benches, known_corners):
+    if not benches or not corners:
+        raise StudyError("a study needs at least one bench and one corner")
     unknown = [bench for bench in benches if bench not in known_benches]
     if unknown:
         raise StudyError(f"no bench {', '.join(unknown)} in {CONFIG}; "

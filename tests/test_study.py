@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from opahold import study, wells
+from opahold import cli, study, wells
 from opahold.study import StudyError
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -62,6 +62,16 @@ def test_unknown_bench_stops_and_names_the_benches(tmp_path):
 def test_unknown_corner_stops(tmp_path):
     with pytest.raises(StudyError, match="no corner ss_cold"):
         study.prepare(CANDIDATE, ["sfdr"], ["tt", "ss_cold"], tmp_path / "study")
+
+
+def test_empty_corner_list_stops(tmp_path):
+    with pytest.raises(StudyError, match="at least one bench and one corner"):
+        study.prepare(CANDIDATE, ["sfdr"], [], tmp_path / "study")
+
+
+def test_command_names_the_missing_candidate(tmp_path, capsys):
+    assert cli.main(["study", str(CASES / "absent.toml"), "sfdr", "--out", str(tmp_path / "study")]) == 1
+    assert "absent.toml: no such file" in capsys.readouterr().err
 
 
 def test_initial_state_on_an_unknown_net_stops():
