@@ -235,19 +235,15 @@ def prepare(candidate, benches, corners, folder, root=PROJECT, variables=None):
 
     # Cell and testbench netlists
     xschem = folder / VIEWS / "xschem"
-    cell_netlist = folder / schematic
-    cell_netlist.parent.mkdir(parents=True, exist_ok=True)
     try:
         variables = testbench.xschem_variables(variables)
-        testbench.run_xschem(xschem / f"{cell}.sch", cell_netlist, CELL_SETTINGS, xschem, variables)
+        testbench.netlist_cell(xschem / f"{cell}.sch", folder / schematic, variables, CELL_SETTINGS)
         for name in emit.BENCH_NAMES:
             output = folder / TB_DIR / f"tb_{name}.spice"
             testbench.netlist(xschem / f"tb_{name}.sch", output, xschem / f"{cell}.sym", variables)
             output.write_text(with_initial(output.read_text(), cell, output.name, initial))
     except testbench.TestbenchError as error:
         raise StudyError(str(error)) from None
-    if not any(line.lower().startswith(f".subckt {cell.lower()} ") for line in cell_netlist.read_text().splitlines()):
-        raise StudyError(f"{cell_netlist}: no .subckt {cell}")
 
     # Bench decks
     (folder / BENCHES).mkdir(parents=True, exist_ok=True)

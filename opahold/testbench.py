@@ -375,11 +375,11 @@ def run_xschem(schematic, output, settings, folder, variables):
     return text
 
 
-def netlist_cell(schematic, output, variables=None):
-    """The cell as a subcircuit, netlisted as CACE netlists it, with its isolboxes."""
+def netlist_cell(schematic, output, variables=None, settings="; set top_is_subckt 1"):
+    """The cell as a subcircuit, netlisted as CACE netlists it, with its isolboxes unless settings leave them out."""
     variables = xschem_variables(variables)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    text = run_xschem(schematic, output, "; set top_is_subckt 1", Path(schematic).resolve().parent, variables)
+    text = run_xschem(schematic, output, settings, Path(schematic).resolve().parent, variables)
     name = Path(schematic).stem
     if not any(line.lower().startswith(f".subckt {name.lower()} ") for line in text.splitlines()):
         raise TestbenchError(f"{output}: no .subckt {name}")
