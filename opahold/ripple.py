@@ -61,22 +61,46 @@ class RippleResult:
     def stress_worst(self):
         return min(self.stress.values(), key=lambda result: result.margin_mv)
 
+    @property
+    def inner_runs(self):
+        """The run of the least drop of VDDI and that of the largest excess, or None without VDDI."""
+        found = {name: result.inner for name, result in self.stress.items() if result.inner is not None}
+        if not found:
+            return None
+        return (min(found, key=lambda name: found[name].drop_v),
+                max(found, key=lambda name: found[name].excess_v))
+
+    @property
+    def inner(self):
+        """The least drop of VDDI and the largest excess over it, taken over the runs with ripple."""
+        if self.inner_runs is None:
+            return None
+        drop_run, excess_run = self.inner_runs
+        drop = self.stress[drop_run].inner
+        return dataclasses.replace(self.stress[excess_run].inner, drop_v=drop.drop_v, drop_s=drop.drop_s)
+
     def lines(self):
         spectra = self.spectra
-        return "\n".join([f"drop_margin_db = {self.drop_margin_db:.4f}",
-                          f"drop_margin_async_db = {self.drop_margin_async_db:.4f}",
-                          f"stress_margin_mv = {self.stress_worst.margin_mv:.3f}",
-                          f"reference_sfdr_db = {spectra[REFERENCE].sfdr_db:.4f}",
-                          f"locked_sfdr_db = {spectra[LOCKED].sfdr_db:.4f}",
-                          f"async_sfdr_db = {spectra[ASYNC].sfdr_db:.4f}",
-                          f"async_alias_dbc = {spectra[ASYNC].alias_dbc:.4f}",
-                          f"supply_dc_v = {self.supply_v:.4f}"])
+        found = [f"drop_margin_db = {self.drop_margin_db:.4f}",
+                 f"drop_margin_async_db = {self.drop_margin_async_db:.4f}",
+                 f"stress_margin_mv = {self.stress_worst.margin_mv:.3f}"]
+        if self.inner is not None:
+            found.append(self.inner.lines())
+        found += [f"reference_sfdr_db = {spectra[REFERENCE].sfdr_db:.4f}",
+                  f"locked_sfdr_db = {spectra[LOCKED].sfdr_db:.4f}",
+                  f"async_sfdr_db = {spectra[ASYNC].sfdr_db:.4f}",
+                  f"async_alias_dbc = {spectra[ASYNC].alias_dbc:.4f}",
+                  f"supply_dc_v = {self.supply_v:.4f}"]
+        return "\n".join(found)
 
     def notes(self):
         worst_run = min(self.stress, key=lambda name: self.stress[name].margin_mv)
         found = [f"ripple: supply {self.supply_v:.3f} V, ripple alias in bin {self.alias_bin}; largest spur in bin "
                  + ", ".join(f"{self.spectra[name].spur_bin} ({name})" for name in (REFERENCE, LOCKED, ASYNC))]
         found.append(self.stress[worst_run].worst.note(f"filtered, {worst_run} run"))
+        if self.inner is not None:
+            drop_run, excess_run = self.inner_runs
+            found.append(self.inner.note(f"filtered, {drop_run} run", f"filtered, {excess_run} run"))
         return "\n".join(found)
 
 

@@ -17,6 +17,9 @@ FORWARD_LIMIT_V     = 0.3
 LENGTH_TOLERANCE_UM = 1e-3
 BLOCK               = 32768
 
+INNER_SUPPLY        = "VDDI"
+SUPPLY              = "VDD"
+
 NMOS                = "sg13_hv_nmos"
 PMOS                = "sg13_hv_pmos"
 CARD_KEYS           = ("VGS_MAX", "VGD_MAX", "VGB_MAX", "VDS_MAX", "VDB_MAX", "VSB_MAX")
@@ -57,6 +60,36 @@ class Worst:
 
 
 @dataclasses.dataclass(frozen=True)
+class InnerSupply:
+    drop_v:   float
+    drop_s:   float
+    excess_v: float
+    excess_s: float
+    device:   str
+    pair:     str
+    nets:     tuple
+
+    @property
+    def drop_mv(self):
+        return self.drop_v * 1e3
+
+    @property
+    def excess_mv(self):
+        return self.excess_v * 1e3
+
+    def lines(self):
+        return "\n".join([f"vddi_drop_mv = {self.drop_mv:.3f}",
+                          f"vddi_excess_mv = {self.excess_mv:.3f}"])
+
+    def note(self, drop_reading="filtered", excess_reading="filtered"):
+        first, second = self.nets
+        return (f"stress: least drop of {INNER_SUPPLY} under {SUPPLY} {self.drop_v:.3f} V "
+                f"at {self.drop_s * 1e6:.4f} us, {drop_reading}, largest excess over {INNER_SUPPLY} "
+                f"{self.pair} of {self.device} ({first} to {second}) {self.excess_v:.3f} V "
+                f"at {self.excess_s * 1e6:.4f} us, {excess_reading}")
+
+
+@dataclasses.dataclass(frozen=True)
 class StressResult:
     margin_mv:          float
     peak_margin_mv:     float
@@ -67,19 +100,26 @@ class StressResult:
     junction_margin_mv: float = math.nan
     junction_worst:     Worst = None
     over:               tuple = ()
+    inner:              InnerSupply = None
 
     def lines(self):
-        return "\n".join([f"margin_mv = {self.margin_mv:.3f}",
-                          f"peak_margin_mv = {self.peak_margin_mv:.3f}",
-                          f"soa_card_margin_mv = {self.soa_card_margin_mv:.3f}",
-                          f"junction_margin_mv = {self.junction_margin_mv:.3f}"])
+        found = [f"margin_mv = {self.margin_mv:.3f}",
+                 f"peak_margin_mv = {self.peak_margin_mv:.3f}",
+                 f"soa_card_margin_mv = {self.soa_card_margin_mv:.3f}",
+                 f"junction_margin_mv = {self.junction_margin_mv:.3f}"]
+        if self.inner is not None:
+            found.append(self.inner.lines())
+        return "\n".join(found)
 
     def notes(self):
-        return "\n".join([self.worst.note("filtered"),
-                          self.peak_worst.note("unfiltered"),
-                          self.soa_card_worst.note("filtered", "against the model card's"),
-                          self.junction_worst.note("filtered", "forward, against", label="worst junction")]
-                         + [item.note("filtered", label="over, worst pair") for item in self.over])
+        found = [self.worst.note("filtered"),
+                 self.peak_worst.note("unfiltered"),
+                 self.soa_card_worst.note("filtered", "against the model card's"),
+                 self.junction_worst.note("filtered", "forward, against", label="worst junction")]
+        found += [item.note("filtered", label="over, worst pair") for item in self.over]
+        if self.inner is not None:
+            found.append(self.inner.note())
+        return "\n".join(found)
 
 
 # ----------------------------------------------------------------------------
@@ -285,24 +325,26 @@ def check_wells(devices, isolboxes, substrate):
         raise StressError(f"nmos bulk in no isolbox and not on the substrate {substrate}: {', '.join(loose)}")
 
 
+def net_voltage(net, owner, voltage_of, time):
+    try:
+        values = voltage_of(net)
+    except (LookupError, ValueError) as error:
+        raise StressError(f"the net {net} {owner} has no voltage: {error}") from None
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise StressError(f"the net {net} {owner} has {values.size} values on a grid of {time.size} time points")
+    if not np.all(np.isfinite(values)):
+        raise StressError(f"the net {net} {owner} holds a NaN or an infinity")
+    return values
+
+
 def node_voltages(pairs, voltage_of, time):
     voltages = {}
     for pair in pairs:
         for net in (pair.first, pair.second):
             key = net.lower()
-            if key in voltages:
-                continue
-            try:
-                values = voltage_of(net)
-            except (LookupError, ValueError) as error:
-                raise StressError(f"the net {net} of {pair.device} has no voltage: {error}") from None
-            values = np.asarray(values, dtype=float)
-            if values.shape != time.shape:
-                raise StressError(f"the net {net} of {pair.device} has {values.size} values "
-                                  f"on a grid of {time.size} time points")
-            if not np.all(np.isfinite(values)):
-                raise StressError(f"the net {net} of {pair.device} holds a NaN or an infinity")
-            voltages[key] = values
+            if key not in voltages:
+                voltages[key] = net_voltage(net, f"of {pair.device}", voltage_of, time)
     return voltages
 
 
@@ -420,13 +462,12 @@ def margins(devices, isolboxes, time, voltage_of, ratings, substrate, filter_s=F
     check_devices(devices, isolboxes, ratings)
     time = time_grid(time, filter_s)
 
-    rated, card = [], []
+    terminal, card = [], []
     for device in devices:
         device_rated, device_card = device_pairs(device, ratings[device.model], substrate)
-        rated += device_rated
+        terminal += device_rated
         card += device_card
-    for isolbox in isolboxes:
-        rated += well_pairs(isolbox, ratings)
+    rated = terminal + [pair for isolbox in isolboxes for pair in well_pairs(isolbox, ratings)]
 
     check_wells(devices, isolboxes, substrate)
     junctions = [pair for device in devices for pair in junction_pairs(device, substrate)]
@@ -437,11 +478,91 @@ def margins(devices, isolboxes, time, voltage_of, ratings, substrate, filter_s=F
     peak = peak_worst(rated, levels)
     soa_card = filtered_worst(card, levels)
     junction = filtered_worst(junctions, levels)
+    inner = None
+    if inner_supply_net(devices) is not None:
+        inner = inner_supply(devices, terminal, levels, voltage_of, substrate)
     return StressResult(margin_mv=worst.margin_mv, peak_margin_mv=peak.margin_mv,
                         soa_card_margin_mv=soa_card.margin_mv, worst=worst,
                         peak_worst=peak, soa_card_worst=soa_card,
                         junction_margin_mv=junction.margin_mv, junction_worst=junction,
-                        over=over_rating(rated, levels))
+                        over=over_rating(rated, levels), inner=inner)
+
+
+# ----------------------------------------------------------------------------
+# Inner supply
+# ----------------------------------------------------------------------------
+
+def inner_supply_net(devices):
+    """The net VDDI as the cell spells it, or None for a cell without it."""
+    key = INNER_SUPPLY.lower()
+    nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)}
+    spelled = sorted(net for net in nets if net.lower() == key)
+    if spelled:
+        return spelled[0]
+    if any(netlist.whole_net(net) == key for net in nets):
+        return INNER_SUPPLY
+    return None
+
+
+def supply_domain(devices):
+    """VDDI and the drain of every pmos that has both its source and its n-well on VDDI."""
+    # A pmos with its source on VDDI and its n-well elsewhere, such as the
+    # charger MCH on its switched well NW, drives a net that follows the
+    # input. Its drain stays out, or CT would join the domain.
+    key = INNER_SUPPLY.lower()
+    domain = {key}
+    for device in devices:
+        if (netlist.POLARITY.get(device.model) == "p" and netlist.whole_net(device.source) == key
+                and netlist.whole_net(device.bulk) == key):
+            domain.add(netlist.whole_net(device.drain))
+    return domain
+
+
+def domain_pairs(pairs, domain, substrate):
+    inside = domain | {netlist.whole_net(substrate)}
+    return [pair for pair in pairs
+            if netlist.whole_net(pair.first) in inside and netlist.whole_net(pair.second) in inside]
+
+
+def sense_nets(pair, sense):
+    forward = (pair.first, pair.second)
+    return forward if sense == (pair.first.lower(), pair.second.lower()) else forward[::-1]
+
+
+def largest_excess(pairs, levels, inner):
+    """Largest filtered excess of a pair over VDDI, and its pair, sense and moment."""
+    # As for the margins, the filtered level never exceeds the raw peak, so
+    # senses are taken in order of raw peak until none can beat the best.
+    senses = [(pair, sense) for pair in pairs for sense in Levels.senses(pair)]
+    peaks = [float(np.max(levels.difference(sense) - inner)) for _, sense in senses]
+    order = sorted(range(len(senses)), key=lambda index: (-peaks[index], index))
+    best, level = None, -math.inf
+    for index in order:
+        if peaks[index] <= level:
+            break
+        pair, sense = senses[index]
+        found, moment = levels.window.level(levels.difference(sense) - inner)
+        if found > level:
+            best, level = (pair, sense_nets(pair, sense), moment), found
+    pair, nets, moment = best
+    return level, moment, pair, nets
+
+
+def inner_supply(devices, rated, levels, voltage_of, substrate):
+    name = inner_supply_net(devices)
+    pairs = domain_pairs(rated, supply_domain(devices), substrate)
+    if not pairs:
+        raise StressError(f"no rated pair of the cell lies between nets of {INNER_SUPPLY} or the substrate "
+                          f"{substrate}, so there is no excess over {INNER_SUPPLY}")
+    inner = net_voltage(name, "of the inner supply", voltage_of, levels.time)
+    supply = net_voltage(SUPPLY, f"that feeds {INNER_SUPPLY}", voltage_of, levels.time)
+
+    # The least drop held for a window is the highest level of VDDI less VDD
+    # held for it, with the sign turned.
+    level, moment = levels.window.level(inner - supply)
+    excess_v, excess_s, pair, nets = largest_excess(pairs, levels, inner)
+    return InnerSupply(drop_v=-level, drop_s=moment, excess_v=excess_v, excess_s=excess_s,
+                       device=pair.device, pair=pair.name, nets=nets)
 
 
 # ============================================================================
@@ -507,9 +628,12 @@ def run_bench(deck, table_path, variables=None, root="."):
         raise StressError(str(error)) from None
 
     # The ports go into the waveform too, for the power-up figure. With wire
-    # resistance the devices sit on pieces NET__* of the port nets, not on the ports.
+    # resistance the devices sit on pieces NET__* of the port nets, not on the
+    # ports, and VDDI is added for its drop where they sit on its pieces alone.
+    inner = inner_supply_net(mos)
     nets = sorted({net for item in mos for net in (item.drain, item.gate, item.source, item.bulk)}
-                  | {net for box in boxes for net in (box.well, box.ring, box.substrate)} | set(ports))
+                  | {net for box in boxes for net in (box.well, box.ring, box.substrate)} | set(ports)
+                  | ({inner} if inner else set()))
     names = vector_names(nets, ports, instance, nodes, deck)
     grounded = [port for port, node in zip(ports, nodes) if node == GROUND]
     if len(grounded) != 1:

@@ -2,6 +2,7 @@
 # test_ripple.py    SFDR and stress under ripple on the supply
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 import os
 import shutil
@@ -112,6 +113,34 @@ def test_printed_figures():
     assert found["drop_margin_async_db"] == pytest.approx(1.0)
     assert found["async_alias_dbc"] == pytest.approx(-75.0)
     assert found["supply_dc_v"] == pytest.approx(3.25)
+
+
+def test_cell_without_inner_supply_prints_no_figure_of_it():
+    assert list(figures(result())) == ["drop_margin_db", "drop_margin_async_db", "stress_margin_mv",
+                                       "reference_sfdr_db", "locked_sfdr_db", "async_sfdr_db",
+                                       "async_alias_dbc", "supply_dc_v"]
+    assert "VDDI" not in result().notes()
+
+
+def on_inner_supply(run, drop_mv, excess_mv, moment_s):
+    inner = stress.InnerSupply(drop_mv / 1e3, moment_s, excess_mv / 1e3, moment_s + 1e-6,
+                               f"M{run}", "VGD", ("KB", "CKD"))
+    return dataclasses.replace(stress_result(10.0), inner=inner)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_drop_and_largest_excess_over_both_runs(reverse):
+    runs = {LOCKED: (350.0, 100.0, 1e-6), ASYNC: (400.0, 150.0, 2e-6)}
+    if reverse:
+        runs = {LOCKED: runs[ASYNC], ASYNC: runs[LOCKED]}
+    found = result()
+    found = dataclasses.replace(found, stress={run: on_inner_supply(run, *runs[run]) for run in (LOCKED, ASYNC)})
+    drop_run, excess_run = (ASYNC, LOCKED) if reverse else (LOCKED, ASYNC)
+    assert (figures(found)["vddi_drop_mv"], figures(found)["vddi_excess_mv"]) == (350.0, 150.0)
+    assert found.notes().split("\n")[-1] == (
+        f"stress: least drop of VDDI under VDD 0.350 V at {runs[drop_run][2] * 1e6:.4f} us, filtered, {drop_run} run, "
+        f"largest excess over VDDI VGD of M{excess_run} (KB to CKD) 0.150 V "
+        f"at {runs[excess_run][2] * 1e6 + 1:.4f} us, filtered, {excess_run} run")
 
 
 # ----------------------------------------------------------------------------

@@ -325,6 +325,111 @@ def test_figures_and_notes_apart():
 
 
 # ----------------------------------------------------------------------------
+# Inner supply
+# ----------------------------------------------------------------------------
+
+def steps(base, *tops):
+    """Breakpoints of flat tops, each (top, start_s, width_s), with 1 fs edges."""
+    points = [(0.0, base)]
+    for top, start_s, width_s in tops:
+        points += [(start_s, base), (start_s + EDGE_S, top), (start_s + EDGE_S + width_s, top),
+                   (start_s + 2 * EDGE_S + width_s, base)]
+    return points + [(END_S, base)]
+
+
+def stage(name, drain):
+    """A pmos of a stage on VDDI, always on, whose drain joins the domain."""
+    return pmos(name, drain, "VSS", "VDDI", "VDDI")
+
+
+def on_inner_supply(cell_devices, nets):
+    return check(cell_devices, {"VDD": 3.3, "VDDI": 2.8} | nets)
+
+
+@pytest.mark.parametrize("kick_v, pair, nets, excess_mv", [(3.05, "VGD", ("k", "VSS"), 250.0),
+                                                            (-0.15, "VDS", ("VDDI", "k"), 150.0)])
+def test_inner_supply_by_hand(kick_v, pair, nets, excess_mv):
+    # VDDI stands 500 mV under VDD, 300 mV for 200 ps from 2 ns while k rides
+    # 100 mV over it, and 100 mV for a 30 ps spike at 6 ns that the filter
+    # drops. From 4 ns k stands at kick_v for 100 ps with VDDI at 2.8 V.
+    inner = steps(2.8, (3.0, 2e-9, 0.2e-9), (3.2, 6e-9, 30e-12))
+    drain = steps(2.8, (3.1, 2e-9, 0.2e-9), (kick_v, 4e-9, 0.1e-9))
+    result = on_inner_supply([stage("MP", "k")], {"VDDI": inner, "k": drain})
+    assert spice.figures(result.lines())["vddi_drop_mv"] == pytest.approx(300.0, abs=1e-6)
+    assert spice.figures(result.lines())["vddi_excess_mv"] == pytest.approx(excess_mv, abs=1e-6)
+    assert result.inner.drop_s == pytest.approx(2e-9 + EDGE_S)
+    assert (result.inner.device, result.inner.pair, result.inner.nets) == ("MP", pair, nets)
+    assert result.inner.excess_s == pytest.approx(4e-9 + EDGE_S)
+    assert result.notes().split("\n")[-1] == (
+        f"stress: least drop of VDDI under VDD 0.300 V at 0.0020 us, filtered, largest excess over VDDI "
+        f"{pair} of MP ({nets[0]} to {nets[1]}) {excess_mv / 1e3:.3f} V at 0.0040 us, filtered")
+
+
+@pytest.mark.parametrize("over_v, inside", [(0.501, False), (0.499, True)])
+def test_excess_either_side_of_the_drop(over_v, inside):
+    result = on_inner_supply([stage("MP", "k")], {"k": steps(2.8, (2.8 + over_v, 4e-9, 0.1e-9))})
+    assert result.inner.drop_mv == pytest.approx(500.0, abs=1e-6)
+    assert result.inner.excess_mv == pytest.approx(over_v * 1e3, abs=1e-6)
+    assert (result.inner.drop_mv > result.inner.excess_mv) is inside
+
+
+def test_short_excess_is_filtered():
+    result = on_inner_supply([stage("MP", "k")], {"k": steps(2.8, (3.8, 4e-9, 40e-12), (2.9, 6e-9, 0.1e-9))})
+    assert result.inner.excess_mv == pytest.approx(100.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_larger_of_two_excesses(reverse):
+    cell_devices = [stage("MP1", "k1"), stage("MP2", "k2")]
+    nets = {"k1": steps(2.8, (2.9, 3e-9, 0.1e-9)), "k2": steps(2.8, (3.0, 5e-9, 0.1e-9))}
+    result = on_inner_supply(cell_devices[::-1] if reverse else cell_devices, nets)
+    assert (result.inner.device, result.inner.excess_mv) == ("MP2", pytest.approx(200.0, abs=1e-6))
+    assert result.inner.excess_s == pytest.approx(5e-9 + EDGE_S)
+
+
+def test_nets_that_follow_the_input_stay_out():
+    # CT, CB, G and X stand far over VDDI. The charger MCH has its source on
+    # VDDI but its n-well on NW, so its drain CT stays out of the domain.
+    cell_devices = [stage("MP", "k"),
+                    pmos("MCH", "CT", "G", "VDDI", "NW"),
+                    pmos("MLP", "G", "X", "CT", "CT"),
+                    nmos("MJ", "G", "X", "CB", "CB"),
+                    nmos("MCR", "CB", "VDDI", "N2", "VSS")]
+    nets = {"k": steps(2.8, (2.85, 4e-9, 0.1e-9)), "CT": 5.0, "NW": 5.0, "G": 4.9, "X": 2.0, "CB": 2.0, "N2": 0.1}
+    result = on_inner_supply(cell_devices, nets)
+    assert (result.inner.device, result.inner.excess_mv) == ("MP", pytest.approx(50.0, abs=1e-6))
+
+
+def test_stage_on_pieces_of_the_inner_supply():
+    cell_devices = [pmos("MP", "k__1", "VSS", "VDDI__2", "VDDI__3")]
+    nets = {"k__1": steps(2.8, (2.9, 4e-9, 0.1e-9)), "VDDI__2": 2.8, "VDDI__3": 2.8}
+    assert on_inner_supply(cell_devices, nets).inner.excess_mv == pytest.approx(100.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("missing, message", [("VDDI", "the net VDDI of MP has no voltage"),
+                                              ("VDD", "the net VDD that feeds VDDI has no voltage")])
+def test_inner_supply_without_a_voltage_fails(missing, message):
+    time, voltages = grid({"VSS": 0.0, "VDD": 3.3, "VDDI": 2.8, "k": 2.8})
+    del voltages[missing]
+    with pytest.raises(StressError, match=message):
+        margins([stage("MP", "k")], [], time, voltages.__getitem__, RATINGS, "VSS")
+
+
+def test_inner_supply_without_a_pair_in_its_domain_fails():
+    with pytest.raises(StressError, match="no rated pair of the cell lies between nets of VDDI"):
+        on_inner_supply([pmos("MIS", "VDDI", "VL", "VDD", "VDD")], {"VL": 1.0})
+
+
+def test_cell_without_inner_supply_prints_nothing_new():
+    result = check([nmos("X1", "VSS", "g", "VSS", "VSS")], {"g": 3.0, "VDD": 3.3})
+    assert result.inner is None
+    assert result.lines() == ("margin_mv = 300.000\npeak_margin_mv = 300.000\n"
+                              "soa_card_margin_mv = 0.000\njunction_margin_mv = 300.000")
+    assert "VDDI" not in result.notes()
+    assert len(result.notes().split("\n")) == 4
+
+
+# ----------------------------------------------------------------------------
 # Run time
 # ----------------------------------------------------------------------------
 

@@ -75,9 +75,18 @@ An excursion counts when it lasts 50 ps or longer. The command prints the figure
 | `soa_card_margin_mv` | smallest margin to the model card's SOA thresholds, which gates nothing |
 | `junction_margin_mv` | 300 mV less the largest forward bias of any junction, excursions of 50 ps or longer |
 
-With wire resistance in the extraction each terminal sits on a piece NET__* of its net. The check takes a bulk on such a piece to lie in the well or substrate of NET, and it writes every port of the cell to the waveform for the power-up command. An nmos whose bulk is neither the substrate nor the p-well of an isolbox, a device shorter than the gate length at which its model is rated, a device of the kit that has no rating, a netlist or waveform line that cannot be read and a net without a voltage each stop the command with the reason.
+A cell on an inner supply has a net VDDI fed from the port VDD, and its stages run from VDDI. Finding R19 of the Design review of the architecture asks that VDDI stand below VDD by more than the largest excess of any terminal pair of those stages over VDDI, at every corner. Two nets can pass the rails in opposite senses at once, so the check takes the excess of whole pairs, each against VDDI at the same moment. The domain of VDDI holds VDDI and the drain of every pmos whose source and n-well both lie on VDDI. A rated pair of a MOS device counts when both its nets lie in the domain or on the substrate, in the senses of the table above. The bootstrapped latch on CT and CB, the relief device on CB and the switch on VIN thus stay out, as their levels follow the input. The condition on the n-well keeps out the charger, whose source lies on VDDI and whose drain CT rises above it on the switched well NW. The command prints the two figures in the table below after the others, with excursions of 50 ps or longer, and one line that is no figure with the moment of the least drop and the device, pair, sense and moment of the largest excess. A cell without a net VDDI prints neither.
 
-`opahold power-up DECK` runs the power-up bench in the same way and prints the four figures above over the whole run from t = 0, followed by `first_sample_error_mv` and `first_track_gap_v`. The clock edges are the crossings of CLK through half of VDD, counted once VDD has reached 0.1 V, and each held value is VOUT 1 ns before the track edge that ends its hold. The first sample is the held value of the first hold that starts after VDD has settled within 1 mV of its last value, and its error is its distance from the held value ten periods later. The command stops with the reason when VOUT stands within 1 V of VIN at the first track edge, when VDD does not settle, when fewer than eleven holds follow, when VIN differs between the two held values by more than 1 mV, and when the waveform is missing, garbled or lacks a port.
+| Figure | Meaning |
+| --- | --- |
+| `vddi_drop_mv` | least drop of VDDI under VDD over the run |
+| `vddi_excess_mv` | largest excess of a pair of the domain over VDDI |
+
+The rule is met where `vddi_drop_mv` exceeds `vddi_excess_mv`. A cell with a net VDDI stops the command with the reason when VDDI or VDD has no voltage in the waveform, and when no rated pair lies in the domain.
+
+With wire resistance in the extraction each terminal sits on a piece NET__* of its net. The check takes a bulk on such a piece to lie in the well or substrate of NET and a terminal on a piece of VDDI to lie on VDDI, and it writes every port of the cell and VDDI to the waveform for the power-up command and the drop. An nmos whose bulk is neither the substrate nor the p-well of an isolbox, a device shorter than the gate length at which its model is rated, a device of the kit that has no rating, a netlist or waveform line that cannot be read and a net without a voltage each stop the command with the reason.
+
+`opahold power-up DECK` runs the power-up bench in the same way and prints the figures above over the whole run from t = 0, followed by `first_sample_error_mv` and `first_track_gap_v`. The clock edges are the crossings of CLK through half of VDD, counted once VDD has reached 0.1 V, and each held value is VOUT 1 ns before the track edge that ends its hold. The first sample is the held value of the first hold that starts after VDD has settled within 1 mV of its last value, and its error is its distance from the held value ten periods later. The command stops with the reason when VOUT stands within 1 V of VIN at the first track edge, when VDD does not settle, when fewer than eleven holds follow, when VIN differs between the two held values by more than 1 mV, and when the waveform is missing, garbled or lacks a port.
 
 ## 8 Ripple, droop and hold benches
 
@@ -90,6 +99,7 @@ Three more commands run in signoff's command form on the cell with its wells, as
 | `drop_margin_db` | 3 dB less the SFDR lost from the reference to the locked run |
 | `drop_margin_async_db` | 3 dB less the SFDR lost from the reference to the async run |
 | `stress_margin_mv` | the smaller `margin_mv` of the stress check over the two runs with ripple |
+| `vddi_drop_mv`, `vddi_excess_mv` | the smaller drop and the larger excess of the stress check over the two runs with ripple, for a cell on an inner supply only |
 | `reference_sfdr_db`, `locked_sfdr_db`, `async_sfdr_db` | SFDR of each run |
 | `async_alias_dbc` | level of bin 3 of the async run, where its ripple lands, in dBc |
 | `supply_dc_v` | the DC level of the supply in all three runs |
