@@ -443,6 +443,8 @@ The first runs of the candidate were made at commit 0a1b6ab with scripts that we
 
 The sfdr, ron_spread, settling, stress, junction_bias, ripple, ripple_async, stress_ripple, droop and power_up rows are met at the three corners on the schematic. The worst pair at every corner is MS from G to VIN in hold, with VIN at 3.2 V and G about 90 mV under VSS at the track edge, so the stress margin is thin. The worst junction is the drain of MQ2P at KQ over VDDI at the first clock edge, 0.25 V forward at tt. The cancelling step brings the hold step per volt of supply from -5.87, -5.44 and -5.67 mV/V on candidate c30 to the figures of the table, and the first sample after power-up to within 45 uV. The junction_bias_power_up row is missed, since the BW well stands 1.3 V over VOUT from t = 0, where VIN at 3.2 V lifts it through its ring on VIN (review finding C1). The stretch row pedestal is missed by the spread of the step over the input, 6.5 mV to 7.2 mV, which the cancellation does not touch. Locked ripple leaves the SFDR within 0.2 dB, and ripple three bins off costs up to 1.6 dB at ss_hot, where the alias lies 86 dB under the carrier.
 
+The stress bench also prints the least drop of VDDI under VDD and the largest excess of a pair of the VDDI domain over VDDI (README, section 7). By finding R19 the drop must exceed the excess at every corner. A study of the stress bench alone at tt, at commit 87f711a, reads a drop of 220.0 mV at 50.1 ns and an excess of 250.8 mV at 51.2 ns, both at the first track edge. The excess is KQ over VSS across MQ2N, in the same excursion of KQ over VDDI that sets the worst junction above. The excess passes the drop by 30.8 mV, so c31 misses the rule of R19 at tt. The figures were not taken at ss_hot and ff_hot.
+
 The candidate was reached in the steps that the table below gives. Each row changes the one above it, and its figures come from runs in the manner of the first runs of c31. The tables of the earlier candidates were not kept. A dash marks a corner that was not run for that candidate.
 
 | Candidate | Change                                                                                   | Stress tt / ss_hot / ff_hot (mV) | Junction tt / ss_hot / ff_hot (mV) | SFDR tt / ss_hot / ff_hot (dB) |
