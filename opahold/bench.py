@@ -3,11 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import os
+import tomllib
 from pathlib import Path
 
-from opahold import spice, wells
+from opahold import netlist, spice, wells
 
 CELL_NETLIST = "cell_wells.spice"
+DEVICES      = Path("blocks/bootstrap_switch/devices.toml")
 
 
 class BenchError(Exception):
@@ -18,12 +20,70 @@ class BenchError(Exception):
 # Deck
 # ----------------------------------------------------------------------------
 
-def compose(deck_text, header, netlist):
-    """The deck with the corner's header and the cell netlist after its title."""
+def compose(deck_text, header, cell_netlist, initial=()):
+    """The deck with the corner's header, the cell netlist and its initial state after its title."""
     title, _, body = deck_text.partition("\n")
     if not title.strip():
         raise BenchError("the deck has no title line")
-    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+    return "\n".join([title, f".include {header}", f".include {cell_netlist}", *initial, body])
+
+
+def starts_from_zero(deck_text):
+    """Whether the deck's transient skips the operating point (uic)."""
+    for _, line in netlist.logical_lines(deck_text):
+        tokens = line.lower().split()
+        if tokens and tokens[0] == ".tran" and "uic" in tokens:
+            return True
+    return False
+
+
+# ----------------------------------------------------------------------------
+# Initial state
+# ----------------------------------------------------------------------------
+
+def read_initial(root="."):
+    """Node voltages of the device table's [initial] table, empty when it has none."""
+    path = Path(root) / DEVICES
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"the device table {path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path}: {error}") from None
+    initial = table.get("initial", {})
+    if not isinstance(initial, dict):
+        raise BenchError(f"{path}: [initial] is not a table of node voltages")
+    found = {}
+    for node, value in initial.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise BenchError(f"{path}: [initial] {node} is not a voltage")
+        found[node] = float(value)
+    return found
+
+
+def initial_lines(deck_text, cell_text, cell, initial, deck):
+    """An .ic line for each net of initial, on every piece of it in the deck's instance of the cell."""
+    # A latch has two operating points, so a bench that starts from one
+    # starts in the state the table gives. With wire resistance a net is
+    # extracted as pieces NET__*, and each piece gets the same voltage.
+    if not initial or starts_from_zero(deck_text):
+        return []
+    try:
+        _, instance, _ = netlist.cell_instance(deck_text, cell, deck)
+        mos, boxes = netlist.cell_elements(cell_text, cell, CELL_NETLIST)
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
+    nets = ({net for item in mos for net in (item.drain, item.gate, item.source, item.bulk)}
+            | {net for box in boxes for net in (box.well, box.ring, box.substrate)})
+
+    lines = []
+    for node, value in initial.items():
+        pieces = sorted(net for net in nets if netlist.whole_net(net) == node.lower())
+        if not pieces:
+            raise BenchError(f"{deck}: the device table starts {node} at {value:g} V, "
+                             f"but the cell {cell} has no net {node}")
+        lines.append(".ic " + " ".join(f"v({instance.lower()}.{piece.lower()})={value:g}" for piece in pieces))
+    return lines
 
 
 def with_parameters(deck_text, values):
@@ -58,16 +118,17 @@ def environment(variables):
 
 def run(deck, table_path, variables=None, root=".", need_figures=True):
     variables = dict(os.environ if variables is None else variables)
-    folder, header, netlist = environment(variables)
+    folder, header, extracted = environment(variables)
     try:
         deck_text = Path(deck).read_text()
     except FileNotFoundError:
         raise BenchError(f"the deck {deck} does not exist") from None
 
-    table = wells.write_wells(netlist, table_path, folder / CELL_NETLIST, root)
+    table = wells.write_wells(extracted, table_path, folder / CELL_NETLIST, root)
+    initial = initial_lines(deck_text, (folder / CELL_NETLIST).read_text(), table.cell, read_initial(root), deck)
 
     try:
-        done = spice.run(compose(deck_text, header, CELL_NETLIST), folder, variables, seed=None,
+        done = spice.run(compose(deck_text, header, CELL_NETLIST, initial), folder, variables, seed=None,
                          need_figures=need_figures)
     except spice.SpiceError as error:
         raise BenchError(f"{deck}: {error}") from None

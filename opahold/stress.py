@@ -640,7 +640,11 @@ def run_bench(deck, table_path, variables=None, root="."):
         raise StressError(f"{deck}: {len(grounded)} ports of {table.cell} on ground; the substrate is the one port there")
     vectors = sorted({name for name in names.values() if name})
 
-    text = with_control(bench.compose(deck_text, header, CELL_NETLIST), vectors, deck)
+    try:
+        initial = bench.initial_lines(deck_text, cell_text, table.cell, bench.read_initial(root), deck)
+    except bench.BenchError as error:
+        raise StressError(str(error)) from None
+    text = with_control(bench.compose(deck_text, header, CELL_NETLIST, initial), vectors, deck)
     (folder / WAVEFORM).unlink(missing_ok=True)
     try:
         spice.run(text, folder, variables, seed=None, need_figures=False)

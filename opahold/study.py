@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from opahold import emit, netlist, size, testbench, wells
+from opahold import bench, emit, netlist, size, testbench, wells
 
 PROJECT  = testbench.PROJECT
 CONFIG   = Path("signoff/bootstrap_switch.toml")
@@ -134,33 +134,6 @@ def isolbox_table(cell, devices, devices_path, layout_name):
     return "\n".join(lines) + "\n"
 
 
-def starts_from_zero(deck_text):
-    """Whether the deck's transient skips the operating point (uic)."""
-    for _, line in netlist.logical_lines(deck_text):
-        tokens = line.lower().split()
-        if tokens and tokens[0] == ".tran" and "uic" in tokens:
-            return True
-    return False
-
-
-def with_initial(deck_text, cell, deck, initial):
-    """The deck with .ic lines for the cell's nodes under its title.
-
-    A deck that starts from zero keeps no .ic, since uic would take the
-    values as its start and the bench is meant to start from nothing. A deck
-    without an instance of the cell is left as it is.
-    """
-    if not initial or starts_from_zero(deck_text):
-        return deck_text
-    try:
-        _, instance, _ = netlist.cell_instance(deck_text, cell, deck)
-    except netlist.NetlistError:
-        return deck_text
-    line = ".ic " + " ".join(f"v({instance.lower()}.{node.lower()})={value:g}" for node, value in initial.items())
-    title, _, body = deck_text.partition("\n")
-    return "\n".join([title, line, body])
-
-
 def toml_value(value):
     if isinstance(value, str):
         return json.dumps(value)
@@ -214,7 +187,7 @@ def fresh_folder(folder):
 
 def prepare(candidate, benches, corners, folder, root=PROJECT, variables=None):
     """A project tree in folder that signoff can run the candidate's schematic in."""
-    cell, _, devices, initial = read_candidate(candidate)
+    cell, _, devices, _ = read_candidate(candidate)
     config, cell_name, schematic, known_benches, known_corners = read_config(root)
     check_choice(benches, corners, known_benches, known_corners)
     if cell != cell_name:
@@ -226,8 +199,11 @@ def prepare(candidate, benches, corners, folder, root=PROJECT, variables=None):
     root = Path(root)
 
     # Device table and views
+    # The benches read the initial state from the block's own table.
     devices_path = folder / DEVICES
     shutil.copyfile(candidate, devices_path)
+    (folder / bench.DEVICES).parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(candidate, folder / bench.DEVICES)
     try:
         emit.run(folder / VIEWS, devices_path)
     except emit.EmitError as error:
@@ -241,14 +217,13 @@ def prepare(candidate, benches, corners, folder, root=PROJECT, variables=None):
         for name in emit.BENCH_NAMES:
             output = folder / TB_DIR / f"tb_{name}.spice"
             testbench.netlist(xschem / f"tb_{name}.sch", output, xschem / f"{cell}.sym", variables)
-            output.write_text(with_initial(output.read_text(), cell, output.name, initial))
     except testbench.TestbenchError as error:
         raise StudyError(str(error)) from None
 
     # Bench decks
     (folder / BENCHES).mkdir(parents=True, exist_ok=True)
     for deck in sorted((root / BENCHES).glob("*.sp")):
-        (folder / BENCHES / deck.name).write_text(with_initial(deck.read_text(), cell, deck.name, initial))
+        shutil.copyfile(deck, folder / BENCHES / deck.name)
 
     # Isolboxes, configuration and locked specification
     table = folder / wells.TABLE

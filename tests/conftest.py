@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from opahold import lut
+from opahold import bench, lut
 
 ROOT   = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
@@ -68,6 +68,8 @@ def signoff_folder(tmp_path):
         (tmp_path / "layout.gds").write_bytes(b"drawn cell")
         digest = hashlib.sha256(b"drawn cell").hexdigest()
         (tmp_path / "isolboxes.toml").write_text(Path(table).read_text().replace("SHA256", digest))
+        (tmp_path / bench.DEVICES).parent.mkdir(parents=True)
+        shutil.copyfile(CASES / "benches" / "devices.toml", tmp_path / bench.DEVICES)
         variables = dict(os.environ, SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                          SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VDD="3.3")
         assert variables.get("PDK_ROOT"), "PDK_ROOT is not set"

@@ -138,25 +138,6 @@ def test_device_table_without_isolbox_stops(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Initial state in the decks
-# ----------------------------------------------------------------------------
-
-def test_initial_state_goes_under_the_title():
-    text = study.with_initial(DECK, "bootstrap_switch", "deck.sp", {"X": 3.0, "G": 0.0})
-    assert text.split("\n")[:2] == ["* deck", ".ic v(xdut.x)=3 v(xdut.g)=0"]
-
-
-def test_deck_that_starts_from_zero_keeps_no_initial_state():
-    deck = DECK.replace(".tran 0.1n 1u", ".tran 0.1n 1u 0 0.1n uic")
-    assert study.with_initial(deck, "bootstrap_switch", "deck.sp", {"X": 3.0}) == deck
-
-
-def test_deck_without_the_cell_is_left_as_it_is():
-    deck = DECK.replace("bootstrap_switch", "inverter")
-    assert study.with_initial(deck, "bootstrap_switch", "deck.sp", {"X": 3.0}) == deck
-
-
-# ----------------------------------------------------------------------------
 # Configuration
 # ----------------------------------------------------------------------------
 
@@ -192,9 +173,8 @@ def test_two_studies_write_only_in_their_own_folders(tmp_path):
         cell = (folder / "build/netlist/bootstrap_switch.spice").read_text()
         assert ".subckt bootstrap_switch " in cell and "isolbox" not in cell.lower()
         assert "MCR" in cell
-        deck = (folder / "build/netlist/tb/tb_sfdr.spice").read_text()
-        assert deck.split("\n")[1] == ".ic v(xdut.x)=3 v(xdut.g)=0"
-        assert ".ic" not in (folder / "blocks/bootstrap_switch/benches/power_up.sp").read_text()
+        assert digest(folder / "blocks/bootstrap_switch/devices.toml") == digest(CANDIDATE)
+        assert ".ic" not in (folder / "build/netlist/tb/tb_sfdr.spice").read_text()
         assert wells.read_table(folder / wells.TABLE, folder).isolboxes
 
     # A second run of the same study clears its own folder first.
