@@ -198,7 +198,7 @@ One reader who had no part in attempt 5 of the stress mending (the datasheet not
 6 Review of the inner-supply candidate
 --------------------------------------
 
-One reader who had no part in it worked cases through candidate c28 of the cell on an inner supply (the datasheet note of the block, section 5.13). That reader got the specification, the rules of Opahold architecture, section 6.3, findings R15 to R19 of the Design review of the architecture, the schematic netlist with the isolboxes and a description of its operation. The cases were both clock edges with VIN at 0.1 V and 3.2 V and full-scale steps in hold, power-up from zero with VIN at 3.2 V, the clock stopped for 2 us in track and in hold, and 50 mV of ripple at 10 MHz, each at tt, ss_hot and ff_hot, in 24 ngspice runs of the schematic. The reader judged every pair of every device against 3.3 V, drain and source to bulk included, and every junction against 300 mV forward. The sfdr, ron, droop and hold benches, the extracted cell, mismatch and the cold and mixed corners were not run. The table below gives the findings. None is mended yet. Candidate c31, the one the datasheet note gives now, differs from c28 in MIS, MIK, MB, MBT and CBW and in the cancelling step of finding R15, and it was not reviewed.
+One reader who had no part in it worked cases through candidate c28 of the cell on an inner supply (the datasheet note of the block, section 5.13). That reader got the specification, the rules of Opahold architecture, section 6.3, findings R15 to R19 of the Design review of the architecture, the schematic netlist with the isolboxes and a description of its operation. The cases were both clock edges with VIN at 0.1 V and 3.2 V and full-scale steps in hold, power-up from zero with VIN at 3.2 V, the clock stopped for 2 us in track and in hold, and 50 mV of ripple at 10 MHz, each at tt, ss_hot and ff_hot, in 24 ngspice runs of the schematic. The reader judged every pair of every device against 3.3 V, drain and source to bulk included, and every junction against 300 mV forward. The sfdr, ron, droop and hold benches, the extracted cell, mismatch and the cold and mixed corners were not run. The table below gives the findings. Their state is that of candidate c76 on its schematic, as the review of section 7 found it.
 
 .. list-table::
    :header-rows: 1
@@ -213,37 +213,37 @@ One reader who had no part in it worked cases through candidate c28 of the cell 
      - Power-up with VIN at 3.2 V. The p-well BW stands up to 0.97 V over VOUT at tt and 0.92 V at ss_hot and ff_hot, for 735 ns to 898 ns, since the input lifts BW through the ring on VIN and MBH holds nothing until VDDI is up.
      - high
      - The ring of DIS on CT, as that of DIB, which removed the junction in a probe run, or a pull-down of BW that does not need VDDI.
-     - Open, ``bootstrap_switch:spec:junction_bias_power_up``.
+     - Mended by the ring of DIS on CT. At power-up BW stands at most 0.103 V over VOUT at tt.
    * - C2
      - Power-up with VIN at 3.2 V. The latch forward-biases its own junctions while VDDI is low, the CB well 1.01 V over the n+ of X, X 0.70 V over the n-well CT and G 0.59 V over it at tt.
      - high
      - Keep the cell in hold with KX still until VDDI is good, and give G a path to VSS that works without VDDI.
-     - Open, ``bootstrap_switch:spec:junction_bias_power_up``.
+     - Mended by the hold until VDDI is good and the p+ nodes of G and X in the n-well NW. At power-up X stands at most 0.248 V over NW at tt. The p+ source of MCH and MWA on VDDI stands 0.338 V over NW at tt instead (finding D1), ``bootstrap_switch:spec:junction_bias_power_up``.
    * - C3
      - Power-up with VIN at 3.2 V. VDDI reaches 95% of its level 300 ns to 600 ns after the ramp, and the first sample is off by 2.67 mV at tt and 6.57 mV at ff_hot. At ss_hot MS conducts 10 ns past the first hold edge and sees 3.328 V from G to BW.
      - high
      - A start-up path that lets VDDI follow VDD from the start of the ramp, the cell held in hold until VDDI is good, and the cancelling charge of finding R15.
-     - The cancelling step is in c31, whose first sample is within 45 uV at the three corners on the schematic. The start of VDDI and the hold until it is good are open, ``bootstrap_switch:spec:power_up``.
+     - Mended by MIU, the hold until VDDI is good and the cancelling step of finding R15. The first sample is off by 0.163 mV, 0.064 mV and 0.148 mV at tt, ss_hot and ff_hot on the schematic.
    * - C4
      - A full-scale fall of VIN in hold pulls BW below VSS through the ring on VIN, and MS sees 3.369 V from VOUT to BW at ss_hot and 3.333 V at ff_hot.
      - high
      - The ring of DIS on CT (fix of C1), which brought the worst pair at ss_hot to 3.284 V in a probe run.
-     - Open. The stress bench steps VIN in 1 ns and reads 11.8 mV of margin at ss_hot on c28, so the reader's faster step is the harder case.
+     - Mended by the ring of DIS on CT. With 0.1 ns steps in hold the worst pair is 3.222 V at ss_hot.
    * - C5
      - The drop of VDDI is 0.40 V to 0.48 V with the clock running and 0.19 V to 0.24 V with it stopped, and the first sample after a restart is off by 1.2 mV to 1.4 mV.
      - medium
      - A drop that does not depend on the load, from a follower on a reference or a bias current well above the charger's mean current, and the cancellation of C3.
-     - Partly taken in c31, whose MIS and MIK are four times as strong. Not rerun.
+     - Partly mended by a bias current of MIK three times as large. The least drop falls from 375.6 mV with the clock running to 307.1 mV after a 2 us stop at ss_hot, and stays above the largest excess.
    * - C6
      - At the first step of the hold edge the charger MCH conducts from CT into VDDI and lifts it by up to 0.13 V, which leaves no margin on the rule of R19 at tt.
      - medium
      - A gate of the charger that falls only after CKD has pulled CB down.
-     - Open.
+     - Mended. VDDI rises at most 28 mV at the hold edge with VIN at 3.2 V.
    * - C7
      - After a 2 us stop in track, X stands 0.370 V over the n-well CT at the first hold edge at ss_hot and 0.339 V at ff_hot.
      - medium
      - A kick that follows the stored boost, or MXC2 on during the kick, and the fix of C5.
-     - Open.
+     - Mended by PH from X, which holds X to CT during the kick. After a 2 us stop in track X stands at most 0.166 V over NW.
    * - C8
      - MCK stands at 3.300 V from its drain CLK to its bulk VSS whenever CLK is high.
      - medium
@@ -253,11 +253,81 @@ One reader who had no part in it worked cases through candidate c28 of the cell 
      - MCR sees 3.286 V from CB to VSS at the hold edge with VIN at 3.2 V at tt, as CB lifts 86 mV over VIN.
      - low
      - Name MCR as the stress-limiting device, and enlarge CBL or join G to VIN if more margin is wanted.
-     - MCR is named in the candidate's table.
+     - Mended. MCR is named in the device table as stress-limiting, CB rises at most 80 mV over VIN, and no pair of MCR or MCB exceeds 2.93 V.
    * - C10
      - With VIN at 0.1 V the charger feeds VDDI into CT in track, and G rises by 0.25 V over a 2 us stop at ff_hot.
      - low
      - A charger gate driven to the higher of CT and VDDI in track, for example from NW.
-     - Open.
+     - Partly mended. G rises by 87 mV over a 2 us stop at ff_hot (finding D2).
 
 The reader also found that the moment at which G falls to 0.5 V over VIN moves by 20 ps, 30 ps and 25 ps between VIN at 0.1 V and 3.2 V at the three corners, against the 53 ps of finding R17, and that G falls by 88 mV at tt in the first 40 ns of each track at VIN 0.1 V, as the slow inverter MA2 charges CA2 from CT.
+
+7 Review of candidate c76
+-------------------------
+
+A second reader, who had no part in the design, worked cases through candidate c76 on its schematic with the isolboxes (the datasheet note of the block, section 5.13). That reader got the same material as the first and the findings C1 to C10. The cases were the stress and power_up benches at tt, ss_hot and ff_hot, power-up at -40 C at tt and ss, the clock stopped for 2 us in track and in hold with VIN at 0.1 V and 3.2 V, 50 mV of ripple at 10 MHz with its peak at either clock edge, and full-scale steps of VIN in hold with 0.1 ns edges. Every pair of every device was judged against 3.3 V and every junction against 300 mV forward, with the 50 ps filter of the stress check. The sfdr, ron, settle, droop and hold benches, the extracted cell, mismatch and the sf and fs corners were not run. The table below gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Proposed fix
+     - State
+   * - D1
+     - Power-up with VIN at 3.2 V at tt. The p+ sources of MCH and MWA on VDDI stand 0.338 V forward over the n-well NW at 443.6 ns, 0.258 V at ss_hot and 0.198 V at ff_hot. While VDDI rises from 0.4 V to 0.85 V, NW charges only through these junctions, since the input has lifted G to 0.31 V to 0.44 V through the overlaps of MS and MB and MWA stays off. At -40 C the junction reaches 0.423 V at tt and 0.404 V at ss, and X then stands 0.323 V over NW at ss.
+     - high
+     - A path from VDDI to NW that conducts from the start of the ramp, for example a pull-down of G to CB during the ramp that needs no VDDI and does not load G in operation, or a slower rise of VDDI below about 1 V. A CGB of 15 um by 15 um brought the junction to 0.271 V at tt in a probe run, but X then stood 4.22 V over CB in operation.
+     - Open, ``bootstrap_switch:spec:junction_bias_power_up``. Three attempts are recorded in the datasheet note, section 5.13.
+   * - D2
+     - Clock stopped for 2 us in track with VIN at 0.1 V at ff_hot. G rises by 87 mV, and the first sample held after the restart is 0.562 mV below the steady held value. The gate of the charger MCH is G, only 0.3 V to 0.4 V under its source VDDI, so it feeds VDDI into CT.
+     - medium
+     - The gate of MCH taken to the higher of CT and VDDI in track, for example from NW, as for finding C10.
+     - Open. No row judges a stopped clock.
+   * - D3
+     - Track edge with VIN at 3.2 V at tt. The fall of CKD couples BW 88 mV under VSS through the overlap of MBH, and the kick of X couples G 71 mV under VSS through MJ. MBT then sees 3.288 V from VIN to BW, which leaves a stress margin of 12.1 mV at tt, and 11.0 mV at the first track edge after a 2 us stop in hold.
+     - low
+     - A slower fall of the gate of MBH, or a larger CBW, then a check on the extracted cell.
+     - Open. The first layout of c76 does not yet work after extraction (datasheet note, section 5.13), so the margin is not yet judged there.
+   * - D4
+     - Track with VIN at 0.1 V at tt. NW floats to 3.26 V, over VDDI and CT, in the gap where neither MWA nor MWB conducts, and MP and MHAP see 3.166 V from NW to X.
+     - low
+     - Accept with its margin of 134 mV, or a weak path from NW to the higher of VDDI and CT in that gap.
+     - Accepted. The stress row judges it at every corner.
+   * - D5
+     - Power-up at tt. The first sample is off by 0.163 mV against the 0.19 mV of the power_up row.
+     - low
+     - No change on the schematic. A check on the extracted cell.
+     - Open, for the same reason as D3.
+
+The reader found the drop of VDDI above the largest excess of a pair of its domain over VDDI in every case, by at least 98.8 mV, at ss_hot at the end of a 2 us stop in track with VIN at 3.2 V. The reader judged these parts sound: MCR as the stress-limiting device, the rings on CT, which keep both p-wells within 43 mV of forward bias in every run, the clock entry, whose pairs stay under 3.06 V, the release of the hold in a hold phase at a VDDI of about 2.1 V, and the cancellation of the hold step.
+
+8 Runs for findings R15 to R19
+------------------------------
+
+The findings R15 to R19 of the Design review of the architecture are covered on the schematic of candidate c76 by the runs below, the study of the datasheet note, section 5.13, at commit 9da30c2, and the review of section 7. None is run yet on an extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Finding
+     - Run
+     - Figure
+   * - R15
+     - power_up bench, first sample after the ramp against the sample ten periods later, with the cancelling step of CRQ and CRC.
+     - 0.163 mV, 0.064 mV and 0.148 mV at tt, ss_hot and ff_hot, against 0.19 mV. The hold step per volt of supply is -0.364, -0.062 and -0.217 mV/V in the hold bench.
+   * - R16
+     - stress bench, hold edge with VIN at 3.2 V, in the windows of the review.
+     - The worst pair at that edge is MBH from BW to CKD, 3.205 V at each corner. The stress-limiting device MCR sees at most 2.93 V, and CB rises at most 80 mV over VIN.
+   * - R17
+     - sfdr bench.
+     - 75.93 dB, 74.41 dB and 74.30 dB against 72 dB. The spread of the opening moment over the input was not measured on c76. On c28 it was 20 ps to 30 ps (section 6).
+   * - R18
+     - stress and power_up benches, every p+ node over its n-well.
+     - In the stress bench the worst is the source of MP on CT over NW, 0.244 V at tt. In the power_up bench the source of MCH and MWA on VDDI stands 0.338 V over NW at tt, past the 0.3 V (finding D1).
+   * - R19
+     - stress bench, least drop of VDDI and largest excess of a pair of its domain over VDDI.
+     - Drop 370.8 mV, 326.9 mV and 413.6 mV against an excess of 228.5 mV, 207.3 mV and 222.8 mV at tt, ss_hot and ff_hot. The review found the drop above the excess by at least 98.8 mV in every case it ran.

@@ -359,7 +359,7 @@ The run with capacitance only repeats the figures of sections 5.3, 5.8 and 7 to 
 
 A run took 34 s to 40 s for sfdr, 63 s to 65 s for stress and 93 s to 100 s for power_up, extraction included, on one core each. The sign-off runs on layouts drawn anew spread wider. The CI runs at commits 729f5f3, 04307f9, d6dadb5 and 7bdbc56, whose layouts differ only in the time stamps of the GDS, read 70.243 dB and 70.279 dB for sfdr and -448.8 mV and -467.2 mV for stress at ss_hot, figures that neither A nor B gives, and 72.245 dB and 72.268 dB for sfdr at tt. The review of the benches also found three netlists in five runs of `signoff extract signoff/bootstrap_switch.toml bootstrap_switch` on one GDS of commit 7bdbc56. The spread of the table is therefore a lower bound. Over every run seen, the sfdr figure spans 0.048 dB at ss_hot (70.243 dB to 70.291 dB) and 0.041 dB at tt (72.244 dB to 72.285 dB), and the stress figure 18.4 mV at ss_hot (-448.8 mV to -467.2 mV).
 
-Every figure of the sign-off with wire resistance comes from one extraction and carries this spread. The measured spread stands in for the repeatability that signoff does not give, and the pending row `opahold:switch:rc_repeatability` states it. No met row has a margin smaller than the spread seen. The sfdr row at tt keeps at least 0.24 dB in the runs of the table, and the mismatch row sfdr_mc 0.20 dB at its lowest sample in the run at db4ad2f above, against 0.041 dB. The missed rows sfdr at ss_hot, stress, junction_bias, power_up and junction_bias_power_up miss by far more than their spread. Candidate c31 of section 5.13 keeps 9.8 mV of stress margin at tt on its schematic, less than the 18.4 mV by which the stress figure of the drawn cell moved between extractions, so a drawn c31 may meet its stress row in one extraction and miss it in the next.
+Every figure of the sign-off with wire resistance comes from one extraction and carries this spread. The measured spread stands in for the repeatability that signoff does not give, and the pending row `opahold:switch:rc_repeatability` states it. No met row has a margin smaller than the spread seen. The sfdr row at tt keeps at least 0.24 dB in the runs of the table, and the mismatch row sfdr_mc 0.20 dB at its lowest sample in the run at db4ad2f above, against 0.041 dB. The missed rows sfdr at ss_hot, stress, junction_bias, power_up and junction_bias_power_up miss by far more than their spread. Candidate c76 of section 5.13 keeps 12.1 mV of stress margin at tt on its schematic, less than the 18.4 mV by which the stress figure of the drawn cell moved between extractions, so a drawn c76 may meet its stress row in one extraction and miss it in the next.
 
 The run with capacitance only took 11 min 38 s of wall time and the run with resistance and capacitance 22 min 9 s, both with `-j 3`, three simulations at a time, on a machine shared with other work. The spec group took 524 s and 992 s, and the planted faults 173 s and 335 s.
 
@@ -416,53 +416,88 @@ The hold step per volt of supply is the figure that the power_up and ripple_asyn
 
 ### 5.13 Cell on an inner supply
 
-Section 5.6 shows that a stage switching at a supply of 3.3 V overshoots its rails and puts a device past the rating. That holds for stages at the full supply only. Opahold architecture, section 6.3, sets the rules for a cell in which only an inner supply VDDI touches VDD. This section gives a schematic study of such a cell. The candidate is `study/inner_supply_c31.toml`, in the form of the device table. It is not drawn, and the drawn cell is still that of section 3.
+Section 5.6 shows that a stage switching at a supply of 3.3 V overshoots its rails and puts a device past the rating. That holds for stages at the full supply only. Opahold architecture, section 6.3, sets the rules for a cell in which only an inner supply VDDI touches VDD. This section gives a schematic study of such a cell and a first trial of its layout. The candidate is `study/inner_supply_c76.toml`, in the form of the device table, with the isolboxes at the sizes its layout needs. The drawn cell is still that of section 3.
 
-The devices MIS and MIK set VDDI. MIS, whose gate sits on the bias VL of MLP and MLN, feeds VDDI from VDD, and MIK draws a bias current from VDDI, so that VDDI stays below VDD also when the clock stops. CDEC, 50 um by 50 um, decouples it. CLK enters on the drain of MCK, whose gate is on VDDI, and MAP, MAN and the keeper MKP restore the level. Every other stage runs from VDDI. The gate G of MS is driven by a latch between CT and CB, in which MP and MJ drive G from the node X and MX and MXC drive X from G. KX, a clock on VDDI that is high in hold, kicks X through the MIM CKX. At the hold edge X rises, MP turns off and MJ joins G to CB, so MS opens with G at VIN. A few ns later CKD pulls CB to VSS through the relief device MCR and MCB, and G follows CB down. At the track edge CKD falls first, KX then kicks X down, and MP lifts G from CT. X must follow CB and CT when they jump by VIN, yet a strong follower would undo the kick, so MX2 and MXC2 follow strongly only for a few ns after each flip. Their gates PT and PH come from a small logic on CT and CB that takes G and a delayed copy of it. The ring of the BW well sits on VIN, which does not jump at the clock edges, and CBW loads BW. MWA and MWC, in series and gated by G and by the delayed copy, tie the charger's n-well NW to VDDI only once CT has fallen in hold. CRQ, a MIM of 10 um by 10 um, takes VDDI through MRC in the same hold as CBOOT and is released at the track edge. A few ns after the next hold edge MRQ shares its charge onto R, the bottom plate of CRC, 3 um by 3 um, whose top plate is VOUT, and R then stays still through the hold. The step on VOUT thus follows the boost stored for that very sample and cancels the part of the hold step of MS that follows the boost (Design review of the architecture, finding R15). MRZ holds R at VSS in track.
+Only the devices of an inner supply VDDI touch VDD. MIS feeds VDDI from VDD with its gate on the bias VL of MLP and MLN, and MIK draws a bias current from VDDI, so that VDDI stays a fixed drop below VDD also when the clock stops. CDEC decouples VDDI inside the cell. MIU conducts only while VDDI stands more than a threshold below VDD, and so starts VDDI at the beginning of a supply ramp. Every other stage runs from VDDI.
 
-The figures come from `make study CANDIDATE=blocks/bootstrap_switch/study/inner_supply_c31.toml BENCH="sfdr ron settle stress power_up ripple droop hold" CORNER=CORNER JOBS=1` (README, section 13) at commit 4a3382c, run from a clean clone at the three corners at once in about 5.4 minutes each. The study takes the isolboxes at the sizes of the table. A latch has two operating points, so the candidate's `[initial]` table sets X to 3 V and G to 0 V, the hold state in which every bench starts. The power_up bench starts from zero without it.
+CLK enters on the drain of MCK, whose gate is on VDDI, and MAP, MAN and the keeper MKP restore the level as CKI and CKN. The inverters MD1 to MD4 and the gate MG make the kick clock KX, which is high in hold, and the delayed clock CKD, which rises a few ns after KX and falls with it.
 
-The first runs of the candidate were made at commit 0a1b6ab with scripts that were not committed, when every bench ran with ngspice's default solver and the sfdr and ripple benches stepped at 0.1 ns (section 5.10). Where a figure of those runs differs from the study's by more than its last printed digit, the table below gives it in brackets after the study's figure.
+In hold, MCR and MCB hold the bottom plate CB of the bootstrap capacitor CBOOT at VSS, and the charger MCH fills CBOOT from VDDI through the top plate CT. The gate G of MS is held on CB through MJ, and MBH holds the bulk BW of MS at VSS.
 
-| Row                         |              tt |          ss_hot |          ff_hot | Limit                    |
-|-----------------------------|----------------:|----------------:|----------------:|--------------------------|
-| sfdr (dB)                   |   76.69 (76.72) |   75.05 (75.07) |   75.42 (75.47) | at least 72 dB           |
-| ron_spread (%)              |            1.64 |            2.34 |            1.70 | at most 10 %             |
-| settling (ns)               |            6.74 |           12.37 |            9.04 | at most 20 ns            |
-| stress (mV)                 |             9.8 |            15.1 |            12.6 | at least 0 mV            |
-| junction_bias (mV)          |            49.2 |            70.3 |            56.7 | at least 0 mV            |
-| ripple (dB)                 |     3.14 (3.07) |     3.08 (3.17) |     3.13 (3.10) | at least 0 dB            |
-| ripple_async (dB)           |     2.46 (2.40) |     1.44 (1.41) |     2.82 (2.77) | at least 0 dB            |
-| stress_ripple (mV)          |            12.0 |            17.4 |     16.2 (16.1) | at least 0 mV            |
-| droop (mV)                  |           0.013 |           0.060 |           0.053 | at most 0.19 mV          |
-| power_up (mV)               |           0.045 |           0.038 |           0.017 | at most 0.19 mV          |
-| junction_bias_power_up (mV) |         -1041.6 |         -1001.0 |         -1002.9 | at least 0 mV            |
-| feedthrough (dB)            |          117.93 |          114.04 |          116.64 | at least 78 dB, stretch  |
-| pedestal spread (mV)        |            7.15 |            6.61 |            6.46 | at most 0.38 mV, stretch |
-| pedestal per volt (mV/V)    | -0.021 (0.001)  |           0.482 |   0.212 (0.193) |                          |
+The gate G is driven by a latch between CT and CB. MP and MJ drive G from the node X, and MX and MXC drive X from G. At the track edge CKD falls first, and KX then kicks X down through the MIM CKX. MP joins CT to G, MB joins CB to VIN, and G rises to VIN plus the stored voltage. MBT, gated by G, ties BW to VIN, so that the threshold of MS does not follow the input.
 
-The sfdr, ron_spread, settling, stress, junction_bias, ripple, ripple_async, stress_ripple, droop and power_up rows are met at the three corners on the schematic. The worst pair at every corner is MS from G to VIN in hold, with VIN at 3.2 V and G about 90 mV under VSS at the track edge, so the stress margin is thin. The worst junction is the drain of MQ2P at KQ over VDDI at the first clock edge, 0.25 V forward at tt. The cancelling step brings the hold step per volt of supply from -5.87, -5.44 and -5.67 mV/V on candidate c30 to the figures of the table, and the first sample after power-up to within 45 uV. The junction_bias_power_up row is missed, since the BW well stands 1.3 V over VOUT from t = 0, where VIN at 3.2 V lifts it through its ring on VIN (review finding C1). The stretch row pedestal is missed by the spread of the step over the input, 6.5 mV to 7.2 mV, which the cancellation does not touch. Locked ripple leaves the SFDR within 0.2 dB, and ripple three bins off costs up to 1.6 dB at ss_hot, where the alias lies 86 dB under the carrier.
+The hold edge has two steps. KX kicks X up, MP turns off and MJ joins G to CB, so that MS opens with G near VIN and at a moment that does not follow the input. A few ns later CKD pulls CB to VSS through the relief device MCR and MCB, G follows CB down, and MBH releases BW to VSS.
 
-The stress bench also prints the least drop of VDDI under VDD and the largest excess of a pair of the VDDI domain over VDDI (README, section 7). By finding R19 the drop must exceed the excess at every corner. A study of the stress bench alone at tt, at commit 87f711a, reads a drop of 220.0 mV at 50.1 ns and an excess of 250.8 mV at 51.2 ns, both at the first track edge. The excess is KQ over VSS across MQ2N, in the same excursion of KQ over VDDI that sets the worst junction above. The excess passes the drop by 30.8 mV, so c31 misses the rule of R19 at tt. The figures were not taken at ss_hot and ff_hot.
+X must follow CB and CT when they jump by the input, yet a strong follower would undo the kick. MX2 and MXC2 therefore hold X to CB or CT only for a few ns after each flip. Their gates PT and PH come from a small logic on CT and CB. PT is high for a few ns after the track edge, from G and a copy of it delayed by MA2 and CA2. PH is low from the kick of the hold edge until that delayed copy falls, so that MXC2 holds X to CT while it is kicked.
 
-The candidate was reached in the steps that the table below gives. Each row changes the one above it, and its figures come from runs in the manner of the first runs of c31. The tables of the earlier candidates were not kept. A dash marks a corner that was not run for that candidate.
+The n-well NW of the charger stands at the higher of VDDI and CT. MWA and MWC in series, gated by G and the delayed copy A2, tie it to VDDI once CT has fallen in hold, and MWB ties it to CT in track.
 
-| Candidate | Change                                                                                   | Stress tt / ss_hot / ff_hot (mV) | Junction tt / ss_hot / ff_hot (mV) | SFDR tt / ss_hot / ff_hot (dB) |
-|----------:|------------------------------------------------------------------------------------------|---------------------------------:|-----------------------------------:|-------------------------------:|
-| c1        | VDDI, clock entry on MCK, two-step hold edge with G joined to CB, kick from KX on X      | -2026 / - / -                    | -1949 / - / -                      | 79.6 / - / -                   |
-| c6        | MJ of 1 um, kick capacitor of 14 um by 14 um, followers of X of 1 um to 2 um              | -351 / - / -                     | -673 / - / -                       | 63.3 / - / -                   |
-| c14       | separate trigger nodes with their own kicks, pulsed from VDDI                             | -274 / - / -                     | -578 / - / -                       | 55.4 / - / -                   |
-| c20       | kick on X at both edges, strong followers after each flip from PT and PH                  | -141 / - / -                     | -231 / - / -                       | 74.9 / - / -                   |
-| c22       | ring of DIS on VIN, MWA and MWC in series, larger drop of VDDI                            | -9.3 / -3.3 / -                  | -143 / -473 / -                    | 75.5 / - / -                   |
-| c25       | smaller MCR and MB, CB released after the kick                                            | 8.8 / 11.3 / 11.8                | -4.0 / -273 / -100                 | 73.6 / - / -                   |
-| c28       | CBW on BW, MBH of 8 um                                                                    | 9.0 / 11.8 / 12.1                | 68.6 / 85.4 / 96.5                 | 72.3 / 64.0 / 68.1             |
-| c29       | MIS and MIK four times as strong, MB of 6 um                                              | -221.0 / 14.4 / -156.5           | 71.0 / 98.7 / 101.4                | 75.7 / 72.6 / 73.7             |
-| c30       | MBT of 1.2 um, CBW of 10 um by 10 um                                                      | 9.5 / 15.0 / 12.2                | 70.9 / 98.8 / 101.6                | 76.7 / 75.3 / 75.6             |
-| c31       | boost replica CRQ and cancelling step on VOUT through CRC                                 | 9.8 / 15.1 / 12.6                | 49.2 / 70.3 / 56.7                 | 76.7 / 75.1 / 75.5             |
+The hold step of MS follows the voltage stored on CBOOT. CRQ takes VDDI through MRC in the same hold as CBOOT and is released at the same track edge. A few ns after the next hold edge MRQ shares its charge onto R, the bottom plate of CRC, whose top plate is VOUT. The step on VOUT thus follows the boost stored for that very sample and cancels the part of the hold step that follows it. R then stays still through the hold, and MRZ holds it at VSS in track.
 
-Candidates c1 to c7 kicked X directly and let X carry the kick capacitor. X must follow CB and CT when they jump by VIN, and followers strong enough for that undid the kick, so one edge or the other failed to flip the latch. Trigger nodes with kicks of their own, in c8 to c17, took the opposite kick at the other edge and lagged the jumps in turn. The followers switched on for a few ns after each flip resolved both. The sfdr row at ss_hot rose from 64.0 dB to 72.6 dB once VDDI was made stiffer and MB wider, and to 75.3 dB once BW followed VIN faster. An independent review of candidate c28 found ten faults (Design review of the bootstrapped switch, section 6). Four of them are high, three at power-up and one on a fast fall of VIN in hold, and none is mended yet.
+Until VDDI passes about 2 V the latch cannot flip reliably, so the devices MU hold the cell in hold. MUN turns on once VDDI passes two nmos thresholds and overcomes the weak pull-up MUP, at 1.8 V to 2.3 V over the corners. Until then MUC holds CKN high, while CKI still follows the clock. MUQ and MUS, driven by CKI and its inverse UK, let MUP and MUN act in hold phases only, so that the release comes in a hold and the first track is a whole one. MUH keeps the release once taken. It is weaker than MUP, so that a release taken at a low VDDI in the first part of the ramp is undone.
 
-Candidate c31 is one candidate of the new topology, not yet a recorded attempt on a drawn cell. It still needs the mending of the review's findings, first those at power-up, a layout with its isolboxes, the sign-off with wire resistance, the runs for findings R15 to R19, the crossings and the planted faults stress_short and junction. Its MIM capacitors alone take 4690 um2 of the 15000 um2 of the area row.
+While the supply ramps, an input already present lifts G through the overlaps of MS and MB. CGB, a MIM from G to CB, holds G near CB then. In track it sees only the boost, as CBOOT does.
+
+No stage switches at the full supply, no gate is driven from a node that can reach VDD while its channel or bulk stands at VSS, and no device between G and VSS sees the full height of G. The drop of VDDI below VDD is sized against the largest excess of any terminal pair of the VDDI domain over VDDI, and the stress bench prints both.
+
+MS and MBT sit in the isolated p-well BW, and every nmos whose source follows CB sits in the isolated p-well CB. The rings of both isolboxes sit on CT, which is VDDI in hold and VIN plus the boost in track, so that neither p-well stands above its ring, also while the supply ramps under a high input. MP, MXC, MXC2 and the pull-up of PH sit in the n-well NW, and the other pmos of the latch and its logic in the n-well CT. A p+ node of G or X thus never stands above its n-well while CBOOT has no charge yet.
+
+MCR is the stress-limiting device. Its gate is on VDDI, so it keeps the drain of MCB under VDDI less a threshold however high CB stands when G lands on it at the hold edge. A short across MCR would put CB on the drain of MCB.
+
+The figures of c76 come from `make study CANDIDATE=blocks/bootstrap_switch/study/inner_supply_c76.toml BENCH="sfdr ron settle stress power_up ripple droop hold" CORNER=CORNER JOBS=1` (README, section 13) at commit 9da30c2, run at the three corners at once. The table below gives them with the wells of the isolboxes.
+
+| Row or figure                 |      tt |  ss_hot |  ff_hot | Limit                    |
+|-------------------------------|--------:|--------:|--------:|--------------------------|
+| sfdr (dB)                     |   75.93 |   74.41 |   74.30 | at least 72 dB           |
+| ron_spread (%)                |    1.88 |    2.88 |    1.97 | at most 10 %             |
+| settling (ns)                 |    9.03 |   16.29 |   11.76 | at most 20 ns            |
+| stress (mV)                   |    12.1 |    28.3 |    14.5 | at least 0 mV            |
+| junction_bias (mV)            |    55.9 |    92.7 |    77.2 | at least 0 mV            |
+| ripple (dB)                   |    3.06 |    3.04 |    3.21 | at least 0 dB            |
+| ripple_async (dB)             |    2.32 |    0.89 |    2.50 | at least 0 dB            |
+| stress_ripple (mV)            |    13.3 |    28.2 |    16.1 | at least 0 mV            |
+| droop (mV)                    |   0.050 |   0.103 |   0.097 | at most 0.19 mV          |
+| power_up (mV)                 |   0.163 |   0.064 |   0.149 | at most 0.19 mV          |
+| junction_bias_power_up (mV)   |   -37.9 |    42.1 |    83.3 | at least 0 mV            |
+| feedthrough (dB)              |  124.81 |  121.63 |  123.37 | at least 78 dB, stretch  |
+| pedestal spread (mV)          |    7.28 |    6.63 |    6.56 | at most 0.38 mV, stretch |
+| pedestal per volt (mV/V)      |  -0.364 |  -0.062 |  -0.217 |                          |
+| drop of VDDI, stress (mV)     |   370.8 |   326.9 |   413.6 |                          |
+| excess over VDDI, stress (mV) |   228.5 |   207.3 |   222.8 | below the drop           |
+
+Every row that gates the block is met on the schematic at the three corners but junction_bias_power_up at tt. There the p+ source of MCH and MWA on VDDI stands 0.338 V over the n-well NW at 444 ns, while the supply ramps, VDDI passes 0.65 V and neither MWA, whose gate G the input has lifted by about 0.3 V, nor MWC yet conducts. The worst pair in the stress bench is MBT from VIN to BW, 3.288 V at tt just after the track edge that follows a step of VIN to 3.2 V. The drop of VDDI exceeds the largest excess of a pair of the VDDI domain over VDDI by at least 119 mV at every corner, so the rule of finding R19 holds. The excess comes from KQ over VDDI at the first track edge at tt and ff_hot, and from KXB under VSS at ss_hot.
+
+The candidate was reached in the steps that the table below gives. Each row changes the one above it. The rows up to c31 come from runs made at commit 0a1b6ab with scripts that were not committed, and the rows from c32 to c74 from `opahold study` runs of candidate tables that were not kept. A dash marks a corner or a bench that was not run for that candidate.
+
+| Candidate | Change | Stress tt / ss_hot / ff_hot (mV) | Junction tt / ss_hot / ff_hot (mV) | SFDR tt / ss_hot / ff_hot (dB) | Junction at power-up tt / ss_hot / ff_hot (mV) |
+|----------:|--------|----------------------------------|------------------------------------|--------------------------------|-----------------------------------------------|
+| c1  | VDDI, clock entry on MCK, two-step hold edge with G joined to CB, kick from KX on X | -2026 / - / - | -1949 / - / - | 79.6 / - / - | - |
+| c6  | MJ of 1 um, kick capacitor of 14 um by 14 um, followers of X of 1 um to 2 um | -351 / - / - | -673 / - / - | 63.3 / - / - | - |
+| c14 | separate trigger nodes with their own kicks, pulsed from VDDI | -274 / - / - | -578 / - / - | 55.4 / - / - | - |
+| c20 | kick on X at both edges, strong followers after each flip from PT and PH | -141 / - / - | -231 / - / - | 74.9 / - / - | - |
+| c22 | ring of DIS on VIN, MWA and MWC in series, larger drop of VDDI | -9.3 / -3.3 / - | -143 / -473 / - | 75.5 / - / - | - |
+| c25 | smaller MCR and MB, CB released after the kick | 8.8 / 11.3 / 11.8 | -4.0 / -273 / -100 | 73.6 / - / - | - |
+| c28 | CBW on BW, MBH of 8 um | 9.0 / 11.8 / 12.1 | 68.6 / 85.4 / 96.5 | 72.3 / 64.0 / 68.1 | - |
+| c29 | MIS and MIK four times as strong, MB of 6 um | -221.0 / 14.4 / -156.5 | 71.0 / 98.7 / 101.4 | 75.7 / 72.6 / 73.7 | - |
+| c30 | MBT of 1.2 um, CBW of 10 um by 10 um | 9.5 / 15.0 / 12.2 | 70.9 / 98.8 / 101.6 | 76.7 / 75.3 / 75.6 | - |
+| c31 | boost replica CRQ and cancelling step on VOUT through CRC | 9.8 / 15.1 / 12.6 | 49.2 / 70.3 / 56.7 | 76.7 / 75.1 / 75.5 | -1042 / -1001 / -1003 |
+| c32 | ring of DIS on CT | 11.1 / 16.0 / 13.5 | 9.3 / 22.3 / 10.2 | - | -448 / -658 / -376 |
+| c33 | MIU starts VDDI, a first hold until VDDI is good, CGB from G to CB | 13.4 / 29.3 / 14.5 | -64.5 / -112.4 / -79.8 | - | -716 / -564 / -306 |
+| c37 | release of the hold in a hold phase only, kept by MUH | 15.7 / 31.2 / 17.0 | -10.5 / 59.9 / 57.5 | - | -216 / -147 / -69 |
+| c39 | p+ nodes of G and X in the n-well NW, stack of PT turned | 15.7 / 31.1 / 17.0 | 56.1 / 67.3 / 62.3 | - | -55 / 4 / -37 |
+| c48 | PH from X, pull-up of PH in NW, MWA and MWC of 4 um | 12.0 / 30.5 / 15.9 | 57.0 / 67.2 / 62.2 | 73.3 / 73.3 / 71.9 | -34 / 45 / 69 |
+| c60 | isolboxes at their drawn sizes, MCB of 3 um, MD3N of 2 um long, CRC of 2.8 um | - | - | 73.4 / - / 71.3 | - |
+| c70 | CBOOT of 36 um by 36 um | -41.6 / 24.5 / 9.8 | 52.3 / 67.0 / 64.6 | 76.1 / 75.3 / 74.3 | -35 / 44 / 70 |
+| c74 | MIK of 48 um, for a drop of VDDI above the excess | 12.0 / 28.1 / - | 56.0 / -26.0 / - | 75.9 / 74.3 / - | -38 / 42 / - |
+| c76 | X starts at 2.5 V, CBOOT and CBL 50 um high | 12.1 / 28.3 / 14.5 | 55.9 / 92.7 / 77.2 | 75.9 / 74.4 / 74.3 | -38 / 42 / 83 |
+
+Candidates c1 to c7 kicked X directly and let X carry the kick capacitor. X must follow CB and CT when they jump by VIN, and followers strong enough for that undid the kick, so one edge or the other failed to flip the latch. Trigger nodes with kicks of their own, in c8 to c17, took the opposite kick at the other edge and lagged the jumps in turn. The followers switched on for a few ns after each flip resolved both. The sfdr row at ss_hot rose from 64.0 dB to 72.6 dB once VDDI was made stiffer and MB wider, and to 75.3 dB once BW followed VIN faster.
+
+An independent review of candidate c28 found ten faults (Design review of the bootstrapped switch, section 6), three of them at power-up. From c32 on, the candidates mend them, and a second review of c76 found all but C8 mended or partly mended and five faults of its own, the worst the junction at power-up (the same document, section 7). The ring of DIS on CT removed the junction of BW over VOUT at power-up, but at ff_hot it cost 2.3 dB of SFDR by itself, in a run of c31 with that one change, since the ring's junction to the substrate loads CT with a charge that follows the input. A CBOOT of 36 um by 36 um in place of 30 um by 30 um won 2.1 dB back at ff_hot. Without a hold until VDDI is good, the latch flipped at a VDDI of 1.5 V to 2 V with too little kick and held the track state through a hold, and MS saw 3.68 V from G to BW at ss_hot in c32. A release in the middle of a track, in a candidate between c33 and c37, left too short a track for the delayed copy A2, the next hold edge failed in the same way with 4.36 V from G to BW, and the release in a hold phase mended it. A larger bias current in MIK raised the drop of VDDI above the excess of finding R19 and took the stress margin at tt from -41.6 mV back to 12.0 mV, since the higher VDDI of c70 had lifted the floating NW to 3.44 V in track at a low input.
+
+Attempts on the junction at power-up at tt were made and not taken. Without MIU, in a change of c44, VDDI started later and faster and the junction read -78.6 mV, and with MIU of 1 um -63.5 mV. With CGB of 7 um by 7 um, in a change of c48, G rose less at the first step of VIN and the junction read -14.8 mV, but the first sample after power-up was off by 0.27 mV, past the power_up row. A device MWE beside MWA, gated by PH, which stands low while the supply ramps, brought the junction of c76 to -7.0 mV but let CT stand 0.32 V over NW at a hold edge in the stress bench.
+
+A layout of c76 drawn from its table by a layout script that takes its groups, buses and MIMs from the table is clean in DRC and LVS and in `make klayout-lvs`, at 12815 um2 (commit 9ef1cb8, where CBOOT and CBL stand 50 um high at the same areas). After extraction with wire resistance the latch does not flip at the track edge at tt: the kick of KX takes X only from 2.84 V to 0.90 V, since the extracted X carries about 26 fF of wiring, so MJ keeps G on CB and the cell stays in hold. In `signoff sim signoff/bootstrap_switch.toml stress power_up sfdr --corner tt --samples 0` at that commit, a CKX of 10.5 um still failed, and a CKX of 12 um flipped the latch and read 70.97 dB of SFDR and 37.1 mV of stress margin, but -83.0 mV on junction_bias, and the power-up bench failed with a stress margin of -835 mV and a first sample off by 0.86 mV. In a sign-off run of that layout, stopped once its wrong figures showed, the sfdr and ron benches with their mismatch samples took 18 minutes for 46 simulations, three at a time on a shared machine. Scaled to the two cores of CI and to the other benches and the planted faults, the whole sign-off of the cell would take about an hour, more than CI has. The drawn cell therefore stays that of section 3 until the extracted latch and the power-up are mended.
 
 ## 6 Layout
 
@@ -485,7 +520,7 @@ The planted fault `ring_tie_cut` removes the Metal2 stub that ties the ring of D
 
 With wire resistance the sfdr row is missed at ss_hot and ff_hot, by the resistance of the CB well (section 5.9), and with it the planted fault `cboot_quarter_sfdr` can catch nothing. The stress_ripple row is missed at every corner by the mechanisms of the stress row (section 5.10), and the stretch row pedestal by a factor of 10 to 12 (section 5.12). The ripple, ripple_async and droop rows and the stretch row feedthrough are met.
 
-The stress and junction_bias rows are missed at every corner (sections 5.4 to 5.7). At tt and ff_hot no clock inverter at the rated supply can meet the stress row (section 5.6), and the candidate on an inner supply of section 5.13 meets both rows on its schematic. Section 5.9 gives both with wire resistance. In the sign-off run of section 5.3, with the rings on CT and capacitance only, the stress row read -339.7 mV, -261.0 mV and -350.7 mV and the junction_bias row -872.0 mV, -800.5 mV and -784.9 mV at tt, ss_hot and ff_hot, the latter led by the CB well over the n+ of N1 at the hold edge. The power_up and junction_bias_power_up rows are missed as section 5.8 gives. The junctions bench below is the characterisation that the stress check now replaces in the junction_bias row. Its table was taken on the cell before the attempts of section 5.5.
+The stress and junction_bias rows are missed at every corner (sections 5.4 to 5.7). At tt and ff_hot no clock inverter at the rated supply can meet the stress row (section 5.6). Candidate c76 on an inner supply (section 5.13) meets both, with every other row that gates the block but junction_bias_power_up at tt, on its schematic, and its first layout does not yet work after extraction. Section 5.9 gives both with wire resistance. In the sign-off run of section 5.3, with the rings on CT and capacitance only, the stress row read -339.7 mV, -261.0 mV and -350.7 mV and the junction_bias row -872.0 mV, -800.5 mV and -784.9 mV at tt, ss_hot and ff_hot, the latter led by the CB well over the n+ of N1 at the hold edge. The power_up and junction_bias_power_up rows are missed as section 5.8 gives. The junctions bench below is the characterisation that the stress check now replaces in the junction_bias row. Its table was taken on the cell before the attempts of section 5.5.
 
 The junctions bench clocks the extracted cell, with its wells, with a full-scale sine and prints the largest forward bias of each well junction, read from node voltages after the first two periods. No row reads it yet, so `signoff run` does not run it. The table below gives the junctions that are forward-biased by more than 0.1 V at some corner, each figure from `signoff sim signoff/bootstrap_switch.toml junctions --samples 0` at commit f73134c.
 
