@@ -17,7 +17,7 @@ PROJECT  = testbench.PROJECT
 CONFIG   = Path("signoff/bootstrap_switch.toml")
 BENCHES  = Path("blocks/bootstrap_switch/benches")
 FOLDER   = Path("build/study")
-DEVICES  = Path("devices.toml")
+DEVICES  = bench.DEVICES
 VIEWS    = Path("views")
 TB_DIR   = Path("build/netlist/tb")
 LOG      = Path("study.log")
@@ -199,11 +199,11 @@ def prepare(candidate, benches, corners, folder, root=PROJECT, variables=None):
     root = Path(root)
 
     # Device table and views
-    # The benches read the initial state from the block's own table.
+    # The candidate stands where the block's table does, since every bench
+    # reads its initial state from there.
     devices_path = folder / DEVICES
+    devices_path.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(candidate, devices_path)
-    (folder / bench.DEVICES).parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(candidate, folder / bench.DEVICES)
     try:
         emit.run(folder / VIEWS, devices_path)
     except emit.EmitError as error:

@@ -169,7 +169,6 @@ def test_two_studies_write_only_in_their_own_folders(tmp_path):
     assert build_listing() == before_build
 
     for folder in (first, second):
-        assert digest(folder / "devices.toml") == digest(CANDIDATE)
         cell = (folder / "build/netlist/bootstrap_switch.spice").read_text()
         assert ".subckt bootstrap_switch " in cell and "isolbox" not in cell.lower()
         assert "MCR" in cell

@@ -205,7 +205,7 @@ The study writes only the files in the table below, all inside its folder. `bloc
 
 | File | Content |
 | --- | --- |
-| `devices.toml` | the candidate, as the device table |
+| `blocks/bootstrap_switch/devices.toml` | the candidate, as the block's device table |
 | `views/` | the cell's views emitted from it |
 | `build/netlist/bootstrap_switch.spice` | the cell without its isolboxes, netlisted as `make netlist` does |
 | `build/netlist/tb/` | the signoff forms of the testbenches |
@@ -214,7 +214,7 @@ The study writes only the files in the table below, all inside its folder. `bloc
 | `signoff/bootstrap_switch.toml` | the cell without a layout, with the simulator options and benches of the sign-off, and a copy of the locked specification |
 | `study.log` | the command and all that signoff printed |
 
-A table `[initial]` in the candidate gives voltages of the cell's nodes, such as the state of a latch in hold. Each testbench and deck that starts from an operating point gets a line `.ic` that sets them on the cell's instance. A deck that starts from zero with `uic`, such as the power-up bench, gets none.
+A table `[initial]` in a device table gives voltages of the cell's nodes, such as the state of a latch in hold. Every bench that starts from an operating point, in the sign-off and in a study alike, sets them with a line `.ic` on each piece of each net of the cell's instance, since an extraction with wire resistance splits a net into pieces. A deck that starts from zero with `uic`, such as the power-up bench, gets none, and a net that the cell does not have stops the bench.
 
 The command stops with the reason, before it writes anything, when the candidate is missing or cannot be read, when `[initial]` names a net that the cell does not have or gives no number, when a bench or corner is not in the sign-off configuration, when the table holds no isolbox, and when the folder exists and no study wrote it. After the run it exits with 1 when signoff exits with an error, which signoff also does when a binding row is missed.
 
