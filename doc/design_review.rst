@@ -290,7 +290,7 @@ A second reader, who had no part in the design, worked cases through candidate c
      - Track edge with VIN at 3.2 V at tt. The fall of CKD couples BW 88 mV under VSS through the overlap of MBH, and the kick of X couples G 71 mV under VSS through MJ. MBT then sees 3.288 V from VIN to BW, which leaves a stress margin of 12.1 mV at tt, and 11.0 mV at the first track edge after a 2 us stop in hold.
      - low
      - A slower fall of the gate of MBH, or a larger CBW, then a check on the extracted cell.
-     - Open. The first layout of c76 does not yet work after extraction (datasheet note, section 5.13), so the margin is not yet judged there.
+     - Met on the first layout of c76 after extraction, 34.4 mV, 51.8 mV and 43.8 mV at commit f266a81 (datasheet note, section 5.13), which is not yet the drawn cell.
    * - D4
      - Track with VIN at 0.1 V at tt. NW floats to 3.26 V, over VDDI and CT, in the gap where neither MWA nor MWB conducts, and MP and MHAP see 3.166 V from NW to X.
      - low
@@ -300,14 +300,14 @@ A second reader, who had no part in the design, worked cases through candidate c
      - Power-up at tt. The first sample is off by 0.163 mV against the 0.19 mV of the power_up row.
      - low
      - No change on the schematic. A check on the extracted cell.
-     - Open, for the same reason as D3.
+     - Open. On the first layout after extraction at commit f266a81 the first sample is off by 0.023 mV at tt and 1.389 mV at ss_hot.
 
 The reader found the drop of VDDI above the largest excess of a pair of its domain over VDDI in every case, by at least 98.8 mV, at ss_hot at the end of a 2 us stop in track with VIN at 3.2 V. The reader judged these parts sound: MCR as the stress-limiting device, the rings on CT, which keep both p-wells within 43 mV of forward bias in every run, the clock entry, whose pairs stay under 3.06 V, the release of the hold in a hold phase at a VDDI of about 2.1 V, and the cancellation of the hold step.
 
 8 Runs for findings R15 to R19
 ------------------------------
 
-The findings R15 to R19 of the Design review of the architecture are covered on the schematic of candidate c76 by the runs below, the study of the datasheet note, section 5.13, at commit 9da30c2, and the review of section 7. None is run yet on an extracted cell.
+The findings R15 to R19 of the Design review of the architecture are covered on the schematic of candidate c76 by the runs below, the study of the datasheet note, section 5.13, at commit 9da30c2, and the review of section 7. The runs of the first layout of c76 after extraction are in the datasheet note, section 5.13.
 
 .. list-table::
    :header-rows: 1
