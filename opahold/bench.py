@@ -2,6 +2,7 @@
 # bench.py    runs a bench deck on the netlist with wells
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import tomllib
 from pathlib import Path
@@ -41,8 +42,19 @@ def starts_from_zero(deck_text):
 # Initial state
 # ----------------------------------------------------------------------------
 
+def initial_state(table, path):
+    """Node voltages of a device table's [initial] table, empty when it has none."""
+    initial = table.get("initial", {})
+    if not isinstance(initial, dict):
+        raise BenchError(f"{path}: [initial] is not a table of node voltages")
+    for node, value in initial.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{path}: [initial] {node} is not a voltage")
+    return {node: float(value) for node, value in initial.items()}
+
+
 def read_initial(root="."):
-    """Node voltages of the device table's [initial] table, empty when it has none."""
+    """Node voltages of the block's device table at which the benches start."""
     path = Path(root) / DEVICES
     try:
         table = tomllib.loads(path.read_text())
@@ -50,15 +62,7 @@ def read_initial(root="."):
         raise BenchError(f"the device table {path} does not exist") from None
     except tomllib.TOMLDecodeError as error:
         raise BenchError(f"{path}: {error}") from None
-    initial = table.get("initial", {})
-    if not isinstance(initial, dict):
-        raise BenchError(f"{path}: [initial] is not a table of node voltages")
-    found = {}
-    for node, value in initial.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise BenchError(f"{path}: [initial] {node} is not a voltage")
-        found[node] = float(value)
-    return found
+    return initial_state(table, path)
 
 
 def initial_lines(deck_text, cell_text, cell, initial, deck):

@@ -4,7 +4,6 @@
 
 import hashlib
 import json
-import math
 import os
 import shutil
 import subprocess
@@ -52,16 +51,15 @@ def read_candidate(path):
     except emit.EmitError as error:
         raise StudyError(str(error)) from None
 
+    try:
+        initial = bench.initial_state(read_toml(path, "the candidate's device table"), path)
+    except bench.BenchError as error:
+        raise StudyError(str(error)) from None
     nets = {port.lower() for port in ports} | {pin.lower() for device in devices for pin in device["pins"]}
-    initial = read_toml(path, "the candidate's device table").get("initial", {})
-    if not isinstance(initial, dict):
-        raise StudyError(f"{path}: [initial] is not a table of node voltages")
-    for node, value in initial.items():
+    for node in initial:
         if node.lower() not in nets:
             raise StudyError(f"{path}: [initial] names {node}, which is no net of the cell")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise StudyError(f"{path}: [initial] {node} is not a voltage")
-    return cell, ports, devices, {node: float(value) for node, value in initial.items()}
+    return cell, ports, devices, initial
 
 
 def read_config(root=PROJECT):

@@ -123,6 +123,13 @@ def test_garbled_device_table_fails(tmp_path):
         bench.read_initial(root)
 
 
+def test_initial_state_without_a_finite_value_fails(tmp_path):
+    root = table_root(tmp_path, "devices_initial.toml")
+    (root / bench.DEVICES).write_text((root / bench.DEVICES).read_text().replace("X = 3.0", "X = inf"))
+    with pytest.raises(BenchError, match="X is not a voltage"):
+        bench.read_initial(root)
+
+
 def test_initial_state_given_as_a_word_fails(tmp_path):
     root = table_root(tmp_path, "devices_initial.toml")
     (root / bench.DEVICES).write_text((root / bench.DEVICES).read_text().replace("X = 3.0", 'X = "high"'))
