@@ -8,13 +8,15 @@ The cell samples VIN onto a 2 pF capacitor at VOUT. It tracks while CLK is high 
 
 The cell has five pins.
 
-| Pin  | Direction | Function                                 |
-|------|-----------|------------------------------------------|
-| VDD  | supply    | 3.0 V to 3.3 V                           |
-| VSS  | supply    | ground and substrate                     |
-| CLK  | input     | track when high, hold when low           |
-| VIN  | input     | analog input, 0.1 V to 3.2 V             |
-| VOUT | output    | to the 2 pF sampling capacitor           |
+| Pin  | Direction | Function                                                     |
+|------|-----------|--------------------------------------------------------------|
+| VDD  | supply    | 3.0 V to 3.3 V                                               |
+| VSS  | supply    | ground and substrate                                         |
+| CLK  | input     | track when high, hold when low, edges of 0.2 ns              |
+| VIN  | input     | analog input, 0.1 V to 3.2 V (driver in the paragraph below) |
+| VOUT | output    | to the 2 pF sampling capacitor                               |
+
+VIN must be driven from a source that holds the pin through the hold edge, where the cell draws a short pulse of current from VIN. A driver of 50 ohm needs 10 pF from VIN to VSS at the pin. Through the same resistance with no capacitor at the pin, the sfdr and sfdr_mc rows fail at tt. CLK must switch with the edges given in the table, and its timing must not follow ripple on VDD. With 1 ns edges and that driver, the sfdr row fails at tt. With CLK from a buffer on the rippled VDD, the ripple_async row fails at ss_hot. The figures of the cell in section 5 are taken with VIN and CLK from ideal sources and with CLK at the DC level of VDD. In the power-up bench of section 5.8 alone, the high level of CLK follows VDD as it ramps.
 
 ## 3 Circuit
 
@@ -24,7 +26,7 @@ In hold, MCB pulls the bottom plate CB of the bootstrap capacitor CBOOT to VSS a
 
 At the track edge MK pulls node X down to CB. The PMOS MP then joins CT to G, MB joins CB to VIN, and G rises to VIN plus the stored voltage. MX keeps X on CB for the rest of the track phase, so X follows the input. MNL, gated by the delayed clock CKD, keeps N1 on VSS until MR has turned off. The channel charge that MN releases as CKB falls then lands on N1 alone and not on G.
 
-At the hold edge MXP lifts X to VDD and MN pulls G down through MR. The switch opens on this edge. MCB then empties CB and the charger starts again. MXP is wide, so that X rises fast whatever the input and the moment at which MS opens does not move with the input (section 5.2).
+At the hold edge MXP lifts X to VDD and MN pulls G down through MR. The switch opens on this edge. MCB, on CKB like MN, empties CB from the same edge, so while G falls the cell draws a short current from VIN through MB (section 2). The charger then starts again. MXP is wide, so that X rises fast whatever the input and the moment at which MS opens does not move with the input (section 5.2).
 
 CBL, a MIM capacitor from CB to VSS, holds the bottom plate steady through the hold edge. The likely path is MP, which at the hold edge still joins CT to G for as long as CT stands more than a threshold above VDD, so that the fall of G depends on how far CT sags, and that depends on the input.
 
